@@ -1,0 +1,13 @@
+# bonsize package
+
+namespace eval bonsize {
+    variable version 0.1
+    variable home [file dirname [file dirname [file normalize [info script]]]]
+}
+
+# Load the parts
+foreach part {params ngspice margins cli} {
+    source [file join [file dirname [info script]] $part.tcl]
+}
+
+package provide bonsize $bonsize::version

@@ -1,0 +1,276 @@
+# Static margins
+
+namespace eval bonsize::margins {
+    namespace export sweep butterfly ncurve snm
+    variable rootHalf [expr {sqrt(0.5)}]
+
+    # Fewest points a forcing sweep may hold
+    variable minimumPoints 20
+
+    # Bands within which a curve counts as touching zero, in V and A
+    variable voltageBand 50e-6
+    variable currentBand 1e-9
+}
+
+# Read a wrdata file into columns; every row must hold the same count of numbers
+proc bonsize::margins::sweep {path columns} {
+    variable minimumPoints
+    if {![file readable $path]} {
+        error "$path: no sweep file"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set rows {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $columns} {
+            error "$path line $number: expected $columns numbers, found [llength $fields]"
+        }
+        foreach field $fields {
+            if {![string is double -strict $field] || [string match -nocase *nan* $field]
+                    || [string match -nocase *inf* $field]} {
+                error "$path line $number: '$field' is not a number"
+            }
+        }
+        lappend rows $fields
+    }
+    if {[llength $rows] < $minimumPoints} {
+        error "$path: [llength $rows] points, fewer than $minimumPoints"
+    }
+
+    # Check the forced voltage rises
+    set previous {}
+    foreach row $rows {
+        set forced [lindex $row 0]
+        if {$previous ne "" && $forced <= $previous} {
+            error "$path: the forced voltage does not rise at $forced V"
+        }
+        set previous $forced
+    }
+    return $rows
+}
+
+# Interpolate a curve given as sorted {u v} pairs at u
+proc bonsize::margins::Interpolate {curve u} {
+    set low 0
+    set high [expr {[llength $curve] - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $curve $middle 0] <= $u} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    lassign [lindex $curve $low] u0 v0
+    lassign [lindex $curve $high] u1 v1
+    if {$u1 == $u0} {
+        return $v0
+    }
+    return [expr {$v0 + ($v1 - $v0) * ($u - $u0) / ($u1 - $u0)}]
+}
+
+# Find the zero crossings of sampled {x y} pairs by linear interpolation. A sign
+# counts only once |y| passes the tolerance, so noise about a near-tangent point
+# gives one crossing or none, not a cluster. A curve that starts or ends inside
+# the band has a zero there, since a stable point can sit on a rail.
+proc bonsize::margins::Zeros {points tolerance} {
+    set zeros {}
+    set state 0
+    set candidate {}
+    set previous {}
+    set edge [expr {[llength $points] > 0 && abs([lindex $points 0 1]) <= $tolerance}]
+    foreach point $points {
+        lassign $point x y
+
+        # Note the latest raw change of sign
+        if {$y == 0} {
+            set candidate $x
+        } elseif {$previous ne ""} {
+            lassign $previous x0 y0
+            if {$y0 != 0 && ($y0 < 0) != ($y < 0)} {
+                set candidate [expr {$x0 - $y0 * ($x - $x0) / ($y - $y0)}]
+            }
+        }
+        set previous $point
+
+        # Record it once the curve leaves the band on the other side
+        if {abs($y) > $tolerance} {
+            set sign [expr {$y > 0 ? 1 : -1}]
+            if {($state != 0 && $sign != $state) || ($state == 0 && $edge)} {
+                lappend zeros [expr {$candidate ne "" ? $candidate : [lindex $points 0 0]}]
+            }
+            set state $sign
+            set candidate {}
+        }
+    }
+    if {$state != 0 && abs($y) <= $tolerance} {
+        lappend zeros [expr {$candidate ne "" ? $candidate : $x}]
+    }
+    return $zeros
+}
+
+# Largest squares between two transfer curves; forward is {q qb} with q forced,
+# backward is {qb q} with qb forced. Sizes are in the sweep's unit.
+proc bonsize::margins::butterfly {forward backward} {
+    variable rootHalf
+
+    # Rotate both curves by 45 degrees: u along x - y, v along x + y
+    set one {}
+    foreach pair $forward {
+        lassign $pair x y
+        lappend one [list [expr {($x - $y) * $rootHalf}] [expr {($x + $y) * $rootHalf}]]
+    }
+    set two {}
+    foreach pair $backward {
+        lassign $pair y x
+        lappend two [list [expr {($x - $y) * $rootHalf}] [expr {($x + $y) * $rootHalf}]]
+    }
+    set one [lsort -real -index 0 $one]
+    set two [lsort -real -index 0 $two]
+    foreach curve [list $one $two] {
+        set previous {}
+        foreach point $curve {
+            if {$previous ne "" && [lindex $point 0] == $previous} {
+                error "a transfer curve rises as steeply as it is forced, so it is not a transfer curve"
+            }
+            set previous [lindex $point 0]
+        }
+    }
+
+    # Compare on the u span that both curves cover
+    set low [expr {max([lindex $one 0 0], [lindex $two 0 0])}]
+    set high [expr {min([lindex $one end 0], [lindex $two end 0])}]
+    if {$low >= $high} {
+        error "the two transfer curves do not overlap"
+    }
+    set grid {}
+    foreach point [concat $one $two] {
+        set u [lindex $point 0]
+        if {$u >= $low && $u <= $high} {
+            lappend grid $u
+        }
+    }
+    set grid [lsort -real -unique $grid]
+
+    # Take the difference along v
+    set difference {}
+    foreach u $grid {
+        lappend difference [list $u [expr {[Interpolate $one $u] - [Interpolate $two $u]}]]
+    }
+
+    # Turn each crossing back into the q, qb plane
+    variable voltageBand
+    set zeros [Zeros $difference $voltageBand]
+    set count [llength $zeros]
+    if {$count != 1 && $count != 3} {
+        error "the transfer curves cross $count times, not once or three times"
+    }
+    set crossings {}
+    foreach u $zeros {
+        set v [Interpolate $one $u]
+        lappend crossings [list [expr {($u + $v) * $rootHalf}] [expr {($v - $u) * $rootHalf}]]
+    }
+
+    # A cell with one equilibrium point has no lobe and no margin
+    if {$count == 1} {
+        return [dict create lobes {} margin 0.0 crossings $crossings]
+    }
+
+    # Take each lobe between neighbouring crossings, away from the wings outside them
+    lassign $zeros first middle last
+    set lobes {0.0 0.0}
+    foreach point $difference {
+        lassign $point u d
+        if {$u > $first && $u < $middle} {
+            lset lobes 0 [expr {max([lindex $lobes 0], abs($d))}]
+        } elseif {$u > $middle && $u < $last} {
+            lset lobes 1 [expr {max([lindex $lobes 1], abs($d))}]
+        }
+    }
+
+    # The square's diagonal lies along v, so its side is the diagonal over root two
+    set lobes [list [expr {[lindex $lobes 0] * $rootHalf}] [expr {[lindex $lobes 1] * $rootHalf}]]
+    return [dict create lobes $lobes margin [tcl::mathfunc::min {*}$lobes] crossings $crossings]
+}
+
+# Static voltage and current margins from the N-curve, given {v i} with i into the node
+proc bonsize::margins::ncurve {points} {
+    variable currentBand
+    set zeros [Zeros $points $currentBand]
+    set count [llength $zeros]
+    if {$count != 1 && $count != 3} {
+        error "the N-curve crosses zero $count times, not once or three times"
+    }
+    if {$count == 1} {
+        return [dict create zeros $zeros voltage 0.0 current 0.0]
+    }
+    lassign $zeros a b c
+
+    # Take the peak current of each lobe
+    set rise 0.0
+    set fall 0.0
+    foreach point $points {
+        lassign $point v i
+        if {$v > $a && $v < $b} {
+            set rise [expr {max($rise, $i)}]
+        } elseif {$v > $b && $v < $c} {
+            set fall [expr {max($fall, -$i)}]
+        }
+    }
+    return [dict create zeros $zeros \
+        voltage [expr {min($b - $a, $c - $b)}] \
+        current [expr {min($rise, $fall)}]]
+}
+
+# Read both forcing sweeps from a run folder and give the read figures
+proc bonsize::margins::snm {folder} {
+    set forward {}
+    set ncurve {}
+    foreach row [sweep [file join $folder snm_forward.dat] 4] {
+        lassign $row q qb q2 current
+        if {$q != $q2} {
+            error "[file join $folder snm_forward.dat]: the two columns of forced voltage differ at $q V"
+        }
+        lappend forward [list $q $qb]
+
+        # Take the current into the node, which is minus the source's branch current
+        lappend ncurve [list $q [expr {-$current}]]
+    }
+    set backward {}
+    foreach row [sweep [file join $folder snm_backward.dat] 2] {
+        lappend backward $row
+    }
+
+    set square [butterfly $forward $backward]
+    set curve [ncurve $ncurve]
+
+    # Match the equilibrium points of both views
+    set crossings [dict get $square crossings]
+    set zeros [dict get $curve zeros]
+    if {[llength $crossings] != [llength $zeros]} {
+        error "the butterfly has [llength $crossings] equilibrium points and the N-curve [llength $zeros]"
+    }
+    set apart 0.0
+    foreach crossing $crossings zero $zeros {
+        set apart [expr {max($apart, abs([lindex $crossing 0] - $zero))}]
+    }
+
+    set read [dict get $square margin]
+    set voltage [dict get $curve voltage]
+    set agree [expr {($read > 0) == ($voltage > 0)}]
+    set ratio [expr {$read != 0 ? $voltage / $read : 0.0}]
+    return [dict create \
+        read_mv [expr {$read * 1e3}] \
+        svnm_mv [expr {$voltage * 1e3}] \
+        sinm_ua [expr {[dict get $curve current] * 1e6}] \
+        points_apart_mv [expr {$apart * 1e3}] \
+        views_agree $agree \
+        svnm_over_read $ratio]
+}

@@ -1,0 +1,123 @@
+# ngspice runner
+
+namespace eval bonsize::ngspice {
+    namespace export header run pool figures
+    variable program ngspice
+}
+
+# Give the kit's model section for a process corner
+proc bonsize::ngspice::header {process temp} {
+    if {$process ni {tt ss ff sf fs}} {
+        error "unknown process corner '$process'"
+    }
+    return [join [list \
+        ".lib cornerMOSlv.lib mos_$process" \
+        ".temp $temp" \
+        ".options savecurrents=0"] \n]
+}
+
+# Prepare a run folder with the deck and the kit's .spiceinit
+proc bonsize::ngspice::Prepare {deck folder} {
+    global env
+    if {![info exists env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set spiceinit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
+    if {![file readable $spiceinit]} {
+        error "$spiceinit: the kit's .spiceinit is missing"
+    }
+    file mkdir $folder
+    file copy -force $spiceinit [file join $folder .spiceinit]
+    set handle [open [file join $folder deck.sp] w]
+    puts $handle $deck
+    close $handle
+}
+
+proc bonsize::ngspice::Command {folder} {
+    variable program
+    return [list env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 $program -b deck.sp]
+}
+
+# Read 'name = number' lines; an error line or a failed measure fails
+proc bonsize::ngspice::figures {output} {
+    set found {}
+    foreach line [split $output \n] {
+        if {[regexp -nocase {^\s*error\y} $line] || [regexp {\ymeas(ure)?\y.*\yfailed\y} $line]} {
+            error "ngspice: $line"
+        }
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_.()]*)\s*=\s*(\S+)(?:\s+(?:at|from|to|targ|trig)\s*=.*)?\s*$} $line -> name value]
+                && [string is double -strict $value]} {
+            dict set found $name $value
+        }
+    }
+    return $found
+}
+
+# Run one deck in its own folder and return its figures
+proc bonsize::ngspice::run {deck folder} {
+    Prepare $deck $folder
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec {*}[Command $folder] 2>@1} output]
+    cd $here
+    set handle [open [file join $folder run.log] w]
+    puts $handle $output
+    close $handle
+    if {$failed} {
+        error "ngspice failed in $folder: [lindex [split $output \n] end]"
+    }
+    return [figures $output]
+}
+
+# Run many decks, a few at a time, and return a dict of folder to figures or error
+proc bonsize::ngspice::pool {jobs workers} {
+    variable Pool
+    set Pool(queue) $jobs
+    set Pool(running) 0
+    set Pool(results) {}
+    set total [expr {[llength $jobs] / 2}]
+    while {[llength $Pool(queue)] > 0 || $Pool(running) > 0} {
+        while {$Pool(running) < $workers && [llength $Pool(queue)] > 0} {
+            set Pool(queue) [lassign $Pool(queue) folder deck]
+            Prepare $deck $folder
+            set here [pwd]
+            cd $folder
+            set pipe [open |[concat [Command $folder] {2>@1}] r]
+            cd $here
+            fconfigure $pipe -blocking 0
+            set Pool(out,$pipe) ""
+            fileevent $pipe readable [list bonsize::ngspice::Gather $pipe $folder]
+            incr Pool(running)
+        }
+        vwait bonsize::ngspice::Pool(running)
+        set done [dict size $Pool(results)]
+        if {$done % 50 == 0 || $done == $total} {
+            puts "ngspice: $done of $total runs done"
+        }
+    }
+    return $Pool(results)
+}
+
+proc bonsize::ngspice::Gather {pipe folder} {
+    variable Pool
+    append Pool(out,$pipe) [::read $pipe]
+    if {![eof $pipe]} {
+        return
+    }
+    fconfigure $pipe -blocking 1
+    set failed [catch {close $pipe} message]
+    set output $Pool(out,$pipe)
+    unset Pool(out,$pipe)
+    set handle [open [file join $folder run.log] w]
+    puts $handle $output
+    close $handle
+    if {$failed || [catch {figures $output} result]} {
+        if {$failed} {
+            set result "ngspice failed: $message"
+        }
+        dict set Pool(results) $folder [list error $result]
+    } else {
+        dict set Pool(results) $folder [list ok $result]
+    }
+    incr Pool(running) -1
+}

@@ -1,0 +1,197 @@
+# Parameter file
+
+namespace eval bonsize::params {
+    namespace export read write ranges check load fill
+
+    # The keys of design/sizes.tcl and their units
+    variable keys {
+        vneg     V
+        access_w um
+        access_l um
+        latch_w  um
+        latch_l  um
+    }
+
+    # The access device of a deselected cell sees vdd - vneg across its gate,
+    # so vneg stays at or above 1.65 V - 1.32 V (SG13G2 Process Specification, Section 2.1).
+    variable vnegFloor -0.33
+    variable vnegCeiling 0.0
+}
+
+# Record the sizes a drawing script can draw; ranges reads the same declaration from the file
+proc bonsize::drawable {cell ranges} {
+    variable drawn
+    dict set drawn $cell $ranges
+    return $ranges
+}
+
+# Read a parameter file into a dict
+proc bonsize::params::read {path} {
+    variable keys
+    if {![file readable $path]} {
+        error "$path: no such parameter file"
+    }
+    set handle [open $path r]
+    set text [::read $handle]
+    close $handle
+
+    # Evaluate the file where only 'param' exists
+    set safe [interp create -safe]
+    set found {}
+    interp alias $safe param {} bonsize::params::Collect $path found
+    foreach command [$safe eval {info commands}] {
+        if {$command ni {param rename}} {
+            $safe eval [list rename $command {}]
+        }
+    }
+    $safe eval {rename rename {}}
+    set failed [catch {$safe eval $text} message]
+    interp delete $safe
+    if {$failed} {
+        error "$path: garbled parameter file ($message)"
+    }
+
+    # Check every key is there
+    foreach {key unit} $keys {
+        if {![dict exists $found $key]} {
+            error "$path: missing key $key"
+        }
+    }
+    return $found
+}
+
+proc bonsize::params::Collect {path varName args} {
+    variable keys
+    upvar 1 $varName found
+    if {[llength $args] != 3} {
+        error "expected 'param NAME VALUE UNIT', got 'param $args'"
+    }
+    lassign $args key value unit
+    if {![dict exists $keys $key]} {
+        error "unknown key $key"
+    }
+    if {[dict exists $found $key]} {
+        error "key $key given twice"
+    }
+    if {![string is double -strict $value] || [string match -nocase *nan* $value]} {
+        error "$key is '$value', not a number"
+    }
+    if {$unit ne [dict get $keys $key]} {
+        error "$key is in '$unit', expected [dict get $keys $key]"
+    }
+    dict set found $key $value
+}
+
+# Write a parameter file from a dict, with the given header lines
+proc bonsize::params::write {path sizes header} {
+    variable keys
+    set lines {}
+    foreach line $header {
+        lappend lines "# $line"
+    }
+    lappend lines ""
+    foreach {key unit} $keys {
+        if {![dict exists $sizes $key]} {
+            error "cannot write $path: missing key $key"
+        }
+        lappend lines [format "param %-9s %9s %s" $key [dict get $sizes $key] $unit]
+    }
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+}
+
+# Read the drawable ranges that a cell's drawing script declares
+proc bonsize::params::ranges {cell {cells {}}} {
+    if {$cells eq ""} {
+        set cells [file join $bonsize::home cells]
+    }
+    set path [file join $cells $cell.tcl]
+    if {![file readable $path]} {
+        error "$path: no drawing script for cell $cell"
+    }
+    set handle [open $path r]
+    set text [::read $handle]
+    close $handle
+
+    # Take the first complete 'bonsize::drawable' command
+    set command ""
+    foreach line [split $text \n] {
+        if {$command eq "" && ![regexp {^\s*bonsize::drawable\s} $line]} {
+            continue
+        }
+        append command $line \n
+        if {[info complete $command]} {
+            break
+        }
+    }
+    if {$command eq "" || ![info complete $command]} {
+        error "$path: no complete 'bonsize::drawable' declaration"
+    }
+    if {[llength $command] != 3 || [lindex $command 1] ne $cell} {
+        error "$path: expected 'bonsize::drawable $cell {KEY {MIN MAX} ...}'"
+    }
+    set ranges [lindex $command 2]
+    if {[catch {dict size $ranges}]} {
+        error "$path: drawable ranges are not a list of KEY {MIN MAX}"
+    }
+    dict for {key range} $ranges {
+        if {[llength $range] != 2 || ![string is double -strict [lindex $range 0]]
+                || ![string is double -strict [lindex $range 1]] || [string match -nocase *nan* $range]
+                || [lindex $range 0] > [lindex $range 1]} {
+            error "$path: drawable range of $key is '$range', not MIN MAX"
+        }
+    }
+    return $ranges
+}
+
+# Check sizes against the gate limit and a cell's drawable ranges
+proc bonsize::params::check {sizes cell {cells {}}} {
+    variable vnegFloor
+    variable vnegCeiling
+    set vneg [dict get $sizes vneg]
+    if {$vneg < $vnegFloor} {
+        error "vneg $vneg V is below the $vnegFloor V floor that the 1.65 V gate limit sets at 1.32 V"
+    }
+    if {$vneg > $vnegCeiling} {
+        error "vneg $vneg V is above 0 V"
+    }
+    dict for {key range} [ranges $cell $cells] {
+        if {![dict exists $sizes $key]} {
+            error "cell $cell draws $key, which the parameter file lacks"
+        }
+        lassign $range low high
+        set value [dict get $sizes $key]
+        if {$value < $low || $value > $high} {
+            error "$key $value um is outside the range $low to $high um that $cell can draw"
+        }
+    }
+    return $sizes
+}
+
+# Read and check the sizes that one cell draws
+proc bonsize::params::load {cell {path {}} {cells {}}} {
+    if {$path eq ""} {
+        set path [file join $bonsize::home design sizes.tcl]
+    }
+    return [check [read $path] $cell $cells]
+}
+
+# Fill {name} placeholders from the sizes; any other placeholder fails unless kept
+proc bonsize::params::fill {text sizes {keep {}}} {
+    set out ""
+    set start 0
+    foreach {whole inner} [regexp -all -inline -indices {\{([A-Za-z_][A-Za-z0-9_]*)\}} $text] {
+        lassign $whole first last
+        set name [string range $text {*}$inner]
+        if {[dict exists $sizes $name]} {
+            append out [string range $text $start [expr {$first - 1}]] [dict get $sizes $name]
+            set start [expr {$last + 1}]
+        } elseif {$name ni $keep} {
+            error "placeholder \{$name\} has no value in the parameter file"
+        }
+    }
+    append out [string range $text $start end]
+    return $out
+}

@@ -1,0 +1,7 @@
+# Test sizes with an unbalanced brace
+
+param vneg      -0.028 V
+param access_w    {0.30 um
+param access_l     2.00 um
+param latch_w      0.15 um
+param latch_l      0.13 um

@@ -1,0 +1,205 @@
+# Static margin tests
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+# Round a list of numbers to 1 uV or 1 nA
+proc rounded {values {scale 1e6}} {
+    lmap value $values {expr {round($value * $scale) / $scale}}
+}
+
+# Round a list of points
+proc points {values} {
+    lmap point $values {rounded $point}
+}
+
+# Butterfly with a hand-worked square
+#
+# Both inverters hold 1.1 V up to a 0.5 V input, fall in a straight line to
+# 0.1 V at 0.7 V and hold 0.1 V above it. In the q, qb plane the forward curve
+# turns at (0.5, 1.1) and (0.7, 0.1), and the mirrored backward curve turns at
+# (0.1, 0.7) and (1.1, 0.5). The curves cross at (0.1, 1.1), (0.6, 0.6) and
+# (1.1, 0.1). In the upper lobe the backward turn (0.1, 0.7) and the forward
+# turn (0.5, 1.1) are 0.4 V apart in both q and qb, so they are opposite
+# corners of a 0.4 V square. Both curves are straight between turns, so no
+# other corner pair lies further apart along the diagonal, and the lower lobe
+# is the mirror image. Each lobe holds a 0.4 V square.
+
+test butterfly-hand {a symmetric butterfly gives the hand-worked 0.4 V square} -body {
+    set curve [inverter 1.1 0.1 0.5 0.7]
+    set square [bonsize::margins::butterfly $curve $curve]
+    list [rounded [dict get $square margin]] [rounded [dict get $square lobes]] \
+        [points [dict get $square crossings]]
+} -result {0.4 {0.4 0.4} {{0.1 1.1} {0.6 0.6} {1.1 0.1}}}
+
+# Ideal inverters that reach both rails
+#
+# Each falls from 1.2 V at 0.5 V to 0 V at 0.7 V. The stable points sit on the
+# corners of the sweep, (0, 1.2) and (1.2, 0), where the two curves end
+# together. In the upper lobe the backward turn (0, 0.7) and the forward turn
+# (0.5, 1.2) are 0.5 V apart both ways, so each lobe holds a 0.5 V square.
+
+test butterfly-rails {ideal rail-to-rail inverters give the hand-worked 0.5 V square} -body {
+    set curve [inverter 1.2 0.0 0.5 0.7]
+    set square [bonsize::margins::butterfly $curve $curve]
+    list [rounded [dict get $square margin]] [rounded [dict get $square lobes]] \
+        [points [dict get $square crossings]]
+} -result {0.5 {0.5 0.5} {{0.0 1.2} {0.6 0.6} {1.2 0.0}}}
+
+# Unequal lobes
+#
+# The forward inverter falls from 1.1 V at 0.5 V to 0.1 V at 0.8 V, the
+# backward one from 1.1 V at 0.4 V to 0.1 V at 0.7 V. In the upper lobe the
+# backward turn (0.1, 0.7) and the forward turn (0.5, 1.1) are 0.4 V apart both
+# ways, so it holds 0.4 V. In the lower lobe the forward turn (0.8, 0.1) and the
+# backward turn (1.1, 0.4) are 0.3 V apart both ways, so it holds 0.3 V. The
+# margin is the smaller, 0.3 V. Swapping the sweeps mirrors the plot and swaps
+# the lobes.
+
+test butterfly-upper-larger {the smaller lower lobe sets the margin} -body {
+    set square [bonsize::margins::butterfly [inverter 1.1 0.1 0.5 0.8] [inverter 1.1 0.1 0.4 0.7]]
+    list [rounded [dict get $square margin]] [rounded [dict get $square lobes]]
+} -result {0.3 {0.4 0.3}}
+
+test butterfly-lower-larger {the smaller upper lobe sets the margin} -body {
+    set square [bonsize::margins::butterfly [inverter 1.1 0.1 0.4 0.7] [inverter 1.1 0.1 0.5 0.8]]
+    list [rounded [dict get $square margin]] [rounded [dict get $square lobes]]
+} -result {0.3 {0.3 0.4}}
+
+# Two inverters with a gain of 0.5 cross once, at q = qb = 0.9 V / 1.5
+test butterfly-one-crossing {curves that cross once have no lobe and no margin} -body {
+    set curve [inverter 0.9 0.3 0.0 1.2]
+    set square [bonsize::margins::butterfly $curve $curve]
+    list [rounded [dict get $square margin]] [rounded [dict get $square lobes]] \
+        [points [dict get $square crossings]]
+} -result {0.0 {} {{0.6 0.6}}}
+
+test butterfly-no-overlap {curves on separate spans fail} -body {
+    bonsize::margins::butterfly {{0.0 1.2} {0.1 1.1}} {{0.0 -5.0} {0.1 -5.1}}
+} -returnCodes error -result {the two transfer curves do not overlap}
+
+# N-curve with hand-worked margins
+#
+# The current into the node, sampled every 100 mV from 0 V, is
+#   -10 -5 5 15 25 15 5 -5 -15 -5 5 15 25 uA
+# The zeros fall midway between samples, at 0.15 V, 0.65 V and 0.95 V. The
+# lobes are 0.5 V and 0.3 V wide, so the voltage margin is 0.3 V. The first
+# lobe peaks at 25 uA and the second at -15 uA, so the current margin is 15 uA.
+# Mirroring the curve about 0.6 V and negating the current puts the narrow,
+# weak lobe first and must give the same margins.
+
+set nCurrents {-10 -5 5 15 25 15 5 -5 -15 -5 5 15 25}
+
+# Sample an N-curve every 100 mV from currents in uA
+proc ncurve {currents {mirror 0}} {
+    set points {}
+    set count [llength $currents]
+    for {set step 0} {$step < $count} {incr step} {
+        if {$mirror} {
+            set current [expr {-[lindex $currents end-$step] * 1e-6}]
+        } else {
+            set current [expr {[lindex $currents $step] * 1e-6}]
+        }
+        lappend points [list [expr {$step / 10.0}] $current]
+    }
+    return $points
+}
+
+test ncurve-hand {three zeros give the hand-worked margins} -body {
+    set curve [bonsize::margins::ncurve [ncurve $nCurrents]]
+    list [rounded [dict get $curve zeros]] [rounded [dict get $curve voltage]] \
+        [rounded [dict get $curve current] 1e9]
+} -result {{0.15 0.65 0.95} 0.3 1.5e-5}
+
+test ncurve-mirrored {the narrow, weak lobe first gives the same margins} -body {
+    set curve [bonsize::margins::ncurve [ncurve $nCurrents 1]]
+    list [rounded [dict get $curve zeros]] [rounded [dict get $curve voltage]] \
+        [rounded [dict get $curve current] 1e9]
+} -result {{0.25 0.55 1.05} 0.3 1.5e-5}
+
+# The N-curve of the ideal cell draws no current at either rail
+test ncurve-rails {zeros at both ends of the sweep count} -body {
+    set curve [bonsize::margins::ncurve [ncurve {0 10 20 30 20 10 0 -10 -20 -30 -20 -10 0}]]
+    list [rounded [dict get $curve zeros]] [rounded [dict get $curve voltage]] \
+        [rounded [dict get $curve current] 1e9]
+} -result {{0.0 0.6 1.2} 0.6 3e-5}
+
+test ncurve-one-zero {a current that rises through zero once has one zero and no margin} -body {
+    set curve [bonsize::margins::ncurve [ncurve {-30 -25 -20 -15 -10 -5 0 5 10 15 20 25 30}]]
+    list [rounded [dict get $curve zeros]] [rounded [dict get $curve voltage]] \
+        [rounded [dict get $curve current]]
+} -result {0.6 0.0 0.0}
+
+test ncurve-two-zeros {a curve with two zeros fails} -body {
+    bonsize::margins::ncurve [ncurve {-10 -5 5 15 25 15 5 -5 -15 -25 -30 -35 -40}]
+} -returnCodes error -result {the N-curve crosses zero 2 times, not once or three times}
+
+# Read sweep files
+
+test sweep-good {a good two-column sweep reads} -body {
+    set rows [bonsize::margins::sweep [case sweep_good.dat] 2]
+    list [llength $rows] [rounded [lindex $rows 11]]
+} -result {25 {0.55 0.85}}
+
+test sweep-short {a sweep of 10 points fails} -body {
+    bonsize::margins::sweep [case sweep_short.dat] 2
+} -returnCodes error -match glob -result {*sweep_short.dat: 10 points, fewer than 20}
+
+test sweep-cut {a sweep whose last line lost a column fails} -body {
+    bonsize::margins::sweep [case sweep_cut.dat] 2
+} -returnCodes error -match glob -result {*sweep_cut.dat line 25: expected 2 numbers, found 1}
+
+test sweep-garbled {a letter O in a number fails} -body {
+    bonsize::margins::sweep [case sweep_garbled.dat] 2
+} -returnCodes error -match glob -result {*sweep_garbled.dat line 7: '1.1000O000e+00' is not a number}
+
+test sweep-missing {a missing sweep file fails} -body {
+    bonsize::margins::sweep [case sweep_none.dat] 2
+} -returnCodes error -match glob -result {*sweep_none.dat: no sweep file}
+
+test sweep-not-rising {a forced voltage that repeats fails} -body {
+    bonsize::margins::sweep [case sweep_falling.dat] 2
+} -returnCodes error -match glob -result {*sweep_falling.dat: the forced voltage does not rise at 5.50000000e-01 V}
+
+test sweep-columns {a two-column file read as the forward sweep fails} -body {
+    bonsize::margins::sweep [case sweep_good.dat] 4
+} -returnCodes error -match glob -result {*sweep_good.dat line 1: expected 4 numbers, found 2}
+
+# Read a run folder
+#
+# snm_symmetric holds the butterfly of butterfly-hand, sampled every 50 mV,
+# and an N-curve of 100 uA/V^3 (v - 0.1)(v - 0.6)(v - 1.1) into the node. The
+# forward file stores the forcing source's branch current, which is minus that.
+# The read margin is 400 mV, the N-curve zeros sit on the butterfly crossings,
+# and both N-curve lobes are 500 mV wide. The largest sample of the current is
+# 4.8 uA at 0.3 V and 0.9 V.
+
+test snm-symmetric {a symmetric folder gives the hand-worked figures} -body {
+    set figures [bonsize::margins::snm [case snm_symmetric]]
+    list [rounded [dict get $figures read_mv] 1e3] [rounded [dict get $figures svnm_mv] 1e3] \
+        [rounded [dict get $figures sinm_ua] 1e3] [expr {[dict get $figures points_apart_mv] < 1e-6}] \
+        [dict get $figures views_agree]
+} -result {400.0 500.0 4.8 1 1}
+
+# snm_single holds the one-crossing curves of butterfly-one-crossing and a
+# current into the node of 20 uA/V (v - 0.6), so both views see one point
+test snm-single {a folder with one equilibrium point gives no margin} -body {
+    set figures [bonsize::margins::snm [case snm_single]]
+    list [rounded [dict get $figures read_mv]] [rounded [dict get $figures svnm_mv]] \
+        [rounded [dict get $figures points_apart_mv]] [dict get $figures views_agree]
+} -result {0.0 0.0 0.0 1}
+
+# snm_mismatch holds the butterfly of snm_symmetric with a current that
+# crosses zero only at 0.6 V
+test snm-mismatch {a butterfly of three crossings with an N-curve of one zero fails} -body {
+    bonsize::margins::snm [case snm_mismatch]
+} -returnCodes error -result {the butterfly has 3 equilibrium points and the N-curve 1}
+
+test snm-no-backward {a folder without the backward sweep fails} -body {
+    bonsize::margins::snm [case snm_nobackward]
+} -returnCodes error -match glob -result {*snm_backward.dat: no sweep file}
+
+test snm-no-folder {a missing folder fails} -body {
+    bonsize::margins::snm [case snm_none]
+} -returnCodes error -match glob -result {*snm_forward.dat: no sweep file}
+
+finish
