@@ -22,16 +22,16 @@ benches: $(DECKS)
 
 # Fill the schematic sizes
 build/netlist/%.spice: cells/%.spice $(SIZES) $(PACKAGE)
-	$(TCLSH) bin/bonsize fill $< $@
+	BONSIZE_SIZES=$(SIZES) $(TCLSH) bin/bonsize fill $< $@
 
 # Fill vneg into the benches and leave vdd to signoff
 build/benches/%.sp: benches/%.sp $(SIZES) $(PACKAGE)
-	$(TCLSH) bin/bonsize fill $< $@ vdd
+	BONSIZE_SIZES=$(SIZES) $(TCLSH) bin/bonsize fill $< $@ vdd
 
 # Draw a leaf cell in Magic batch mode, writing its .mag and GDS
 build/mag/%.mag: cells/%.tcl layout/draw.tcl $(SIZES) $(PACKAGE)
 	@mkdir -p build/mag build/gds build/log
-	BONSIZE_CELL=$* $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/draw.tcl </dev/null >build/log/draw_$*.log 2>&1 \
+	BONSIZE_CELL=$* BONSIZE_SIZES=$(SIZES) $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/draw.tcl </dev/null >build/log/draw_$*.log 2>&1 \
 		|| { cat build/log/draw_$*.log; exit 1; }
 	@grep -q "bonsize: drew $*" build/log/draw_$*.log || { cat build/log/draw_$*.log; echo "make: Magic did not finish $*"; exit 1; }
 	@test -s build/gds/$*.gds

@@ -6,7 +6,9 @@ xb blb blbb wl vdda 0 bitcell4t
 xc blc blbc wl vdda 0 bitcell4t
 xd bld blbd wl vdda 0 bitcell4t
 vdda vdda 0 {vdd}
-vwl wl 0 pwl(0 {vneg} 1n {vneg} 1.4n {vdd} 2n {vdd} 2.4n {vneg})
+* Keep 1.0 ns between the 50% points of the word line whatever its edge
+.param wl_edge = 0.4n
+vwl wl 0 pwl(0 {vneg} 1n {vneg} {1n + wl_edge} {vdd} 2n {vdd} {2n + wl_edge} {vneg})
 vbl bl 0 pwl(0 0 0.9n 0 1n 0.1 2.5n 0.1 2.6n 0)
 vbla bla bl 0
 vblba blba bl 0

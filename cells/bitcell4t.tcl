@@ -1,0 +1,219 @@
+# bitcell4t loadless 4T cell
+
+bonsize::drawable bitcell4t {access_w {0.15 1.2} access_l {0.13 5.0} latch_w {0.15 0.6} latch_l {0.13 0.5}}
+
+set sizes [bonsize::params::load bitcell4t $sizesPath]
+
+namespace eval bitcell4t {}
+
+# Straddle the top and bottom edges with the ties and rails, so that rows mirrored about
+# those edges share them. The word line, n-well and ties run to both sides to join the next column.
+proc bitcell4t::draw {sizes} {
+    foreach key {access_w access_l latch_w latch_l} {
+        set value [dict get $sizes $key]
+        if {abs($value / 0.005 - round($value / 0.005)) > 1e-6} {
+            error "$key $value um is not on the 5 nm grid"
+        }
+        set $key $value
+    }
+
+    # Set the SG13G2 rules in use (um)
+    set activeSpace 0.21
+    set polyWidth 0.13
+    set polySpace 0.18
+    set polyEndcap 0.18
+    set polyActive 0.07
+    set cont 0.16
+    set contSpace 0.18
+    set contActive 0.07
+    set contGate 0.11
+    set polyContActive 0.14
+    set metalSpace 0.18
+    set metalEndcap 0.05
+    set wellActive 0.31
+    set wellTie 0.24
+    set tapGate 0.33
+
+    # Magic draws Via1 5 nm larger on each side than the cut it writes
+    set via 0.20
+    set viaEnclosure 0.005
+    set viaEndcap 0.045
+
+    # Set the rail, strap and bitline widths (um)
+    set railHalf 0.11
+    set strapHalf 0.10
+    set bitlineHalf 0.12
+
+    # Size the contact pads
+    set pad [draw::snap [expr {$cont + 2 * $contActive}]]
+    set pitch [draw::snap [expr {$cont + $contSpace}]]
+    set accessPad [expr {max($access_w, $pad)}]
+    set latchPad [expr {max($latch_w, $pad)}]
+
+    # Move contacts away from a gate where the diffusion widens beside it, so that the
+    # wide part keeps the poly-to-diffusion space from the gate's end cap
+    set accessGap [expr {$access_w < $pad ? $polyActive + $contActive : $contGate}]
+    set latchGap [expr {$latch_w < $pad ? $polyActive + $contActive : $contGate}]
+    set accessContacts [expr {max(1, int(floor(($accessPad - 2 * $contActive + $contSpace) / $pitch + 1e-9)))}]
+
+    # Place the columns
+    set edge [expr {$activeSpace / 2}]
+    set xA [draw::snap [expr {$edge + $accessPad / 2}]]
+    set gatePitch [expr {$cont / 2 + $latchGap + $latch_l / 2}]
+    set span [expr {max(4 * $gatePitch, $accessPad + 2 * $polyContActive + $cont)}]
+    set xB [draw::snap [expr {$xA + $span}]]
+    set xMid [draw::snap [expr {($xA + $xB) / 2}]]
+    set width [draw::snap [expr {$xB + $accessPad / 2 + $edge}]]
+    set g1Left [draw::snap [expr {$xA + $gatePitch - $latch_l / 2}]]
+    set g1Right [expr {$g1Left + $latch_l}]
+    set g2Right [draw::snap [expr {$xB - $gatePitch + $latch_l / 2}]]
+    set g2Left [expr {$g2Right - $latch_l}]
+    set accessLeft {}
+    foreach x [list $xA $xB] {
+        lappend accessLeft [draw::snap [expr {$x - $access_w / 2}]]
+    }
+    set contactXs {}
+    for {set i 0} {$i < $accessContacts} {incr i} {
+        lappend contactXs [expr {($i - ($accessContacts - 1) / 2.0) * $pitch}]
+    }
+
+    # Stack the access rows
+    set tieHalf [expr {$pad / 2}]
+    set accessBottom [expr {$tieHalf + $activeSpace}]
+    set yBitline [expr {$accessBottom + $contActive + $cont / 2}]
+    set bitPadBottom [expr {$railHalf + $metalSpace}]
+    set bitPadTop [expr {$yBitline + $via / 2 + $viaEnclosure}]
+    set gateBottom [draw::snap [expr {max($yBitline + $cont / 2 + $accessGap,
+        $bitPadTop + $metalSpace + $strapHalf - $access_l / 2)}]]
+    set gateTop [expr {$gateBottom + $access_l}]
+    set yWord [draw::snap [expr {($gateBottom + $gateTop) / 2}]]
+    set storeBottom [draw::snap [expr {max($gateTop + $accessGap, $yWord + $strapHalf + $metalSpace)}]]
+    set yStore [expr {$storeBottom + $cont / 2}]
+    set accessTop [expr {$storeBottom + $cont + $contActive}]
+
+    # Stack the latch rows
+    set qPadBottom [expr {$accessTop + $polyActive}]
+    set qPadTop [expr {$qPadBottom + $pad}]
+    set wellBottom [expr {$accessTop + $wellActive}]
+    set yLatch [draw::snap [expr {max($wellBottom + $wellActive + $latchPad / 2,
+        $qPadTop + $polySpace + $polyEndcap + $latch_w / 2)}]]
+    set channelBottom [draw::snap [expr {$yLatch - $latch_w / 2}]]
+    set channelTop [expr {$channelBottom + $latch_w}]
+    set routeBottom [expr {$channelTop + $polyEndcap + $polySpace}]
+    set routeTop [expr {$routeBottom + $pad}]
+    set qbContactTop [expr {$routeBottom + $contActive + $cont}]
+    set height [draw::snap [expr {max($routeTop + $polyActive + $tieHalf,
+        $channelTop + $tapGate + $tieHalf,
+        $qbContactTop + $metalSpace + $railHalf)}]]
+    puts [format "bitcell4t: access %s/%s um, latch %s/%s um, cell %.3f x %.3f um" \
+        $access_w $access_l $latch_w $latch_l $width $height]
+
+    # Paint the n-well over the latch and its tie
+    set wellSide [expr {max($wellTie, $wellActive - ($xA - $pad / 2))}]
+    draw::rect nwell -$wellSide $wellBottom [expr {$width + $wellSide}] [expr {$height + $tieHalf + $wellTie}]
+
+    # Paint the substrate tie and vss rail
+    bitcell4t::tie psd psc 0 $width $tieHalf $pitch $cont
+    draw::rect metal1 0 -$railHalf $width $railHalf
+
+    # Paint the n-well tie and vdda rail
+    bitcell4t::tie nsd nsc $height $width $tieHalf $pitch $cont
+    draw::rect metal1 0 [expr {$height - $railHalf}] $width [expr {$height + $railHalf}]
+
+    # Paint the access diffusions, widened at their contacts when narrow
+    foreach x [list $xA $xB] left $accessLeft {
+        draw::rect ndiff $left $accessBottom [expr {$left + $access_w}] $accessTop
+        if {$access_w < $pad} {
+            draw::rect ndiff [expr {$x - $pad / 2}] $accessBottom [expr {$x + $pad / 2}] \
+                [expr {$yBitline + $cont / 2 + $contActive}]
+            draw::rect ndiff [expr {$x - $pad / 2}] [expr {$storeBottom - $contActive}] \
+                [expr {$x + $pad / 2}] $accessTop
+        }
+    }
+
+    # Run the word-line poly and strap
+    set polyLeft [expr {min(0, [lindex $accessLeft 0] - $polyEndcap)}]
+    set polyRight [expr {max($width, [lindex $accessLeft 1] + $access_w + $polyEndcap)}]
+    draw::rect poly $polyLeft $gateBottom $polyRight $gateTop
+    draw::rect poly [expr {$xMid - $pad / 2}] [expr {$yWord - $pad / 2}] \
+        [expr {$xMid + $pad / 2}] [expr {$yWord + $pad / 2}]
+    draw::cut pc $xMid $yWord $cont
+    draw::rect metal1 0 [expr {$yWord - $strapHalf}] $width [expr {$yWord + $strapHalf}]
+
+    # Contact the bitlines and storage nodes
+    set contactsHalf [expr {[lindex $contactXs end] + $cont / 2}]
+    set bitPadHalf [expr {max($via / 2 + $viaEndcap, $contactsHalf + $metalEndcap)}]
+    foreach x [list $xA $xB] {
+        foreach offset $contactXs {
+            draw::cut ndc [expr {$x + $offset}] $yBitline $cont
+            draw::cut ndc [expr {$x + $offset}] $yStore $cont
+        }
+        draw::rect metal1 [expr {$x - $bitPadHalf}] $bitPadBottom [expr {$x + $bitPadHalf}] $bitPadTop
+        draw::cut via1 $x $yBitline $via
+        draw::rect metal1 [expr {$x - $contactsHalf - $metalEndcap}] $storeBottom \
+            [expr {$x + $contactsHalf + $metalEndcap}] [expr {$storeBottom + $cont}]
+    }
+
+    # Paint the latch diffusion, widened at its contacts when narrow
+    draw::rect pdiff [expr {$xA - $pad / 2}] $channelBottom [expr {$xB + $pad / 2}] $channelTop
+    if {$latch_w < $pad} {
+        set padBottom [expr {$yLatch - $pad / 2}]
+        set padTop [expr {$yLatch + $pad / 2}]
+        set inset [expr {$latchGap - $contActive}]
+        draw::rect pdiff [expr {$xA - $pad / 2}] $padBottom [expr {$g1Left - $inset}] $padTop
+        draw::rect pdiff [expr {$g1Right + $inset}] $padBottom [expr {$g2Left - $inset}] $padTop
+        draw::rect pdiff [expr {$g2Right + $inset}] $padBottom [expr {$xB + $pad / 2}] $padTop
+    }
+    foreach x [list $xA $xMid $xB] {
+        draw::cut pdc $x $yLatch $cont
+    }
+
+    # Route the q-side load gate over the latch to qb
+    draw::rect poly $g1Left [expr {$channelBottom - $polyEndcap}] $g1Right [expr {$routeBottom + $polyWidth}]
+    draw::rect poly $g1Left $routeBottom [expr {$xB + $pad / 2}] [expr {$routeBottom + $polyWidth}]
+    draw::rect poly [expr {$xB - $pad / 2}] $routeBottom [expr {$xB + $pad / 2}] $routeTop
+    draw::cut pc $xB [expr {$routeBottom + $pad / 2}] $cont
+
+    # Route the qb-side load gate under the latch to q
+    draw::rect poly $g2Left [expr {$qPadTop - $polyWidth}] $g2Right [expr {$channelTop + $polyEndcap}]
+    draw::rect poly [expr {$xA - $pad / 2}] [expr {$qPadTop - $polyWidth}] $g2Right $qPadTop
+    draw::rect poly [expr {$xA - $pad / 2}] $qPadBottom [expr {$xA + $pad / 2}] $qPadTop
+    draw::cut pc $xA [expr {$qPadBottom + $pad / 2}] $cont
+
+    # Join q, qb and the load sources
+    set half [expr {$cont / 2}]
+    draw::rect metal1 [expr {$xA - $half}] $storeBottom [expr {$xA + $half}] [expr {$yLatch + $half + $metalEndcap}]
+    draw::rect metal1 [expr {$xB - $half}] $storeBottom [expr {$xB + $half}] $qbContactTop
+    draw::rect metal1 [expr {$xB - $half - $metalEndcap}] [expr {$qbContactTop - $cont}] \
+        [expr {$xB + $half + $metalEndcap}] $qbContactTop
+    draw::rect metal1 [expr {$xMid - $half}] [expr {$yLatch - $half - $metalEndcap}] \
+        [expr {$xMid + $half}] [expr {$height - $railHalf}]
+
+    # Run the bitlines
+    foreach x [list $xA $xB] {
+        draw::rect metal2 [expr {$x - $bitlineHalf}] 0 [expr {$x + $bitlineHalf}] $height
+    }
+
+    # Label the ports
+    draw::pin bl metal2 1 signal [expr {$xA - $bitlineHalf}] 0 [expr {$xA + $bitlineHalf}] $height
+    draw::pin blb metal2 2 signal [expr {$xB - $bitlineHalf}] 0 [expr {$xB + $bitlineHalf}] $height
+    draw::pin wl metal1 3 signal 0 [expr {$yWord - $strapHalf}] $width [expr {$yWord + $strapHalf}]
+    draw::pin vdda metal1 4 power 0 [expr {$height - $railHalf}] $width [expr {$height + $railHalf}]
+    draw::pin vss metal1 5 ground 0 -$railHalf $width $railHalf
+
+    # Record the outline for the tiler
+    draw::outline $width $height
+}
+
+# Paint a tie across the cell's width, centred on an edge, with a row of contacts
+proc bitcell4t::tie {diffusion contact y width half pitch cont} {
+    draw::rect $diffusion 0 [expr {$y - $half}] $width [expr {$y + $half}]
+
+    # Keep contacts half a contact space from the sides so that neighbours' rows stay apart
+    set count [expr {int(floor(($width - $pitch) / $pitch + 1e-9)) + 1}]
+    for {set i 0} {$i < $count} {incr i} {
+        draw::cut $contact [expr {$width / 2 + ($i - ($count - 1) / 2.0) * $pitch}] $y $cont
+    }
+}
+
+bitcell4t::draw $sizes

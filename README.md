@@ -1,0 +1,90 @@
+# bonsize
+
+bonsize sizes and builds a low-standby SRAM on IHP SG13G2. The memory uses the loadless four-transistor cell, with a cross-coupled pair of `sg13_lv_pmos` loads and two `sg13_lv_nmos` access devices, and holds its word lines slightly below ground in standby. The negative level cuts the access devices' leakage towards the grounded bitlines, while the same leakage still has to hold each stored-0 node against the off pMOS above it.
+
+bonsize is a Tcl package that runs from `tclsh` and from Magic's console. It reads and writes the parameter file `design/sizes.tcl`, which the hand-drawn Magic leaf cells and their schematics both take their sizes from, and it measures the cell's static margins from the benches' sweeps. The first block is `sram4t_16x16`, a 16-word by 16-bit macro. This release builds its cell, `bitcell4t`, and signs it off on its own.
+
+## Setting up
+
+You need the tools below on `PATH` and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
+
+| Tool | Version used |
+|---|---|
+| ngspice | 45 |
+| Magic | 8.3.629 |
+| KLayout | 0.30.8 |
+| netgen | 1.5.321 |
+| tclsh with tcllib and tcltest | 8.6.16 |
+| signoff | the project's sign-off |
+
+From the repository's root, two commands build and test everything.
+
+    make
+    make test
+
+`make` draws every leaf cell in Magic batch mode with the kit's `.magicrc`, writing `build/mag/CELL.mag` and `build/gds/CELL.gds`, fills the sizes into the schematics (`build/netlist/CELL.spice`) and fills `vneg` into the benches (`build/benches/`). `make test` runs the tcltest suite in `tests/`, which ends with a line `N passed, N failed`.
+
+## Signing off
+
+`signoff` is the project's sign-off, and its verdict is the only one that counts. Run it after `make`:
+
+    signoff run signoff/sram4t.toml
+
+The last line must be `SIGNOFF PASS`. While items stand in `signoff/pending`, the run ends with `SIGNOFF OPEN`, and every open item is printed with its reason. `signoff/sram4t.limits.toml` is an unchanged copy of the locked specification. The cells, benches, the project's own rows and the planted faults are in `signoff/sram4t.toml`.
+
+`.ci/run` is the CI script. It installs the small tools it calls, runs `make`, `make test` and the whole sign-off run, then prints `signoff/pending` and the time each stage took.
+
+## The cell
+
+`bitcell4t` has the ports below, all labelled on metal.
+
+| Port | Function |
+|---|---|
+| `bl`, `blb` | Bitline pair, grounded in standby and held near 0.1 V by the sense amplifier during a read |
+| `wl` | Word line, at `vneg` in standby and at `vdd` during an access |
+| `vdda` | Array supply, the sources and n-well of the pMOS loads |
+| `vss` | Ground and substrate |
+
+The cell ties its own n-well and substrate on its top and bottom edges, so rows mirrored about those edges share the ties. The current sizes are in the table below. They were chosen by hand from the sweep in the study (Hand sweep), and the search will replace them.
+
+| Parameter | Value |
+|---|---|
+| `vneg` | -25 mV |
+| Access nMOS W/L | 0.30 um / 2.50 um |
+| Latch pMOS W/L | 0.15 um / 0.13 um |
+
+## Parameter file
+
+`design/sizes.tcl` holds one line per parameter, `param NAME VALUE UNIT`, with the keys `vneg` (V), `access_w`, `access_l`, `latch_w` and `latch_l` (um). bonsize refuses a file with a missing, unknown or repeated key, a value that is not a number, a wrong unit or any other command, and it refuses `vneg` below -0.33 V, the level at which a deselected access device at 1.32 V would see more than the 1.65 V gate limit. Each drawing script in `cells/` declares the sizes it can draw with `bonsize::drawable`, and bonsize refuses sizes outside that range.
+
+    bin/bonsize check bitcell4t
+    bin/bonsize fill cells/bitcell4t.spice build/netlist/bitcell4t.spice
+
+## Benches
+
+The cell benches are ngspice decks in `benches/`. Until the word-line driver, the write driver and the sense amplifier exist, they drive the cell from ideal sources, and each says so in its title line.
+
+| Bench | Figures | Method |
+|---|---|---|
+| `hold` | `stored0_v` | Word line at `vneg`, bitlines grounded. The written state is followed by a DC sweep of the word line from 0 V to `vneg`, starting from a nodeset at the written state |
+| `snm` | `read_mv`, `svnm_mv`, `sinm_ua` | Word line at `vdd`, bitlines at 0.1 V. Two forcing sweeps give the butterfly and the N-curve, which `bin/bonsize snm` reads |
+| `write` | `w0_ns`, `w1_ns` | A 1.0 ns word-line pulse with 0.4 ns edges. The figure is the time from the word line's 50% rise until the storage nodes cross, and it is printed only if the new state still holds 5 ns after the pulse |
+| `disturb` | `kept_v` | A 1.0 ns read pulse with 0.4 ns edges, on cells that start from the written state and from the settled standby point. The figure is the smallest distance of any storage node from `vdd/2`, on its own side, 5 ns after the pulse |
+
+The word-line edge of 0.4 ns is a requirement on the word-line driver, since a faster edge kicks the stored-0 node over the trip point through the long access gate. The study (Word-line edge) gives the runs behind it.
+
+The macro benches `standby`, `access` and `pattern` come with the macro. The pattern bench will give each of the 16 words its own value, with every column differing from the others, write all 16 words before reading any, then repeat with the complements.
+
+## Repository
+
+| Path | Contents |
+|---|---|
+| `bonsize/` | The Tcl package |
+| `bin/bonsize` | Command-line entry |
+| `design/sizes.tcl` | The chosen sizes and `vneg` |
+| `cells/` | Leaf cell drawings (`CELL.tcl`) and schematics (`CELL.spice`) |
+| `layout/` | The Magic batch driver |
+| `benches/` | ngspice decks and the hand sweep |
+| `signoff/` | Sign-off configuration, the locked limits and the open items |
+| `doc/` | Design review table and study |
+| `tests/` | tcltest suite with its cases and planted faults |
