@@ -36,6 +36,8 @@ test fault-double-width-builds {the patched copy still draws, fills and builds} 
     list [expr {[dict get $sizes access_w] == 2 * [dict get $original access_w]}] \
         [string match "*w=[dict get $sizes access_w]u*" $netlist] \
         [expr {[file size [file join $copy build gds bitcell4t.gds]] > 0}]
+} -cleanup {
+    file delete -force $copy
 } -result {1 1 1}
 
 finish
