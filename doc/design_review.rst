@@ -44,7 +44,7 @@ First review
      - A long access gate couples its channel charge onto the stored-0 node on the word line's rising edge and loses the data in one read.
      - high
      - The ``disturb`` bench and the project's ``read_disturb`` row. The hand sweep found that the chosen cell keeps its data with word-line edges of 0.4 ns and loses it at 0.3 ns and faster (study, Word-line edge). The 0.4 ns edge is now a requirement on the word-line driver.
-     - The ``read_disturb`` row on the extracted cell at every corner and condition. The driver's edge is pending under ``cells:wldriver``, and the device-voltage report under ``bonsize:device_voltage``.
+     - The ``read_disturb`` row on the extracted cell at every corner and condition. The driver's edge is pending under ``cells:wldriver``, the device-voltage report under ``bonsize:device_voltage``, and the written-0 node's dip to -0.66 V under ``study:device_voltage``.
    * - 7
      - Nine pattern runs of the extracted macro do not fit the CI budget.
      - high

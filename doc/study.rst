@@ -213,6 +213,18 @@ A whole ``signoff run signoff/sram4t.toml`` judges the same rows on the netlist 
 
 The extracted stored-0 node sits 36 mV lower than the schematic's. Magic's netlist sets the kit's ``pre_layout=0``, which shortens the pMOS gate overlap that the schematic models add in place of wiring capacitance, and the shorter overlap carries less gate tunnelling current into the stored-0 node. In a one-off ngspice run of the hold operating point on the extracted netlist at SF, 0 C and 1.32 V, not kept in the repository, returning the two pMOS alone to the default ``pre_layout=1`` moved the node from 0.555 V to 0.592 V, while removing the drawn drain and source areas made no difference. The read margin does not move, since those gate currents are picoamperes against read currents of microamperes. The butterfly and the N-curve find the same equilibrium points within 0.003 mV and agree in sign at every condition, in the project's rows ``read_views_agree`` and ``read_views_sign``. The stretch row over 40 mismatch samples at TT gives at least 149 mV.
 
+Device voltages
+~~~~~~~~~~~~~~~
+
+The cell benches print the extremes of the storage nodes. The project's report of gate-to-channel voltages is not built yet, so these come from two runs of the extracted cell at 1.32 V:
+
+::
+
+    signoff sim signoff/sram4t.toml write --at vdd=1.32
+    signoff sim signoff/sram4t.toml disturb --at vdd=1.32
+
+The falling word line at the end of a write pulls the written-0 node to -0.66 V at SS and 85 C (``write.dip_v``). The opposite pMOS, which that node turns on, then has 1.98 V between its gate and its channel at ``vdda``, above the 1.65 V limit of the SG13G2 Process Specification (Sections 2.1 to 2.3). A read lifts the stored-0 node to 1.68 V at SF and 85 C (``disturb.peak0_v``), against 2.20 V on the schematic in the hand sweep. The write case stays open as ``study:device_voltage``.
+
 Not run yet
 -----------
 

@@ -71,6 +71,15 @@ The cell benches are ngspice decks in `benches/`. Until the word-line driver, th
 | `write` | `w0_ns`, `w1_ns` | A 1.0 ns word-line pulse with 0.4 ns edges. The figure is the time from the word line's 50% rise until the storage nodes cross, and it is printed only if the new state still holds 5 ns after the pulse |
 | `disturb` | `kept_v` | A 1.0 ns read pulse with 0.4 ns edges, on cells that start from the written state and from the settled standby point. The figure is the smallest distance of any storage node from `vdd/2`, on its own side, 5 ns after the pulse |
 
+Besides the specification's rows, the project holds the cell to four rows of its own at every corner and condition.
+
+| Row | Figure | Limit |
+|---|---|---|
+| `read_disturb` | `disturb.kept_v` | at least 0.1 V |
+| `hold_sweep_agree` | `hold.sweep_apart_mv`, the stored-0 voltage of the operating point against that of the word-line sweep | at most 5 mV |
+| `read_views_agree` | `snm.points_apart_mv`, the equilibrium points of the butterfly against the zeros of the N-curve | at most 5 mV |
+| `read_views_sign` | `snm.views_agree`, 1 when the butterfly margin and the N-curve voltage margin agree in sign | at least 1 |
+
 The word-line edge of 0.4 ns is a requirement on the word-line driver, since a faster edge kicks the stored-0 node over the trip point through the long access gate. The study (Word-line edge) gives the runs behind it.
 
 The macro benches `standby`, `access` and `pattern` come with the macro. The pattern bench will give each of the 16 words its own value, with every column differing from the others, write all 16 words before reading any, then repeat with the complements.
