@@ -150,6 +150,13 @@ proc bonsize::params::ranges {cell {cells {}}} {
 proc bonsize::params::check {sizes cell {cells {}}} {
     variable vnegFloor
     variable vnegCeiling
+    # Refuse values that are not numbers, since NaN passes every comparison
+    dict for {key value} $sizes {
+        if {![string is double -strict $value] || [string match -nocase *nan* $value]} {
+            error "$key is '$value', not a number"
+        }
+    }
+
     set vneg [dict get $sizes vneg]
     if {$vneg < $vnegFloor} {
         error "vneg $vneg V is below the $vnegFloor V floor that the 1.65 V gate limit sets at 1.32 V"

@@ -91,6 +91,10 @@ test check-vneg-zero {vneg at 0 V passes} -body {
     dict get [bonsize::params::check [sizes vneg 0.0] stubcell $stubs] vneg
 } -result 0.0
 
+test check-nan {NaN for vneg from anywhere but the file fails} -body {
+    bonsize::params::check [sizes vneg NaN] stubcell $stubs
+} -returnCodes error -result {vneg is 'NaN', not a number}
+
 # Check the drawable ranges
 
 test check-below-range {access_w just below the stub's 0.15 um fails} -body {
