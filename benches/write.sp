@@ -6,7 +6,7 @@ xw1 bl1 blb1 wl vdda 0 bitcell4t
 vdda vdda 0 {vdd}
 * Keep 1.0 ns between the 50% points of the word line whatever its edge
 .param wl_edge = 0.4n
-vwl wl 0 pwl(0 {vneg} 1.2n {vneg} {1.2n + wl_edge} {vdd} {2.2n} {vdd} {2.2n + wl_edge} {vneg})
+vwl wl 0 pwl(0 {vneg} 1.2n {vneg} {1.2n + wl_edge} {vdd} 2.2n {vdd} {2.2n + wl_edge} {vneg})
 vbl0 bl0 0 0
 vblb0 blb0 0 pwl(0 0 1n 0 1.1n {vdd} 2.7n {vdd} 2.8n 0)
 vbl1 bl1 0 pwl(0 0 1n 0 1.1n {vdd} 2.7n {vdd} 2.8n 0)

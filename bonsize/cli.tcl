@@ -20,17 +20,17 @@ proc bonsize::cli::main {arguments} {
             set handle [open $in r]
             set text [read $handle]
             close $handle
-            set text [bonsize::params::fill $text [bonsize::params::read [Sizes]] $keep]
+            set text [bonsize::params::fill $text [bonsize::params::read [bonsize::params::path]] $keep]
             file mkdir [file dirname $out]
             set handle [open $out w]
             puts -nonewline $handle $text
             close $handle
         }
         check {
-            set sizes [bonsize::params::read [Sizes]]
+            set sizes [bonsize::params::read [bonsize::params::path]]
             foreach cell $arguments {
                 bonsize::params::check $sizes $cell
-                puts "bonsize: $cell can draw the sizes in [Sizes]"
+                puts "bonsize: $cell can draw the sizes in [bonsize::params::path]"
             }
         }
         snm {
@@ -48,15 +48,7 @@ proc bonsize::cli::main {arguments} {
     }
 }
 
-# Find the parameter file, which BONSIZE_SIZES may move for tests
-proc bonsize::cli::Sizes {} {
-    global env
-    if {[info exists env(BONSIZE_SIZES)]} {
-        return $env(BONSIZE_SIZES)
-    }
-    return [file join $bonsize::home design sizes.tcl]
-}
-
+# Find the run folder
 proc bonsize::cli::Folder {arguments} {
     global env
     if {[llength $arguments] > 0} {

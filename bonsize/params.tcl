@@ -25,6 +25,20 @@ proc bonsize::drawable {cell ranges} {
     return $ranges
 }
 
+# Tell whether a value is a number, refusing NaN, which passes every comparison
+proc bonsize::params::IsNumber {value} {
+    return [expr {[string is double -strict $value] && ![string match -nocase *nan* $value]}]
+}
+
+# Give the parameter file, which BONSIZE_SIZES may move for tests and sweeps
+proc bonsize::params::path {} {
+    global env
+    if {[info exists env(BONSIZE_SIZES)] && $env(BONSIZE_SIZES) ne ""} {
+        return [file normalize $env(BONSIZE_SIZES)]
+    }
+    return [file join $bonsize::home design sizes.tcl]
+}
+
 # Read a parameter file into a dict
 proc bonsize::params::read {path} {
     variable keys
@@ -73,7 +87,7 @@ proc bonsize::params::Collect {path varName args} {
     if {[dict exists $found $key]} {
         error "key $key given twice"
     }
-    if {![string is double -strict $value] || [string match -nocase *nan* $value]} {
+    if {![IsNumber $value]} {
         error "$key is '$value', not a number"
     }
     if {$unit ne [dict get $keys $key]} {
@@ -137,8 +151,7 @@ proc bonsize::params::ranges {cell {cells {}}} {
         error "$path: drawable ranges are not a list of KEY {MIN MAX}"
     }
     dict for {key range} $ranges {
-        if {[llength $range] != 2 || ![string is double -strict [lindex $range 0]]
-                || ![string is double -strict [lindex $range 1]] || [string match -nocase *nan* $range]
+        if {[llength $range] != 2 || ![IsNumber [lindex $range 0]] || ![IsNumber [lindex $range 1]]
                 || [lindex $range 0] > [lindex $range 1]} {
             error "$path: drawable range of $key is '$range', not MIN MAX"
         }
@@ -150,9 +163,9 @@ proc bonsize::params::ranges {cell {cells {}}} {
 proc bonsize::params::check {sizes cell {cells {}}} {
     variable vnegFloor
     variable vnegCeiling
-    # Refuse values that are not numbers, since NaN passes every comparison
+    # Refuse values that are not numbers
     dict for {key value} $sizes {
-        if {![string is double -strict $value] || [string match -nocase *nan* $value]} {
+        if {![IsNumber $value]} {
             error "$key is '$value', not a number"
         }
     }
@@ -180,7 +193,7 @@ proc bonsize::params::check {sizes cell {cells {}}} {
 # Read and check the sizes that one cell draws
 proc bonsize::params::load {cell {path {}} {cells {}}} {
     if {$path eq ""} {
-        set path [file join $bonsize::home design sizes.tcl]
+        set path [path]
     }
     return [check [read $path] $cell $cells]
 }

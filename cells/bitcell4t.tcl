@@ -2,7 +2,7 @@
 
 bonsize::drawable bitcell4t {access_w {0.15 1.2} access_l {0.13 5.0} latch_w {0.15 0.6} latch_l {0.13 0.5}}
 
-set sizes [bonsize::params::load bitcell4t $sizesPath]
+set sizes [bonsize::params::load bitcell4t]
 
 namespace eval bitcell4t {}
 

@@ -73,13 +73,9 @@ set failed [catch {
     file delete -force $magPath $gdsPath
     file mkdir [file dirname $magPath] [file dirname $gdsPath]
 
-    # Load the package and find the parameter file
+    # Load the package
     lappend auto_path [file join $root bonsize]
     package require bonsize
-    set sizesPath ""
-    if {[info exists env(BONSIZE_SIZES)] && $env(BONSIZE_SIZES) ne ""} {
-        set sizesPath [file normalize $env(BONSIZE_SIZES)]
-    }
     puts "bonsize: drawing $cell from [file tail $script]"
 
     # Open a new empty cell

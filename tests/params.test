@@ -121,6 +121,25 @@ test check-load {load reads and checks in one step} -body {
     dict get [bonsize::params::load stubcell [case sizes_good.tcl] $stubs] latch_l
 } -result 0.13
 
+test path-default {without BONSIZE_SIZES the parameter file is design/sizes.tcl} -setup {
+    set saved [array get env BONSIZE_SIZES]
+    unset -nocomplain env(BONSIZE_SIZES)
+} -body {
+    bonsize::params::path
+} -cleanup {
+    array set env $saved
+} -result [file join $root design sizes.tcl]
+
+test load-moved {load reads the file that BONSIZE_SIZES names} -setup {
+    set saved [array get env BONSIZE_SIZES]
+    set env(BONSIZE_SIZES) [case sizes_good.tcl]
+} -body {
+    list [bonsize::params::path] [dict get [bonsize::params::load stubcell {} $stubs] latch_l]
+} -cleanup {
+    unset -nocomplain env(BONSIZE_SIZES)
+    array set env $saved
+} -result [list [case sizes_good.tcl] 0.13]
+
 # Read the drawable declarations
 
 test ranges-good {a declaration over several lines reads} -body {
