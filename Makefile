@@ -9,16 +9,18 @@ BENCHES  := hold snm write disturb
 PACKAGE  := $(wildcard bonsize/*.tcl)
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+TABLES   := build/leakage/done
 LAYOUTS  := $(CELLS:%=build/mag/%.mag)
 DECKS    := $(BENCHES:%=build/benches/%.sp)
 
-.PHONY: all netlists layouts benches test signoff clean
+.PHONY: all netlists layouts benches leakage test signoff clean
 
-all: netlists layouts benches
+all: netlists layouts benches leakage
 
 netlists: $(NETLISTS)
 layouts: $(LAYOUTS)
 benches: $(DECKS)
+leakage: $(TABLES)
 
 # Fill the schematic sizes
 build/netlist/%.spice: cells/%.spice $(SIZES) $(PACKAGE)
@@ -27,6 +29,11 @@ build/netlist/%.spice: cells/%.spice $(SIZES) $(PACKAGE)
 # Fill vneg into the benches and leave vdd to signoff
 build/benches/%.sp: benches/%.sp $(SIZES) $(PACKAGE)
 	BONSIZE_SIZES=$(SIZES) $(TCLSH) bin/bonsize fill $< $@ vdd
+
+# Characterise the chosen access and latch devices at the 45 cell conditions
+$(TABLES): $(SIZES) $(PACKAGE)
+	BONSIZE_SIZES=$(SIZES) $(TCLSH) bin/bonsize characterise --tables build/leakage
+	@touch $@
 
 # Draw a leaf cell in Magic batch mode, writing its .mag and GDS
 build/mag/%.mag: cells/%.tcl layout/draw.tcl $(SIZES) $(PACKAGE)

@@ -23,6 +23,7 @@ vblbd blbd bl 0
 .ic v(xa.q)=0 v(xa.qb)={vdd} v(xb.q)={vdd} v(xb.qb)=0
 .nodeset v(xc.q)=0 v(xc.qb)={vdd} v(xd.q)={vdd} v(xd.qb)=0
 
+.options num_threads=1
 .control
 tran 2p 7.5n
 

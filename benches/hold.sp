@@ -13,6 +13,7 @@ vblbb blbb 0 0
 * Start from the written state
 .nodeset v(xa.q)=0 v(xa.qb)={vdd} v(xb.q)={vdd} v(xb.qb)=0
 
+.options num_threads=1
 .control
 * find the operating point
 op

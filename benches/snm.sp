@@ -12,6 +12,7 @@ vblbr blbr 0 0.1
 vq xf.q 0 0
 vqb xr.qb 0 0
 
+.options num_threads=1
 .control
 * take the supply from the operating point, since the control block sees no parameters
 op

@@ -14,6 +14,7 @@ vblb1 blb1 0 0
 
 .ic v(xw0.q)={vdd} v(xw0.qb)=0 v(xw1.q)=0 v(xw1.qb)={vdd}
 
+.options num_threads=1
 .control
 tran 2p 7.6n
 

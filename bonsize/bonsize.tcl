@@ -6,7 +6,7 @@ namespace eval bonsize {
 }
 
 # Load the parts
-foreach part {params ngspice margins sweep cli} {
+foreach part {params ngspice margins sweep leakage balance agree cli} {
     source [file join [file dirname [info script]] $part.tcl]
 }
 

@@ -5,7 +5,31 @@ namespace eval bonsize::cli {
   fill IN OUT [KEEP ...]   fill the parameter file into a netlist or deck; KEEP names placeholders left for signoff
   check CELL ...           check design/sizes.tcl against the cells' drawable ranges
   snm [FOLDER]             print the read margins of an snm run (FOLDER defaults to $SIGNOFF_DIR)
-  help                     this text}
+  characterise [OPTIONS]   write leakage tables of the access and latch devices
+  solve [OPTIONS]          solve the standby state of the cell from the tables
+  knee [OPTIONS]           print the access device's knee at each condition
+  drift [OPTIONS]          print the stored-0 voltage against vneg
+  standby [OPTIONS]        print one bit's vdda current and the ratio of vneg to 0 V word lines
+  agree                    compare the solver with the extracted cell (a signoff bench)
+  help                     this text
+
+Options (each condition option may repeat; the default is all 45 conditions):
+  --corner C --temp T --vdd V    pick conditions
+  --tables DIR                   leakage tables (build/leakage)
+  --device TYPE:W:L              characterise this device (repeat; default: design/sizes.tcl)
+  --workers N                    ngspice runs at a time (default: the number of cores)
+  --kit NAME                     the kit under $PDK_ROOT (ihp-sg13g2)
+  --access NAME --latch NAME     table devices of the cell (default: from design/sizes.tcl)
+  --vneg V                       word-line level (default: design/sizes.tcl)
+  --shift ROLE=V                 threshold shift of access0, access1, latch0 or latch1 (repeat)
+  --bl LEVEL:SHARE,...           bitline levels on the stored-0 side and their shares of the cycle
+  --blb LEVEL:SHARE,...          the same on the stored-1 side
+  --levels V,V,...               word-line levels for drift}
+}
+
+# Run a command from Magic's console or any Tcl shell as on the command line
+proc ::bonsize {args} {
+    bonsize::cli::main $args
 }
 
 proc bonsize::cli::main {arguments} {
@@ -39,6 +63,81 @@ proc bonsize::cli::main {arguments} {
                 puts [format "%s = %.6g" $name $value]
             }
         }
+        characterise {
+            set options [Options $arguments {--corner --temp --vdd --device --tables --workers --kit}]
+            if {[dict exists $options --device]} {
+                set devices [lmap text [dict get $options --device] {Device $text}]
+            } else {
+                set devices [bonsize::leakage::devices [bonsize::params::read [bonsize::params::path]]]
+            }
+            set kit [expr {[dict exists $options --kit] ? [lindex [dict get $options --kit] end] : "ihp-sg13g2"}]
+            bonsize::leakage::characterise [Conditions $options] $devices [Tables $options] \
+                -workers [Workers $options] -kit $kit
+        }
+        solve {
+            set options [Options $arguments {--corner --temp --vdd --tables --access --latch --vneg --shift --bl --blb}]
+            set settings [Settings $options]
+            foreach condition [Conditions $options] {
+                set table [Table $options $condition]
+                set result [bonsize::balance::solve $table [Cell $options] {*}$settings]
+                if {[dict get $result state] eq "held"} {
+                    puts [format "%s: stored0_v = %.5f stored1_v = %.7f idda_a = %.4g" [Place $condition] \
+                        [dict get $result stored0_v] [dict get $result stored1_v] [dict get $result idda_a]]
+                } else {
+                    puts [format "%s: lost, the stored-1 node collapses with the stored-0 node at %.3f V" \
+                        [Place $condition] [dict get $result collapse_v]]
+                }
+            }
+        }
+        knee {
+            set options [Options $arguments {--corner --temp --vdd --tables --access}]
+            set paper [dict get $bonsize::balance::paper knee]
+            foreach condition [Conditions $options] {
+                set knee [bonsize::balance::knee [Table $options $condition] [dict get [Cell $options] access0]]
+                set note [expr {[dict get $knee edge] eq "" ? "" : " (at the [dict get $knee edge] end of the table)"}]
+                puts [format "%s: knee_v = %.3f at %.3g A%s, paper %.1f V at 1.8 V" [Place $condition] \
+                    [dict get $knee knee_v] [dict get $knee current_a] $note $paper]
+            }
+        }
+        drift {
+            set options [Options $arguments {--corner --temp --vdd --tables --access --latch --levels}]
+            set levels {0 -0.01 -0.02 -0.025 -0.03 -0.04 -0.05 -0.075 -0.1 -0.15 -0.2 -0.25 -0.3 -0.33}
+            if {[dict exists $options --levels]} {
+                set levels [split [lindex [dict get $options --levels] end] ,]
+            }
+            set drift [dict get $bonsize::balance::paper drift]
+            set paperVdd [dict get $bonsize::balance::paper vdd]
+            foreach condition [Conditions $options] {
+                set vdd [lindex $condition 2]
+                foreach pair [bonsize::balance::drift [Table $options $condition] [Cell $options] $levels] {
+                    lassign $pair vneg stored0
+                    if {$stored0 eq "lost"} {
+                        puts [format "%s: vneg %.3f V: lost" [Place $condition] $vneg]
+                    } else {
+                        puts [format "%s: vneg %.3f V: stored0_v = %.4f (%.0f%% of vdd), paper %.2f V at %.1f V (%.0f%%)" \
+                            [Place $condition] $vneg $stored0 [expr {100 * $stored0 / $vdd}] $drift $paperVdd \
+                            [expr {100 * $drift / $paperVdd}]]
+                    }
+                }
+            }
+        }
+        standby {
+            set options [Options $arguments {--corner --temp --vdd --tables --access --latch --vneg}]
+            set vneg [dict get [Settings $options] -vneg]
+            foreach condition [Conditions $options] {
+                set standby [bonsize::balance::standby [Table $options $condition] [Cell $options] $vneg]
+                puts [format "%s: idda_a = %.4g at %g V, %.4g at 0 V, ratio = %.4f" [Place $condition] \
+                    [dict get $standby idda_a] $vneg [dict get $standby idda_zero_a] [dict get $standby ratio]]
+            }
+        }
+        agree {
+            if {[llength $arguments] > 0} {
+                error $usage
+            }
+            dict for {name value} [bonsize::agree::run] {
+                puts [format "%s = %.6g" $name $value]
+            }
+        }
         help - "" {
             puts $usage
         }
@@ -58,4 +157,133 @@ proc bonsize::cli::Folder {arguments} {
         error "bonsize: give a run folder or set SIGNOFF_DIR"
     }
     return $env(SIGNOFF_DIR)
+}
+
+# Read --name value pairs; condition, device and shift options may repeat
+proc bonsize::cli::Options {arguments allowed} {
+    variable usage
+    set options {}
+    foreach {name value} $arguments {
+        if {$name ni $allowed} {
+            error "bonsize: unknown option '$name'\n$usage"
+        }
+        if {$value eq ""} {
+            error "bonsize: option $name needs a value"
+        }
+        dict lappend options $name $value
+    }
+    return $options
+}
+
+# Give the {corner temp vdd} conditions that the options pick
+proc bonsize::cli::Conditions {options} {
+    set picked {}
+    foreach condition [bonsize::leakage::conditions] {
+        lassign $condition corner temp vdd
+        set keep 1
+        foreach {name value} [list --corner $corner --temp $temp --vdd $vdd] {
+            if {[dict exists $options $name]} {
+                set match 0
+                foreach wanted [dict get $options $name] {
+                    if {$wanted eq $value || ([string is double -strict $wanted] && [string is double -strict $value]
+                            && $wanted == $value)} {
+                        set match 1
+                    }
+                }
+                set keep [expr {$keep && $match}]
+            }
+        }
+        if {$keep} {
+            lappend picked $condition
+        }
+    }
+    if {[llength $picked] == 0} {
+        error "bonsize: no condition matches [dict filter $options key --corner --temp --vdd]"
+    }
+    return $picked
+}
+
+proc bonsize::cli::Tables {options} {
+    if {[dict exists $options --tables]} {
+        return [lindex [dict get $options --tables] end]
+    }
+    return [file join $bonsize::home build leakage]
+}
+
+proc bonsize::cli::Table {options condition} {
+    return [bonsize::leakage::read [bonsize::leakage::path [Tables $options] {*}$condition]]
+}
+
+proc bonsize::cli::Workers {options} {
+    if {[dict exists $options --workers]} {
+        set workers [lindex [dict get $options --workers] end]
+        if {![string is integer -strict $workers] || $workers < 1} {
+            error "bonsize: --workers needs a whole number of at least 1"
+        }
+        return $workers
+    }
+    if {[catch {exec nproc} cores] || ![string is integer -strict $cores]} {
+        return 1
+    }
+    return $cores
+}
+
+# Read TYPE:W:L
+proc bonsize::cli::Device {text} {
+    set fields [split $text :]
+    if {[llength $fields] != 3} {
+        error "bonsize: device '$text' is not TYPE:W:L"
+    }
+    return [bonsize::leakage::device {*}$fields]
+}
+
+# Give the cell's table devices, from the options or the parameter file
+proc bonsize::cli::Cell {options} {
+    if {[dict exists $options --access] && [dict exists $options --latch]} {
+        return [bonsize::balance::cell [lindex [dict get $options --access] end] [lindex [dict get $options --latch] end]]
+    }
+    lassign [bonsize::leakage::devices [bonsize::params::read [bonsize::params::path]]] access latch
+    foreach {name spec} [list --access $access --latch $latch] {
+        set $name [expr {[dict exists $options $name] ? [lindex [dict get $options $name] end] : [dict get $spec name]}]
+    }
+    return [bonsize::balance::cell ${--access} ${--latch}]
+}
+
+# Give the solver's options: word-line level, shifts and bitline duty
+proc bonsize::cli::Settings {options} {
+    if {[dict exists $options --vneg]} {
+        set vneg [lindex [dict get $options --vneg] end]
+    } else {
+        set vneg [dict get [bonsize::params::read [bonsize::params::path]] vneg]
+    }
+    set settings [dict create -vneg $vneg]
+    if {[dict exists $options --shift]} {
+        set shifts {}
+        foreach text [dict get $options --shift] {
+            if {![regexp {^(\w+)=(\S+)$} $text -> role value]} {
+                error "bonsize: shift '$text' is not ROLE=V"
+            }
+            dict set shifts $role $value
+        }
+        dict set settings -shifts $shifts
+    }
+    foreach name {--bl --blb} {
+        if {[dict exists $options $name]} {
+            set pairs {}
+            foreach text [split [lindex [dict get $options $name] end] ,] {
+                set pair [split $text :]
+                if {[llength $pair] != 2} {
+                    error "bonsize: bitline level '$text' is not LEVEL:SHARE"
+                }
+                lappend pairs $pair
+            }
+            dict set settings [string range $name 1 end] $pairs
+        }
+    }
+    return $settings
+}
+
+proc bonsize::cli::Place {condition} {
+    lassign $condition corner temp vdd
+    return "$corner $temp C $vdd V"
 }

@@ -1,13 +1,51 @@
 # ngspice runner
 
 namespace eval bonsize::ngspice {
-    namespace export header run pool figures
+    namespace export header run pool figures corners
     variable program ngspice
+    variable kit ihp-sg13g2
+}
+
+# Give the kit's ngspice folder, failing where the kit is not installed
+proc bonsize::ngspice::Models {} {
+    global env
+    variable kit
+    if {![info exists env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set folder [file join $env(PDK_ROOT) $kit libs.tech ngspice]
+    if {![file isdirectory $folder]} {
+        error "kit $kit has no ngspice set-up under $env(PDK_ROOT)"
+    }
+    return $folder
+}
+
+# Give the process corners that the kit's cornerMOSlv.lib holds
+proc bonsize::ngspice::corners {} {
+    variable Corners
+    variable kit
+    if {[info exists Corners($kit)]} {
+        return $Corners($kit)
+    }
+    set path [file join [Models] models cornerMOSlv.lib]
+    if {![file readable $path]} {
+        error "$path: the kit's corner library is missing"
+    }
+    set handle [open $path r]
+    set found {}
+    foreach line [split [read $handle] \n] {
+        if {[regexp -nocase {^\.lib\s+mos_(\w+)\s*$} $line -> corner] && ![string match *_* $corner]} {
+            lappend found [string tolower $corner]
+        }
+    }
+    close $handle
+    set Corners($kit) $found
+    return $found
 }
 
 # Give the kit's model section for a process corner
 proc bonsize::ngspice::header {process temp} {
-    if {$process ni {tt ss ff sf fs}} {
+    if {$process ni [corners]} {
         error "unknown process corner '$process'"
     }
     return [join [list \
@@ -18,11 +56,7 @@ proc bonsize::ngspice::header {process temp} {
 
 # Prepare a run folder with the deck and the kit's .spiceinit
 proc bonsize::ngspice::Prepare {deck folder} {
-    global env
-    if {![info exists env(PDK_ROOT)]} {
-        error "PDK_ROOT is not set"
-    }
-    set spiceinit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
+    set spiceinit [file join [Models] .spiceinit]
     if {![file readable $spiceinit]} {
         error "$spiceinit: the kit's .spiceinit is missing"
     }
@@ -35,7 +69,8 @@ proc bonsize::ngspice::Prepare {deck folder} {
 
 proc bonsize::ngspice::Command {folder} {
     variable program
-    return [list env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 $program -b deck.sp]
+    variable kit
+    return [list env PDK=$kit OMP_NUM_THREADS=1 $program -b deck.sp]
 }
 
 # Read 'name = number' lines; an error line or a failed measure fails
@@ -69,9 +104,14 @@ proc bonsize::ngspice::run {deck folder} {
     return [figures $output]
 }
 
-# Run many decks, a few at a time, and return a dict of folder to figures or error
-proc bonsize::ngspice::pool {jobs workers} {
+# Run many decks, a few at a time, and return a dict of folder to figures or
+# error. A given command is called with the results so far after each run, so
+# the caller can work on finished runs while the others go on.
+proc bonsize::ngspice::pool {jobs workers {finished {}}} {
     variable Pool
+    if {![string is integer -strict $workers] || $workers < 1} {
+        error "workers '$workers' is not a whole number of at least 1"
+    }
     set Pool(queue) $jobs
     set Pool(running) 0
     set Pool(results) {}
@@ -90,12 +130,31 @@ proc bonsize::ngspice::pool {jobs workers} {
             incr Pool(running)
         }
         vwait bonsize::ngspice::Pool(running)
+        if {$finished ne ""} {
+            if {[catch {{*}$finished $Pool(results)} message options]} {
+                Stop
+                return -options $options $message
+            }
+        }
         set done [dict size $Pool(results)]
         if {$done % 50 == 0 || $done == $total} {
             puts "ngspice: $done of $total runs done"
         }
     }
     return $Pool(results)
+}
+
+# Stop the runs still going and forget the queue
+proc bonsize::ngspice::Stop {} {
+    variable Pool
+    set Pool(queue) {}
+    foreach name [array names Pool out,*] {
+        set pipe [string range $name 4 end]
+        catch {exec kill {*}[pid $pipe]}
+        catch {close $pipe}
+        unset Pool($name)
+    }
+    set Pool(running) 0
 }
 
 proc bonsize::ngspice::Gather {pipe folder} {

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows the findings of the plan's design review (Design review of the architecture, findings 1 to 10) and the cases of the second review of the plan. For each it gives the failing case, its severity, the fix or the reason there is none, and the test or run that covers it. A covering part that is not built yet is named, and ``signoff/pending`` holds it under the key given.
+This table follows the findings of the plan's design review (Design review of the architecture, findings 1 to 10), the cases of the second review of the plan, and the findings of the plan's two later reviews, Review of the word-line level change (findings 11 to 15) and Review of the read clamp and the separate edges (findings 16 to 20). For each it gives the failing case, its severity, the fix or the reason there is none, and the test or run that covers it. A covering part that is not built yet is named, and ``signoff/pending`` holds it under the key given. The two later reviews did not grade their findings, so the severity of findings 11 to 20 is the project's own reading of each failing case.
 
 First review
 ------------
@@ -19,7 +19,7 @@ First review
      - The leakage solver places the stored-1 node millivolts low where the on pMOS's drain current changes sign within microvolts of ``vdda``, and the stored-0 voltage comes out tens of millivolts high.
      - high
      - Dense drain points near the source, linear interpolation across a sign change or a zero, and the stored-1 node compared with ngspice.
-     - Not built yet. The solver and its tests are pending under ``bonsize:solve`` and ``bonsize:agreement``.
+     - The project row ``solver_agree`` on the extracted cell at all 45 conditions, which prints the stored-1 error beside the stored-0 one (study, Solver against the extracted cell). The tables add points 1 uV to 10 mV from each source, and the solver takes the array current from the latch devices' drain and gate currents, because the on pMOS's source current keeps its sign within a microvolt of ``vdda`` and is linear there (study, Leakage tables). What is still not compared stands under ``bonsize:agreement``.
    * - 2
      - The ``vneg`` window that meets hold at SF, 0 C and 1.32 V and halves the array current at TT is a few millivolts wide.
      - high
@@ -97,3 +97,83 @@ Second review
      - The sizes are fixed on nominal hold, without mismatch or bitline duty.
      - The case holds. 40 mismatch samples of the chosen cell at SF, 0 C and 1.32 V put 31 stored-0 nodes above 0.6 V and lost 4 states (study, Hold with mismatch). The search will rank its candidates on hold with mismatch and with the worst write share on the bitline.
      - ``study:hold_mismatch``, ``study:hold_bitline_duty`` and ``bonsize:search``.
+
+Review of the word-line level change
+------------------------------------
+
+This review and the next apply to a plan that lowers the word line's high level in reads. Nothing of that plan is built yet. The cell benches still drive the cell from ideal sources with 0.4 ns word-line edges, a full-swing word line and read bitlines at 0.1 V, and no bench runs with ``rfmode=1``, so most rows below are open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - With the word line at 0.65 of ``vdd``, a cell with a 0.22/0.40 um latch and a 0.50/3.0 um access device was expected to write in more than 1 ns, or not at all, at SF, 0 C and 1.08 V. A check run wrote in 0.66 ns there and in 0.73 ns at SF, 85 C, so the case does not fail, but the lowered level moves the slowest write from SS, 85 C to SF, 85 C.
+     - low
+     - The word line is lowered in reads only. The driver's clamp is on only during a read, and a write drives the word line to ``vdd``.
+     - The ``write0`` and ``write1`` rows on the extracted cell at all 45 conditions, whose bench drives the word line to ``vdd`` from an ideal source. The driver's write level in the ``wl_level`` row is open under ``cells:wldriver``.
+   * - 12
+     - The kit's devices run the quasi-static charge model unless ``rfmode=1`` is set, while the channel transit time of a 2.5 um to 5 um access gate, 0.5 ns to 2 ns, is close to the 0.4 ns edge. In one read at SF, 85 C and 1.2 V the stored-0 node peaked at 2.07 V with the default model and at 1.52 V with ``rfmode=1``.
+     - high
+     - Every transient figure of the cell and driver benches is also run with ``rfmode=1``, the study records both, and the design keeps the margin of the worse model. Finding 20 makes these runs project rows.
+     - Open under ``bonsize:nqs``. The sign-off runs the extracted netlists with the default model, and no bench sets ``rfmode=1`` yet.
+   * - 13
+     - A row of 32 access gates of about 1.5 um2 each draws about 0.3 pC within a 0.4 ns edge. From a separate ``vwl`` rail with 1 pF to 3 pF the level would droop by 100 mV to 300 mV and stop a write at the lowered level, and a bench with an ideal ``vwl`` source cannot show it.
+     - high
+     - No separate rail. The read level is the ratio of the driver's pull-up to a clamp nMOS, charged from ``vdd``, and it sits lowest at FS, where the read margin is smallest.
+     - Open under ``cells:wldriver``, which brings the ``wl_level`` row on the extracted driver with the real row load.
+   * - 14
+     - A cell whose stored-0 node reaches 0.6 V at the mean plus three standard deviations leaves a bit above 0.6 V in about 29% of 256-bit macros. A cell that loses its state in 1% of samples passes a 40-sample check two times in three, while 92% of its macros lose a bit.
+     - high
+     - The ``hold_mismatch`` row is stated at the most likely failing point four sigma from nominal, which keeps about 99% of macros whole. The solver finds the point, the hold bench applies it as threshold shifts from voltage sources in series with the gates, since the kit's device subcircuits fix ``delvto`` at 0, and 40 fixed-seed samples are a second check.
+     - Open under ``bonsize:hold_mismatch``. The solver takes a threshold shift for each device, checked against ngspice with series gate sources in the test ``agreement-shift``, and the search of the four-sigma point is pending under ``bonsize:search``. The chosen cell already fails the 40 samples at SF, 0 C and 1.32 V (``study:hold_mismatch``).
+   * - 15
+     - At the old rate of 2.1 s of wall time for each bench run on 2 cores, the 40 to 380 runs that the new rows add take the 2-core CI total from 59 minutes to 60 to 72 minutes, past the 60-minute limit.
+     - medium
+     - The CI table uses the rate of the first CI run, 220 cell runs in 21 s on 8 cores, about 0.8 core-seconds each. That puts about 800 cell and driver runs at about 10 minutes on 2 cores. Every issue that adds a stage reports its time on 8 cores and its estimate for 2.
+     - ``.ci/run`` prints the time of each of its stages at the end of every run. No CI run on two cores is recorded, and the rows that the later findings add are not built, so the 2-core column stays open under ``bonsize:ci_budget``.
+
+Review of the read clamp and the separate edges
+-----------------------------------------------
+
+The reviewer checked each finding on the leading probe cell, with a 0.22/0.40 um latch, a 0.60/3.0 um access device and ``vneg`` at -25 mV. The chosen cell in ``design/sizes.tcl`` is still the hand-chosen one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - A read of another word in the same column holds the shared bitline at the input stage's level, and that bitline is the source of the access device on an unselected cell's stored-0 side. At SF, 0 C and 1.32 V the probe cell's stored-0 node sat at 0.42 V with grounded bitlines, at 0.53 V with that bitline at 10 mV and at 0.65 V at 20 mV, and the state was lost at 50 mV. With 0.1 V for 4.8 ns of every 10 ns the node passed 0.6 V after 0.61 ms of back-to-back reads. No row saw it, because every hold bench grounds the bitlines.
+     - high
+     - A project row ``hold_access`` with its own bench, the column in use at the shortest cycle, nominally and at four sigma, screened by the solver with leakage weighted by the duty of each bitline level. The bitline level and its time in each cycle are budgets derived from that row, starting at 20 mV for at most 2 ns, and the pre-discharge grounds the bitlines as soon as the latch has resolved. The row takes in the write-share study.
+     - Open under ``bonsize:hold_access``, with the ``bitline_level`` row of the sense amplifier under ``cells:senseamp`` and the early return to ground under ``cells:predischarge``. The write share stands under ``study:hold_bitline_duty`` until the row takes it in. The ``snm`` and ``disturb`` benches still hold the read bitlines at 0.1 V (``bonsize:interim_benches``).
+   * - 17
+     - At SS, 85 C and 1.32 V, a cell of the written row that keeps its 0 had its stored-0 node kicked to 2.18 V on a 0.2 ns rise and pulled to -0.81 V on a 0.2 ns fall, which puts 2.13 V across the opposite pMOS gate. A 2 ns fall still gave -0.42 V (1.74 V), and only a 4 ns fall came down to the 1.65 V limit. The plan asked only for fast write edges, so ``device_voltage`` could never be met.
+     - high
+     - ``wl_edge`` bounds every rising and falling edge of both pulses by ``device_voltage``. The write rise is about 1 ns, which peaked at 1.60 V and wrote in 0.43 ns, or 0.72 ns with ``rfmode=1``, at 85 C and 1.08 V. The falls are slow through the access threshold, and the fall edge and the storage-node capacitance are search variables. The write driver stays on and the pre-discharge off until the word line is below the access threshold, and the driver's selects are held until the word line is down.
+     - Open. The device-voltage report is pending under ``bonsize:device_voltage``, and the extracted cell's written-0 dip to -0.66 V (1.98 V) at SS, 85 C and 1.32 V with the write bench's 0.4 ns edges under ``study:device_voltage``. ``wl_edge`` stands under ``cells:wldriver``, the order at the end of a pulse under ``cells:writedriver`` and ``cells:predischarge``, and the fall edge and storage-node capacitance under ``bonsize:search``.
+   * - 18
+     - A row of 32 access gates behind a schematic pull-up and clamp rose in 1.7 ns at FF, 0 C and 1.32 V and in 3.3 ns at SS, 85 C and 1.08 V. The edge was 7.1 times the delay of a ten-inverter chain at FS, 85 C and 1.32 V and 4.9 times at SS, so a fixed ``saen`` delay that covers FS puts the access at SS near 5.9 ns against the 5 ns row. The estimate adds a front end of 0.7 ns and a back end of 0.6 ns to the edge.
+     - high
+     - ``saen`` starts from a replica of the read path, and the read pull-up is bias-limited so that the read edge spreads by no more than about 1.3 times. ``dclk`` ends after ``saen`` and the latch time, and the plan states an access budget with the real read edge at SS.
+     - Open. The ``access`` row at SS with the slowest read edge that ``wl_edge`` allows stands under ``sram4t:spec:access``, the replica path under ``cells:pulsegen``, the bias-limited pull-up under ``cells:wldriver``, and ``sense_offset`` at FS, 0 C and 85 C with the real ``saen`` path under ``cells:senseamp``.
+   * - 19
+     - No loss in 40 samples is consistent with a loss in up to 7% of reads (95%, one-sided). A cell that fails one read in a thousand passes 40 samples 96% of the time, while 23% of its macros hold a failing bit. The interim benches kept 0.4 ns edges, at which the plan's own probe lost 12 of 40 samples, so the search would have chosen sizes at an edge already ruled out.
+     - high
+     - ``disturb_mismatch`` is stated at the four-sigma point, from the written state and from settled standby, at the fastest read edge that ``wl_edge`` allows, with 40 samples as a second check. Until the driver exists, the interim benches use 2 ns read edges through a schematic of the pull-up and clamp.
+     - Open under ``bonsize:disturb_mismatch``. The ``read_disturb`` row checks the nominal cell only, and the ``disturb`` and ``write`` benches still use ideal 0.4 ns edges (``bonsize:interim_benches``).
+   * - 20
+     - With ``rfmode=1`` a write at SF, 85 C and 1.08 V took 0.52 ns instead of 0.18 ns, and a 0.70/5.0 um access device would take 0.9 ns to 1.5 ns, so it could miss the 1 ns write rows while CI passed on the default model. A run with ``rfmode=1`` costs 1.85 to 2.2 times as much.
+     - high
+     - The ``_nqs`` twins of ``write0``, ``write1``, ``read_disturb``, ``disturb_mismatch`` and ``device_voltage`` are project rows at 1.08 V and 1.32 V and at 0 C and 85 C of every corner. They run in the search's second and third passes and in CI, and the CI table counts them.
+     - Open under ``bonsize:nqs``, with the search's passes under ``bonsize:search`` and the twins' CI time under ``bonsize:ci_budget``.

@@ -80,6 +80,46 @@ test cli-unknown {an unknown command fails} -body {
     list [lindex $result 0] [lindex [split [lindex $result 1] \n] 0]
 } -result {1 {bonsize: unknown command 'frobnicate'}}
 
+test cli-solve-no-tables {solve fails on a folder without tables} -body {
+    bonsize solve --tables [file join [temporaryDirectory] none] --corner tt --temp 27 --vdd 1.2
+} -match glob -result {1 {*tt_27_1.2.csv: no such leakage table (run 'bonsize characterise')}}
+
+test cli-solve-unknown-option {solve fails on an unknown option} -body {
+    lindex [split [lindex [bonsize solve --frobnicate 1] 1] \n] 0
+} -result {bonsize: unknown option '--frobnicate'}
+
+test cli-solve-no-condition {solve fails when no condition matches} -body {
+    bonsize solve --corner tt --temp 26
+} -result {1 {bonsize: no condition matches --corner tt --temp 26}}
+
+test cli-solve-bad-level {solve fails on a bitline level without its share} -body {
+    bonsize solve --corner tt --temp 27 --vdd 1.2 --bl 0.02
+} -result {1 {bonsize: bitline level '0.02' is not LEVEL:SHARE}}
+
+test cli-solve-bad-shift {solve fails on a shift that is not ROLE=V} -body {
+    bonsize solve --corner tt --temp 27 --vdd 1.2 --shift access0
+} -result {1 {bonsize: shift 'access0' is not ROLE=V}}
+
+test cli-characterise-bad-device {characterise fails on a device that is not TYPE:W:L} -body {
+    bonsize characterise --device nmos:0.3 --corner tt --temp 27 --vdd 1.2
+} -result {1 {bonsize: device 'nmos:0.3' is not TYPE:W:L}}
+
+test cli-characterise-bad-type {characterise fails on a device type other than nmos and pmos} -body {
+    bonsize characterise --device npn:0.3:2.5 --corner tt --temp 27 --vdd 1.2
+} -result {1 {device type 'npn' is neither nmos nor pmos}}
+
+test cli-characterise-workers {characterise fails on zero workers} -body {
+    bonsize characterise --workers 0 --corner tt --temp 27 --vdd 1.2
+} -result {1 {bonsize: --workers needs a whole number of at least 1}}
+
+test cli-characterise-nokit {characterise fails on a kit that is not installed} -body {
+    bonsize characterise --kit nokit --corner tt --temp 27 --vdd 1.2 --tables [file join [temporaryDirectory] nokit]
+} -match glob -result {1 {kit nokit has no ngspice set-up under *}}
+
+test cli-agree-outside-signoff {agree fails outside a signoff run} -body {
+    bonsize agree
+} -result {1 {agree: SIGNOFF_HEADER is not set; run it as a signoff bench}}
+
 # Restore the environment
 unset env(BONSIZE_SIZES)
 array set env $saved

@@ -24,6 +24,7 @@ vblbr blbr 0 0.1
 vq xf.q 0 0
 vqb xr.qb 0 0
 
+.options num_threads=1
 .control
 * sweep q and record qb and the forcing current
 dc vq 0 1.2 1m
