@@ -222,7 +222,8 @@ proc bonsize::cli::Workers {options} {
         }
         return $workers
     }
-    if {[catch {exec nproc} cores] || ![string is integer -strict $cores]} {
+    # Ask nproc without the OpenMP limit, which CI sets to one for ngspice
+    if {[catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} cores] || ![string is integer -strict $cores]} {
         return 1
     }
     return $cores
