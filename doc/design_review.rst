@@ -136,7 +136,7 @@ This review and the next apply to a plan that lowers the word line's high level 
      - At the old rate of 2.1 s of wall time for each bench run on 2 cores, the 40 to 380 runs that the new rows add take the 2-core CI total from 59 minutes to 60 to 72 minutes, past the 60-minute limit.
      - medium
      - The CI table uses the rate of the first CI run, 220 cell runs in 21 s on 8 cores, about 0.8 core-seconds each. That puts about 800 cell and driver runs at about 10 minutes on 2 cores. Every issue that adds a stage reports its time on 8 cores and its estimate for 2.
-     - ``.ci/run`` prints the time of each of its stages at the end of every run. No CI run on two cores is recorded, and the rows that the later findings add are not built, so the 2-core column stays open under ``bonsize:ci_budget``.
+     - ``.ci/run`` prints the time of each of its stages at the end of every run. With the leakage tables and the 45 ``solver`` runs, the whole run took 2 min 56 s on 8 cores and 5 min 53 s pinned to 2 (study, CI time). The rows that the later findings add are not built, so the rest of the 2-core column stays open under ``bonsize:ci_budget``.
 
 Review of the read clamp and the separate edges
 -----------------------------------------------

@@ -32,7 +32,7 @@ From the repository's root, two commands build and test everything.
 
 The last line must be `SIGNOFF PASS`. While items stand in `signoff/pending`, the run ends with `SIGNOFF OPEN`, and every open item is printed with its reason. `signoff/sram4t.limits.toml` is an unchanged copy of the locked specification. The cells, benches, the project's own rows and the planted faults are in `signoff/sram4t.toml`.
 
-`.ci/run` is the CI script. It installs the small tools it calls, runs `make`, `make test` and the whole sign-off run, then prints `signoff/pending` and the time each stage took.
+`.ci/run` is the CI script. It installs the small tools it calls, runs `make` with the leakage tables as a stage of their own, prints the solver's standby estimate, knees and hold voltages from those tables, runs `make test` and the whole sign-off run, then prints `signoff/pending` and the time each stage took. The study (CI time) gives the times of a run on 8 cores and on 2.
 
 ## The cell
 
