@@ -243,11 +243,15 @@ proc bonsize::cli::Cell {options} {
     if {[dict exists $options --access] && [dict exists $options --latch]} {
         return [bonsize::balance::cell [lindex [dict get $options --access] end] [lindex [dict get $options --latch] end]]
     }
-    lassign [bonsize::leakage::devices [bonsize::params::read [bonsize::params::path]]] access latch
-    foreach {name spec} [list --access $access --latch $latch] {
-        set $name [expr {[dict exists $options $name] ? [lindex [dict get $options $name] end] : [dict get $spec name]}]
+    set names [lmap spec [bonsize::leakage::devices [bonsize::params::read [bonsize::params::path]]] {
+        dict get $spec name
+    }]
+    foreach option {--access --latch} index {0 1} {
+        if {[dict exists $options $option]} {
+            lset names $index [lindex [dict get $options $option] end]
+        }
     }
-    return [bonsize::balance::cell ${--access} ${--latch}]
+    return [bonsize::balance::cell {*}$names]
 }
 
 # Give the solver's options: word-line level, shifts and bitline duty

@@ -260,11 +260,7 @@ proc bonsize::leakage::Walk {path type vdd data heads places} {
                 set ok [legal $type $gate $drain $source $vb]
                 foreach head $heads place $places {
                     lassign [lrange $fields $place [expr {$place + 3}]] id ig is ib
-                    set sum [expr {$id + $ig + $is + $ib}]
-                    set largest [expr {max(abs($id), abs($ig), abs($is), abs($ib))}]
-                    if {abs($sum) > 2e-3 * $largest + 1e-14} {
-                        Balanced $path [list $id $ig $is $ib] $gate $drain $source
-                    }
+                    Balanced $path [list $id $ig $is $ib] $gate $drain $source
                     if {$allEqual} {
                         set currents {0 0 0 0}
                     } else {
@@ -389,6 +385,7 @@ proc bonsize::leakage::Characterise {conditions devices folder workers header} {
             if {[lsearch -exact [lmap spec $devices {dict get $spec type}] $type] < 0} {
                 continue
             }
+            ::file delete -force [path $folder $corner $temp $vdd]
             set run [::file join $folder runs [format %s_%s_%s_%s $corner $temp $vdd $type]]
             ::file delete -force [::file join $run table.dat]
             lappend jobs $run [deck $type $devices $corner $temp $vdd $header]

@@ -225,6 +225,15 @@ test balanced-leak {a picoampere left on the gate fails} -body {
     bonsize::leakage::Balanced run.dat {2e-12 1e-12 -2e-12 0} -0.1 1.2 0
 } -returnCodes error -result {run.dat: terminal currents at gate -0.1, drain 1.2, source 0 add up to 1e-12 A, not zero}
 
+# The limit is 2e-3 of the largest current plus 10 fA, 2.01 pA for 1 nA
+test balanced-just-inside {a sum just inside the limit passes} -body {
+    bonsize::leakage::Balanced run.dat {1e-9 2.0e-12 -1e-9 0} 0.5 1.2 0
+} -result {}
+
+test balanced-just-past {a sum just past the limit fails} -body {
+    bonsize::leakage::Balanced run.dat {1e-9 2.02e-12 -1e-9 0} 0.5 1.2 0
+} -returnCodes error -result {run.dat: terminal currents at gate 0.5, drain 1.2, source 0 add up to 2.02e-12 A, not zero}
+
 test converged-clean {a log without a convergence failure passes} -body {
     bonsize::leakage::Converged [case leakage run_clean.txt]
 } -result {}
@@ -392,6 +401,20 @@ test characterise-failed-run {an ngspice run that exits with an error fails, nam
     set bonsize::ngspice::program $saved
     file delete -force $folder
 } -match glob -result {1 {leakage: nmos run at tt, 27 C, 1.2 V failed: * (see */failed/runs/tt_27_1.2_nmos/run.log)} 0}
+
+test characterise-failed-stale {a failed run leaves no table from an earlier run behind} -setup {
+    set folder [file join [temporaryDirectory] stale]
+    file mkdir $folder
+    file copy [case leakage good.csv] [bonsize::leakage::path $folder tt 27 1.2]
+    set saved $bonsize::ngspice::program
+    set bonsize::ngspice::program false
+} -body {
+    set failed [catch {bonsize::leakage::characterise {{tt 27 1.2}} [list $nmos] $folder}]
+    list $failed [file exists [bonsize::leakage::path $folder tt 27 1.2]]
+} -cleanup {
+    set bonsize::ngspice::program $saved
+    file delete -force $folder
+} -result {1 0}
 
 test characterise-no-convergence {a run whose log shows a failed gmin stepping fails} -setup {
     set folder [file join [temporaryDirectory] unconverged]
