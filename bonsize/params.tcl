@@ -5,11 +5,18 @@ namespace eval bonsize::params {
 
     # The keys of design/sizes.tcl and their units
     variable keys {
-        vneg     V
-        access_w um
-        access_l um
-        latch_w  um
-        latch_l  um
+        vneg       V
+        access_w   um
+        access_l   um
+        latch_w    um
+        latch_l    um
+        pullup_w   um
+        pullup_l   um
+        clamp_w    um
+        clamp_l    um
+        read_edge  ns
+        write_rise ns
+        wl_fall    ns
     }
 
     # The access device of a deselected cell sees vdd - vneg across its gate,
@@ -108,7 +115,7 @@ proc bonsize::params::write {path sizes header} {
         if {![dict exists $sizes $key]} {
             error "cannot write $path: missing key $key"
         }
-        lappend lines [format "param %-9s %9s %s" $key [dict get $sizes $key] $unit]
+        lappend lines [format "param %-10s %9s %s" $key [dict get $sizes $key] $unit]
     }
     file mkdir [file dirname $path]
     set handle [open $path w]
@@ -161,12 +168,20 @@ proc bonsize::params::ranges {cell {cells {}}} {
 
 # Check sizes against the gate limit and a cell's drawable ranges
 proc bonsize::params::check {sizes cell {cells {}}} {
+    variable keys
     variable vnegFloor
     variable vnegCeiling
     # Refuse values that are not numbers
     dict for {key value} $sizes {
         if {![IsNumber $value]} {
             error "$key is '$value', not a number"
+        }
+    }
+
+    # Refuse sizes and edges that are not positive
+    foreach {key unit} $keys {
+        if {$unit ne "V" && [dict exists $sizes $key] && [dict get $sizes $key] <= 0} {
+            error "$key is [dict get $sizes $key] $unit, not positive"
         }
     }
 

@@ -95,6 +95,18 @@ test check-nan {NaN for vneg from anywhere but the file fails} -body {
     bonsize::params::check [sizes vneg NaN] stubcell $stubs
 } -returnCodes error -result {vneg is 'NaN', not a number}
 
+test check-edge-zero {a fall time of 0 ns fails} -body {
+    bonsize::params::check [sizes wl_fall 0] stubcell $stubs
+} -returnCodes error -result {wl_fall is 0 ns, not positive}
+
+test check-clamp-negative {a clamp width just below 0 um fails} -body {
+    bonsize::params::check [sizes clamp_w -0.001] stubcell $stubs
+} -returnCodes error -result {clamp_w is -0.001 um, not positive}
+
+test check-edge-small {a read edge just above 0 ns passes} -body {
+    dict get [bonsize::params::check [sizes read_edge 0.001] stubcell $stubs] read_edge
+} -result 0.001
+
 # Check the drawable ranges
 
 test check-below-range {access_w just below the stub's 0.15 um fails} -body {
