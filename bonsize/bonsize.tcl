@@ -6,7 +6,7 @@ namespace eval bonsize {
 }
 
 # Load the parts
-foreach part {params ngspice margins sweep leakage balance agree cli} {
+foreach part {params ngspice margins sweep leakage balance mismatch agree search cli} {
     source [file join [file dirname [info script]] $part.tcl]
 }
 

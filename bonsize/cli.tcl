@@ -11,6 +11,8 @@ namespace eval bonsize::cli {
   drift [OPTIONS]          print the stored-0 voltage against vneg
   standby [OPTIONS]        print one bit's vdda current and the ratio of vneg to 0 V word lines
   agree                    compare the solver with the extracted cell (a signoff bench)
+  search --limit N [OPTIONS]  search sizes, vneg and read path, writing results and design/sizes.tcl
+  screen JOB               pass 1 of the search for one job file (run by search)
   help                     this text
 
 Options (each condition option may repeat; the default is all 45 conditions):
@@ -24,7 +26,10 @@ Options (each condition option may repeat; the default is all 45 conditions):
   --shift ROLE=V                 threshold shift of access0, access1, latch0 or latch1 (repeat)
   --bl LEVEL:SHARE,...           bitline levels on the stored-0 side and their shares of the cycle
   --blb LEVEL:SHARE,...          the same on the stored-1 side
-  --levels V,V,...               word-line levels for drift}
+  --levels V,V,...               word-line levels for drift
+  --grid FILE --limit N          search grid (design/grid.tcl) and its count limit
+  --work DIR --results FILE      search run folder (build/search) and results (results/search.csv)
+  --samples N                    mismatch samples of pass 3 (40)}
 }
 
 # Run a command from Magic's console or any Tcl shell as on the command line
@@ -137,6 +142,25 @@ proc bonsize::cli::main {arguments} {
             dict for {name value} [bonsize::agree::run] {
                 puts [format "%s = %.6g" $name $value]
             }
+        }
+        search {
+            set options [Options $arguments {--grid --limit --work --results --samples --workers}]
+            set settings [list -workers [Workers $options] -command "tclsh bin/bonsize search [join $arguments]"]
+            foreach {option key} {--grid -grid --limit -limit --work -work --results -results --samples -samples} {
+                if {[dict exists $options $option]} {
+                    lappend settings $key [lindex [dict get $options $option] end]
+                }
+            }
+            if {![dict exists $options --limit]} {
+                error "bonsize search: give the count limit with --limit N"
+            }
+            bonsize::search::run {*}$settings
+        }
+        screen {
+            if {[llength $arguments] != 1} {
+                error $usage
+            }
+            bonsize::search::work [lindex $arguments 0]
         }
         help - "" {
             puts $usage

@@ -442,15 +442,32 @@ proc bonsize::leakage::Numbers {path number values} {
     }
 }
 
-# Read one condition's table into a dict of devices, each with a grid per source level
-proc bonsize::leakage::read {path} {
+# Read one condition's table into a dict of devices, each with a grid per source level,
+# keeping only the named devices when names are given
+proc bonsize::leakage::read {path {names {}}} {
     variable columns
     if {![::file readable $path]} {
         error "$path: no such leakage table (run 'bonsize characterise')"
     }
     set handle [open $path r]
-    set text [::read $handle]
-    close $handle
+    if {$names eq ""} {
+        set text [::read $handle]
+        close $handle
+    } else {
+        # Let grep pass only the named devices' lines, which start with the
+        # name, since a search table of many devices takes minutes to split in Tcl
+        set text [gets $handle]\n
+        close $handle
+        set patterns [concat {*}[lmap name $names {list -e $name,}]]
+        if {[catch {exec grep -F {*}$patterns $path} lines]} {
+            set lines ""
+        }
+        foreach line [split $lines \n] {
+            if {[lsearch -exact $names [lindex [split $line ,] 0]] >= 0} {
+                append text $line \n
+            }
+        }
+    }
     set lines [split [string trimright $text \n] \n]
 
     # Find every column by name
@@ -478,6 +495,9 @@ proc bonsize::leakage::read {path} {
         set fields [split $line ,]
         if {[llength $fields] != $width} {
             error "$path: line $number has [llength $fields] fields, expected $width"
+        }
+        if {$names ne "" && [lindex $fields $device] ni $names} {
+            continue
         }
         set here [list [lindex $fields $corner] [lindex $fields $temp_C] [lindex $fields $vdd_V]]
         if {$condition eq ""} {
@@ -519,6 +539,11 @@ proc bonsize::leakage::read {path} {
     }
     if {$condition eq ""} {
         error "$path: the table holds no points"
+    }
+    foreach name $names {
+        if {![info exists known($name)]} {
+            error "$path: the table has no device $name"
+        }
     }
 
     # Build a rectangular grid of each device and source level

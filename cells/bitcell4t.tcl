@@ -1,6 +1,6 @@
 # bitcell4t loadless 4T cell
 
-bonsize::drawable bitcell4t {access_w {0.15 1.2} access_l {0.13 5.0} latch_w {0.15 0.6} latch_l {0.13 0.5}}
+bonsize::drawable bitcell4t {access_w {0.15 3.0} access_l {0.13 5.0} latch_w {0.15 0.6} latch_l {0.13 0.8}}
 
 set sizes [bonsize::params::load bitcell4t]
 
