@@ -1,15 +1,56 @@
-disturb: bitcell4t read pulse from the written state and from settled standby, ideal 0.4 ns word-line edges and bitlines at 0.1 V from ideal sources (word-line driver and sense amplifier not built yet)
+disturb: bitcell4t read pulse from the written state and from settled standby, interim bench with a schematic stand-in of the word-line driver and bitlines at 20 mV from ideal sources, until the word-line driver and sense amplifier are drawn
 
 * xa and xb start written (0 on q, 0 on qb), xc and xd from the standby operating point
 xa bla blba wl vdda 0 bitcell4t
 xb blb blbb wl vdda 0 bitcell4t
 xc blc blbc wl vdda 0 bitcell4t
 xd bld blbd wl vdda 0 bitcell4t
+
+* Load the word line with the rest of the 16-cell row
+xe1 0 0 wl vdda 0 bitcell4t
+xe2 0 0 wl vdda 0 bitcell4t
+xe3 0 0 wl vdda 0 bitcell4t
+xe4 0 0 wl vdda 0 bitcell4t
+xe5 0 0 wl vdda 0 bitcell4t
+xe6 0 0 wl vdda 0 bitcell4t
+xe7 0 0 wl vdda 0 bitcell4t
+xe8 0 0 wl vdda 0 bitcell4t
+xe9 0 0 wl vdda 0 bitcell4t
+xe10 0 0 wl vdda 0 bitcell4t
+xe11 0 0 wl vdda 0 bitcell4t
+xe12 0 0 wl vdda 0 bitcell4t
+
+vdd vdd 0 {vdd}
 vdda vdda 0 {vdd}
-* Keep 1.0 ns between the 50% points of the word line whatever its edge
-.param wl_edge = 0.4n
-vwl wl 0 pwl(0 {vneg} 1n {vneg} {1n + wl_edge} {vdd} 2n {vdd} {2n + wl_edge} {vneg})
-vbl bl 0 pwl(0 0 0.9n 0 1n 0.1 2.5n 0.1 2.6n 0)
+vneg vneg 0 {vneg}
+
+* Drive the word line through the read pull-up against the clamp, with a pull-down to vneg
+* The pull-down is a fixed stand-in of 1.0/0.13 um with its bulk at vneg, as in the driver's isolated
+* p-well. It takes the word line the last step from 0 V to vneg once the clamp has brought it down.
+xpull wl gpull vdd vdd sg13_lv_pmos w={pullup_w}u l={pullup_l}u
+xclamp wl gclamp 0 0 sg13_lv_nmos w={clamp_w}u l={clamp_l}u
+xdown wl gdown vneg vneg sg13_lv_nmos w=1.0u l=0.13u
+
+* Time the pulse from read_edge and wl_fall
+* Scale the gate ramps by 0.5 and 2.2, which brought the loaded word line's edges of the first
+* hand-chosen cell to read_edge and wl_fall at TT, 27 C and 1.2 V. Deck parameters stand in quotes,
+* because make fills every braced name from the parameter file.
+.param start = 1n
+.param rise_ramp = {0.5 * {read_edge} * 1n}
+.param fall_ramp = {2.2 * {wl_fall} * 1n}
+.param fall_start = 'start + 0.1n + rise_ramp + 3n'
+.param down = 'fall_start + fall_ramp + 0.1n'
+.csparam check = 'down + 5n'
+.csparam run_end = 'down + 5.5n'
+
+* Switch the pull-down off and ramp the pull-up and clamp on together, hold, ramp the pull-up off,
+* then switch the clamp off and the pull-down on
+vgclamp gclamp 0 pwl(0 {vneg} 'start + 0.1n' {vneg} 'start + 0.1n + rise_ramp' {vdd} 'down - 0.1n' {vdd} 'down' {vneg})
+vgdown gdown 0 pwl(0 {vdd} 'start' {vdd} 'start + 0.1n' {vneg} 'down - 0.1n' {vneg} 'down' {vdd})
+vgpull gpull 0 pwl(0 {vdd} 'start + 0.1n' {vdd} 'start + 0.1n + rise_ramp' 0 'fall_start' 0 'fall_start + fall_ramp' {vdd})
+
+* Hold the checked cells' bitlines at 20 mV from just before the rise until the word line is down
+vbl bl 0 pwl(0 0 'start - 0.1n' 0 'start' 20m 'down' 20m 'down + 0.1n' 0)
 vbla bla bl 0
 vblba blba bl 0
 vblb blb bl 0
@@ -22,24 +63,47 @@ vblbd blbd bl 0
 * Hold the written state through the operating point, and guide the others to standby
 .ic v(xa.q)=0 v(xa.qb)={vdd} v(xb.q)={vdd} v(xb.qb)=0
 .nodeset v(xc.q)=0 v(xc.qb)={vdd} v(xd.q)={vdd} v(xd.qb)=0
+.nodeset v(xe1.q)=0 v(xe1.qb)={vdd} v(xe2.q)={vdd} v(xe2.qb)=0 v(xe3.q)=0 v(xe3.qb)={vdd}
++ v(xe4.q)={vdd} v(xe4.qb)=0 v(xe5.q)=0 v(xe5.qb)={vdd} v(xe6.q)={vdd} v(xe6.qb)=0
++ v(xe7.q)=0 v(xe7.qb)={vdd} v(xe8.q)={vdd} v(xe8.qb)=0 v(xe9.q)=0 v(xe9.qb)={vdd}
++ v(xe10.q)={vdd} v(xe10.qb)=0 v(xe11.q)=0 v(xe11.qb)={vdd} v(xe12.q)={vdd} v(xe12.qb)=0
+
+* Settle a copy of the pull-up and clamp at the read level, unloaded
+xpullset level 0 vdd vdd sg13_lv_pmos w={pullup_w}u l={pullup_l}u
+xclampset level vdd 0 0 sg13_lv_nmos w={clamp_w}u l={clamp_l}u
 
 .options num_threads=1
 .control
-tran 2p 7.5n
+tran 5p $&run_end
 
 * record where each stored-0 node starts and how high it is kicked
 meas tran start0_c find v(xc.q) at=0.5n
 meas tran start0_d find v(xd.qb) at=0.5n
-meas tran peak_a max v(xa.q)
-meas tran peak_b max v(xb.qb)
-meas tran peak_c max v(xc.q)
-meas tran peak_d max v(xd.qb)
+meas tran peak_a max v(xa.q) from=0.5n
+meas tran peak_b max v(xb.qb) from=0.5n
+meas tran peak_c max v(xc.q) from=0.5n
+meas tran peak_d max v(xd.qb) from=0.5n
 
-* read the state 5 ns after the word line falls
+* time the word line's edges on its own swing from vneg to its highest level
+* The pull-up and clamp may not settle within the hold, so the highest level can lie below the
+* settled read level of the unloaded copy. Both are printed.
+let read_level_v = v(level)[0]
+let low = {vneg}
+meas tran wl_high_v max v(wl) from=0.5n
+let edge10 = low + 0.1 * (wl_high_v - low)
+let edge90 = low + 0.9 * (wl_high_v - low)
+meas tran rise10 when v(wl)=$&edge10 rise=1
+meas tran rise90 when v(wl)=$&edge90 rise=1
+meas tran fall90 when v(wl)=$&edge90 fall=1
+meas tran fall10 when v(wl)=$&edge10 fall=1
+let wl_rise_ns = 1e9 * (rise90 - rise10)
+let wl_fall_ns = 1e9 * (fall10 - fall90)
+print read_level_v
+print wl_rise_ns
+print wl_fall_ns
+
+* read the state 5 ns after the word line is down
 let supply = v(vdda)[0]
-let half = (supply + ({vneg})) / 2
-meas tran wl_fall when v(wl)=$&half fall=1
-let check = wl_fall + 5n
 meas tran s0a find v(xa.q) at=$&check
 meas tran s1a find v(xa.qb) at=$&check
 meas tran s0b find v(xb.qb) at=$&check
@@ -71,5 +135,33 @@ let standby0_v = (start0_c + start0_d + abs(start0_c - start0_d)) / 2
 print kept_v
 print peak0_v
 print standby0_v
+
+* take the largest voltage between any two terminals of the checked cells' devices
+* Each access device spans the word line, its bitline and its node, and each load vdda and both nodes.
+* Leave out the first 0.5 ns, where rfmode=1 devices start from the initial conditions
+* with a glitch of a few femtoseconds that is no voltage across a real device.
+let settled = time gt 0.5e-9
+let device_v = 0
+foreach cell a b c d
+  let node0 = v(x{$cell}.q)
+  let node1 = v(x{$cell}.qb)
+  let line0 = v(bl{$cell})
+  let line1 = v(blb{$cell})
+  let across = vector(9)
+  let across[0] = vecmax(abs(v(wl) - node0) * settled)
+  let across[1] = vecmax(abs(v(wl) - line0) * settled)
+  let across[2] = vecmax(abs(line0 - node0) * settled)
+  let across[3] = vecmax(abs(v(wl) - node1) * settled)
+  let across[4] = vecmax(abs(v(wl) - line1) * settled)
+  let across[5] = vecmax(abs(line1 - node1) * settled)
+  let across[6] = vecmax(abs(node0 - v(vdda)) * settled)
+  let across[7] = vecmax(abs(node1 - v(vdda)) * settled)
+  let across[8] = vecmax(abs(node0 - node1) * settled)
+  let largest = vecmax(across)
+  if largest > device_v
+    let device_v = largest
+  end
+end
+print device_v
 .endc
 .end

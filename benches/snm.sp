@@ -1,23 +1,31 @@
-snm: bitcell4t read butterfly and N-curve, word line at vdd and bitlines held at 0.1 V by ideal sources (sense amplifier input stage not built yet)
+snm: bitcell4t read butterfly and N-curve, interim bench with a schematic stand-in of the word-line driver's read path and bitlines at 20 mV from ideal sources, until the word-line driver and sense amplifier are drawn
 
 * xf has q forced, xr has qb forced
 xf blf blbf wl vdda 0 bitcell4t
 xr blr blbr wl vdda 0 bitcell4t
+vdd vdd 0 {vdd}
 vdda vdda 0 {vdd}
-vwl wl 0 {vdd}
-vblf blf 0 0.1
-vblbf blbf 0 0.1
-vblr blr 0 0.1
-vblbr blbr 0 0.1
+
+* Settle the word line where the read pull-up meets the clamp
+* The rest of the row is left off, since its 28 access gates moved the level by less than 0.1 mV.
+xpull wl 0 vdd vdd sg13_lv_pmos w={pullup_w}u l={pullup_l}u
+xclamp wl vdd 0 0 sg13_lv_nmos w={clamp_w}u l={clamp_l}u
+
+vblf blf 0 20m
+vblbf blbf 0 20m
+vblr blr 0 20m
+vblbr blbr 0 20m
 vq xf.q 0 0
 vqb xr.qb 0 0
 
 .options num_threads=1
 .control
-* take the supply from the operating point, since the control block sees no parameters
+* take the supply and the read level from the operating point, since the control block sees no parameters
 op
 let supply = v(vdda)
 set supply = "$&supply"
+let read_level_v = v(wl)
+print read_level_v
 
 * sweep q and record qb and the forcing current
 dc vq 0 $supply 1m

@@ -656,7 +656,8 @@ proc bonsize::search::Screen {grid folder work workers} {
     dict for {key geometries} $jobs {
         set job [file join $work screen_$key.job]
         set output [file join $work screen_$key.out]
-        set spec [dict create grid $grid folder $folder geometries $geometries output $output]
+        # Give a job only the grid's levels, so that a change of read path or edges keeps pass 1
+        set spec [dict create grid [dict filter $grid key vneg_low vneg_step] folder $folder geometries $geometries output $output]
         lappend outputs $output
 
         # Keep the output of the same job from an earlier run
@@ -912,9 +913,9 @@ proc bonsize::search::Check {candidateName row figure at limit sense} {
 
 # Conditions of the simulated passes, where pass 1 and the study found each row tightest
 namespace eval bonsize::search {
-    variable readConditions {{fs 0 1.08} {fs 85 1.08} {fs 0 1.32}}
-    variable writeConditions {{ss 85 1.08} {sf 85 1.08} {sf 0 1.08} {ss 85 1.32}}
-    variable disturbConditions {{sf 0 1.32} {sf 85 1.2} {ss 85 1.32}}
+    variable readConditions {{fs 0 1.08} {sf 85 1.08} {ff 85 1.08} {ss 85 1.08} {tt 27 1.2}}
+    variable writeConditions {{ss 85 1.08} {sf 85 1.08} {sf 0 1.08} {ss 0 1.32}}
+    variable disturbConditions {{sf 0 1.32} {ss 0 1.32} {ff 85 1.08}}
     variable drawn {pre_layout=0}
 }
 

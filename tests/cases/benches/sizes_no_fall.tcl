@@ -1,0 +1,14 @@
+# bitcell4t sizes without the word-line fall
+# A parameter file that lacks wl_fall, which the disturb and write benches need.
+
+param vneg      -0.025 V
+param access_w     0.30 um
+param access_l     2.50 um
+param latch_w      0.15 um
+param latch_l      0.13 um
+param pullup_w    2.00 um
+param pullup_l    0.80 um
+param clamp_w     0.50 um
+param clamp_l     0.80 um
+param read_edge   2.0 ns
+param write_rise  1.0 ns
