@@ -3,12 +3,13 @@
 
 # Each candidate runs on the schematic in its own copy under build/sweep/, at every
 # corner and condition of the cell rows. The study (Hand sweep) gives the commands.
+# Keys a candidate does not give come from design/sizes.tcl.
 
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] bonsize]
 package require bonsize
 
 if {[llength $argv] < 3} {
-    puts stderr "usage: tclsh benches/hand_sweep.tcl OUT.csv BENCH\[,BENCH\] NAME:VNEG:AW:AL:LW:LL\[:EDGE\] ..."
+    puts stderr "usage: tclsh benches/hand_sweep.tcl OUT.csv BENCH\[,BENCH\] NAME:VNEG:AW:AL:LW:LL\[:READ_EDGE_NS\] ..."
     exit 1
 }
 set candidates [lassign $argv out benches]
@@ -30,23 +31,22 @@ proc standbyDeck {sizes vdd level} {
 foreach candidate $candidates {
     set fields [split $candidate :]
     if {[llength $fields] ni {6 7}} {
-        puts stderr "hand sweep: '$candidate' is not NAME:VNEG:AW:AL:LW:LL\[:EDGE\]"
+        puts stderr "hand sweep: '$candidate' is not NAME:VNEG:AW:AL:LW:LL\[:READ_EDGE_NS\]"
         exit 1
     }
     lassign $fields name vneg access_w access_l latch_w latch_l edge
-    set sizes [dict create vneg $vneg access_w $access_w access_l $access_l latch_w $latch_w latch_l $latch_l]
-    set label [list $name $vneg $access_w $access_l $latch_w $latch_l [expr {$edge eq "" ? 0.4 : $edge}]]
+    set sizes [dict merge [bonsize::params::read [bonsize::params::path]] \
+        [dict create vneg $vneg access_w $access_w access_l $access_l latch_w $latch_w latch_l $latch_l]]
+    if {$edge ne ""} {
+        dict set sizes read_edge $edge
+    }
+    set label [list $name $vneg $access_w $access_l $latch_w $latch_l [dict get $sizes read_edge]]
 
     # Copy the sources and write the candidate's sizes and word-line edge in ns
     set copy [file join $root build sweep $name]
     file mkdir $copy
     exec rsync -a --delete --exclude build --exclude .git $root/ $copy/
     bonsize::params::write [file join $copy design sizes.tcl] $sizes [list "hand sweep candidate $name"]
-    if {$edge ne ""} {
-        foreach deck [glob [file join $copy benches *.sp]] {
-            exec sed -i "s/^\\.param wl_edge = .*/.param wl_edge = ${edge}n/" $deck
-        }
-    }
     exec make -C $copy netlists benches >/dev/null
 
     foreach bench [split $benches ,] {

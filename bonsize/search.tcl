@@ -755,7 +755,7 @@ proc bonsize::search::Sum {misses} {
 }
 
 # Order records: fewer misses first, then smaller misses, then more room for
-# vneg, then less standby current
+# vneg, then less standby current, then the shorter fall
 proc bonsize::search::Rank {a b} {
     if {[Worse $a $b]} {
         return 1
@@ -772,6 +772,11 @@ proc bonsize::search::Rank {a b} {
     set ib [dict get $b idda_a]
     if {$ia ne "" && $ib ne "" && $ia != $ib} {
         return [expr {$ia < $ib ? -1 : 1}]
+    }
+
+    # Prefer the shorter word-line fall, which shortens the cycle
+    if {[dict exists $a wl_fall] && [dict exists $b wl_fall] && [dict get $a wl_fall] != [dict get $b wl_fall]} {
+        return [expr {[dict get $a wl_fall] < [dict get $b wl_fall] ? -1 : 1}]
     }
     return 0
 }

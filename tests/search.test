@@ -116,6 +116,12 @@ test rank-standby {less standby current breaks a tie, in both orders} -body {
     list [bonsize::search::Rank $a $b] [bonsize::search::Rank $b $a]
 } -result {1 -1}
 
+test rank-fall {the shorter fall breaks the last tie, in both orders} -body {
+    set a [dict replace [record a {} 0.005 9e-11] wl_fall 8.0]
+    set b [dict replace [record b {} 0.005 9e-11] wl_fall 4.0]
+    list [bonsize::search::Rank $a $b] [bonsize::search::Rank $b $a]
+} -result {1 -1}
+
 test choose-middle {a geometry's level is the middle of its passing levels} -body {
     set records {}
     foreach vneg {-0.024 -0.030 -0.036} {
