@@ -57,19 +57,8 @@ proc bonsize::params::read {path} {
     close $handle
 
     # Evaluate the file where only 'param' exists
-    set safe [interp create -safe]
-    set found {}
-    interp alias $safe param {} bonsize::params::Collect $path found
-    foreach command [$safe eval {info commands}] {
-        if {$command ni {param rename}} {
-            $safe eval [list rename $command {}]
-        }
-    }
-    $safe eval {rename rename {}}
-    set failed [catch {$safe eval $text} message]
-    interp delete $safe
-    if {$failed} {
-        error "$path: garbled parameter file ($message)"
+    if {[catch {Evaluate $text param [list bonsize::params::Collect $path]} found]} {
+        error "$path: garbled parameter file ($found)"
     }
 
     # Check every key is there
@@ -77,6 +66,26 @@ proc bonsize::params::read {path} {
         if {![dict exists $found $key]} {
             error "$path: missing key $key"
         }
+    }
+    return $found
+}
+
+# Evaluate a file in a safe interpreter where only one command exists, which
+# calls a collector with the name of the dict it fills and the command's words
+proc bonsize::params::Evaluate {text command collector} {
+    set safe [interp create -safe]
+    set found {}
+    interp alias $safe $command {} {*}$collector found
+    foreach name [$safe eval {info commands}] {
+        if {$name ni [list $command rename]} {
+            $safe eval [list rename $name {}]
+        }
+    }
+    $safe eval {rename rename {}}
+    set failed [catch {$safe eval $text} message]
+    interp delete $safe
+    if {$failed} {
+        error $message
     }
     return $found
 }

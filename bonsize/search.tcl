@@ -62,20 +62,9 @@ proc bonsize::search::grid {path} {
     set text [read $handle]
     close $handle
 
-    # Evaluate the file in a safe interpreter
-    set safe [interp create -safe]
-    set found {}
-    interp alias $safe grid {} bonsize::search::Collect found
-    foreach command [$safe eval {info commands}] {
-        if {$command ni {grid rename}} {
-            $safe eval [list rename $command {}]
-        }
-    }
-    $safe eval {rename rename {}}
-    set failed [catch {$safe eval $text} message]
-    interp delete $safe
-    if {$failed} {
-        error "$path: garbled grid file ($message)"
+    # Evaluate the file where only 'grid' exists
+    if {[catch {bonsize::params::Evaluate $text grid bonsize::search::Collect} found]} {
+        error "$path: garbled grid file ($found)"
     }
     foreach {key unit} $keys {
         if {![dict exists $found $key]} {
