@@ -29,6 +29,8 @@ proc bitcell4t::draw {sizes} {
     set contGate 0.11
     set polyContActive 0.14
     set metalSpace 0.18
+    set metalWideSpace 0.22
+    set metalWideRun 1.0
     set metalEndcap 0.05
     set wellActive 0.31
     set wellTie 0.24
@@ -77,17 +79,25 @@ proc bitcell4t::draw {sizes} {
         lappend contactXs [expr {($i - ($accessContacts - 1) / 2.0) * $pitch}]
     }
 
+    # Size the bitline and storage pads, which sit beside the full-width rail and strap.
+    # A pad longer than 1 um beside those wide lines needs the wide-line space of M1.e.
+    set contactsHalf [expr {[lindex $contactXs end] + $cont / 2}]
+    set bitPadHalf [expr {max($via / 2 + $viaEndcap, $contactsHalf + $metalEndcap)}]
+    set storePadHalf [expr {$contactsHalf + $metalEndcap}]
+    set bitPadSpace [expr {2 * $bitPadHalf > $metalWideRun ? $metalWideSpace : $metalSpace}]
+    set storePadSpace [expr {2 * $storePadHalf > $metalWideRun ? $metalWideSpace : $metalSpace}]
+
     # Stack the access rows
     set tieHalf [expr {$pad / 2}]
     set accessBottom [expr {$tieHalf + $activeSpace}]
     set yBitline [expr {$accessBottom + $contActive + $cont / 2}]
-    set bitPadBottom [expr {$railHalf + $metalSpace}]
+    set bitPadBottom [expr {$railHalf + $bitPadSpace}]
     set bitPadTop [expr {$yBitline + $via / 2 + $viaEnclosure}]
     set gateBottom [draw::snap [expr {max($yBitline + $cont / 2 + $accessGap,
-        $bitPadTop + $metalSpace + $strapHalf - $access_l / 2)}]]
+        $bitPadTop + $bitPadSpace + $strapHalf - $access_l / 2)}]]
     set gateTop [expr {$gateBottom + $access_l}]
     set yWord [draw::snap [expr {($gateBottom + $gateTop) / 2}]]
-    set storeBottom [draw::snap [expr {max($gateTop + $accessGap, $yWord + $strapHalf + $metalSpace)}]]
+    set storeBottom [draw::snap [expr {max($gateTop + $accessGap, $yWord + $strapHalf + $storePadSpace)}]]
     set yStore [expr {$storeBottom + $cont / 2}]
     set accessTop [expr {$storeBottom + $cont + $contActive}]
 
@@ -141,8 +151,6 @@ proc bitcell4t::draw {sizes} {
     draw::rect metal1 0 [expr {$yWord - $strapHalf}] $width [expr {$yWord + $strapHalf}]
 
     # Contact the bitlines and storage nodes
-    set contactsHalf [expr {[lindex $contactXs end] + $cont / 2}]
-    set bitPadHalf [expr {max($via / 2 + $viaEndcap, $contactsHalf + $metalEndcap)}]
     foreach x [list $xA $xB] {
         foreach offset $contactXs {
             draw::cut ndc [expr {$x + $offset}] $yBitline $cont
@@ -150,8 +158,8 @@ proc bitcell4t::draw {sizes} {
         }
         draw::rect metal1 [expr {$x - $bitPadHalf}] $bitPadBottom [expr {$x + $bitPadHalf}] $bitPadTop
         draw::cut via1 $x $yBitline $via
-        draw::rect metal1 [expr {$x - $contactsHalf - $metalEndcap}] $storeBottom \
-            [expr {$x + $contactsHalf + $metalEndcap}] [expr {$storeBottom + $cont}]
+        draw::rect metal1 [expr {$x - $storePadHalf}] $storeBottom \
+            [expr {$x + $storePadHalf}] [expr {$storeBottom + $cont}]
     }
 
     # Paint the latch diffusion, widened at its contacts when narrow
