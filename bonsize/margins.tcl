@@ -7,9 +7,14 @@ namespace eval bonsize::margins {
     # Fewest points a forcing sweep may hold
     variable minimumPoints 20
 
-    # Bands within which a curve counts as touching zero, in V and A
+    # Band within which the butterfly's difference counts as touching zero, in V
     variable voltageBand 50e-6
-    variable currentBand 1e-9
+
+    # N-curve band as a share of the curve's largest current, and its floor in A.
+    # Scale the band with the curve, since a read at a low word line leaves a
+    # whole lobe below a nanoampere. The floor is ngspice's default abstol.
+    variable currentShare 1e-6
+    variable currentFloor 1e-12
 }
 
 # Read a wrdata file into columns; every row must hold the same count of numbers
@@ -169,9 +174,7 @@ proc bonsize::margins::butterfly {forward backward} {
     variable voltageBand
     set zeros [Zeros $difference $voltageBand]
     set count [llength $zeros]
-    if {$count != 1 && $count != 3} {
-        error "the transfer curves cross $count times, not once or three times"
-    }
+    Count "the transfer curves cross" $count
     set crossings {}
     foreach u $zeros {
         set v [Interpolate $one $u]
@@ -183,14 +186,33 @@ proc bonsize::margins::butterfly {forward backward} {
         return [dict create lobes {} margin 0.0 crossings $crossings]
     }
 
-    # Take each lobe between neighbouring crossings, away from the wings outside them
-    lassign $zeros first middle last
+    # Check that a third stable point holds no data
+    #
+    # Five crossings at a high word line put a third stable point between the
+    # data states, with both nodes part way down. Fail when it sits in the outer
+    # quarter next to a data state, since a wiggle there leaves no lobe to measure.
+    if {$count == 5} {
+        set first [lindex $zeros 0]
+        set last [lindex $zeros end]
+        set quarter [expr {($last - $first) / 4.0}]
+        set middle [lindex $zeros 2]
+        if {$middle < $first + $quarter || $middle > $last - $quarter} {
+            lassign [lindex $crossings 2] q qb
+            error [format "the transfer curves cross 5 times with the middle stable point at (%.4g, %.4g) V beside a data state, so the read margin is undefined" $q $qb]
+        }
+    }
+
+    # Take the lobe next to each outer crossing, away from the wings outside them.
+    # Noise that carries a data state past its nearest unstable crossing loses
+    # the data, so the middle lobes of five crossings do not count.
+    lassign [lrange $zeros 0 1] lowStart lowEnd
+    lassign [lrange $zeros end-1 end] highStart highEnd
     set lobes {0.0 0.0}
     foreach point $difference {
         lassign $point u d
-        if {$u > $first && $u < $middle} {
+        if {$u > $lowStart && $u < $lowEnd} {
             lset lobes 0 [expr {max([lindex $lobes 0], abs($d))}]
-        } elseif {$u > $middle && $u < $last} {
+        } elseif {$u > $highStart && $u < $highEnd} {
             lset lobes 1 [expr {max([lindex $lobes 1], abs($d))}]
         }
     }
@@ -200,32 +222,48 @@ proc bonsize::margins::butterfly {forward backward} {
     return [dict create lobes $lobes margin [tcl::mathfunc::min {*}$lobes] crossings $crossings]
 }
 
+# Accept one, three or five crossings of a curve
+proc bonsize::margins::Count {curve count} {
+    if {$count % 2 == 0} {
+        error "$curve $count times, not once or three times"
+    }
+    if {$count > 5} {
+        error "$curve $count times, more than the five of a cell with a stable middle point"
+    }
+}
+
 # Static voltage and current margins from the N-curve, given {v i} with i into the node
 proc bonsize::margins::ncurve {points} {
-    variable currentBand
-    set zeros [Zeros $points $currentBand]
-    set count [llength $zeros]
-    if {$count != 1 && $count != 3} {
-        error "the N-curve crosses zero $count times, not once or three times"
+    variable currentShare
+    variable currentFloor
+
+    # Scale the band to the largest current
+    set peak 0.0
+    foreach point $points {
+        set peak [expr {max($peak, abs([lindex $point 1]))}]
     }
+    set zeros [Zeros $points [expr {max($currentFloor, $currentShare * $peak)}]]
+    set count [llength $zeros]
+    Count "the N-curve crosses zero" $count
     if {$count == 1} {
         return [dict create zeros $zeros voltage 0.0 current 0.0]
     }
-    lassign $zeros a b c
 
-    # Take the peak current of each lobe
+    # Take the peak current of the lobe next to each outer zero
+    lassign [lrange $zeros 0 1] lowStart lowEnd
+    lassign [lrange $zeros end-1 end] highStart highEnd
     set rise 0.0
     set fall 0.0
     foreach point $points {
         lassign $point v i
-        if {$v > $a && $v < $b} {
+        if {$v > $lowStart && $v < $lowEnd} {
             set rise [expr {max($rise, $i)}]
-        } elseif {$v > $b && $v < $c} {
+        } elseif {$v > $highStart && $v < $highEnd} {
             set fall [expr {max($fall, -$i)}]
         }
     }
     return [dict create zeros $zeros \
-        voltage [expr {min($b - $a, $c - $b)}] \
+        voltage [expr {min($lowEnd - $lowStart, $highEnd - $highStart)}] \
         current [expr {min($rise, $fall)}]]
 }
 

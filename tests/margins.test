@@ -77,6 +77,56 @@ test butterfly-no-overlap {curves on separate spans fail} -body {
     bonsize::margins::butterfly {{0.0 1.2} {0.1 1.1}} {{0.0 -5.0} {0.1 -5.1}}
 } -returnCodes error -result {the two transfer curves do not overlap}
 
+# Round a list of sizes in V to 10 uV, given in mV
+proc millivolts {values} {
+    lmap value $values {expr {round($value * 1e5) / 100.0}}
+}
+
+# Read the butterfly of a run folder as forward and backward curves
+proc curves {folder} {
+    set forward [lmap row [bonsize::margins::sweep [case $folder snm_forward.dat] 4] {lrange $row 0 1}]
+    list $forward [bonsize::margins::sweep [case $folder snm_backward.dat] 2]
+}
+
+# Real butterfly with five crossings
+#
+# margins_five_uneven is an snm run at tt, 27 C and 1.2 V of a cell with
+# 0.4/2.0 um access and 0.15/0.40 um latch devices, the clamp at 0.33 um for a
+# word line at 0.840 V, and xpb widened to 0.153 um. The curves cross at q near
+# 32, 79, 209, 527 and 636 mV. The middle crossing is a third stable point with
+# both nodes part way down, and the lobes beside it hold 6.88 mV and 10.84 mV.
+# Each data state keeps the lobe next to it, 7.20 mV for q low and 2.38 mV for
+# q high, so the margin is 2.38 mV. Swapping the sweeps mirrors the plot.
+
+test butterfly-five-uneven {five crossings give the lobes next to the data states} -body {
+    set square [bonsize::margins::butterfly {*}[curves margins_five_uneven]]
+    list [millivolts [dict get $square margin]] [millivolts [dict get $square lobes]] \
+        [llength [dict get $square crossings]]
+} -result {2.38 {7.2 2.38} 5}
+
+test butterfly-five-swapped {swapped sweeps with five crossings swap the lobes} -body {
+    lassign [curves margins_five_uneven] forward backward
+    set square [bonsize::margins::butterfly $backward $forward]
+    list [millivolts [dict get $square margin]] [millivolts [dict get $square lobes]] \
+        [llength [dict get $square crossings]]
+} -result {2.38 {2.38 7.2} 5}
+
+# A wiggle beside a data state
+#
+# The backward inverter gives q = 1.2 V - 0.25 qb up to qb = 0.4 V, falls in a
+# straight line to 0.1 V at 0.7 V and holds 0.1 V above it. The forward one
+# holds 1.1 V up to 0.5 V, falls to 0.4 V at 0.7 V, holds 0.4 V to 1.05 V and
+# then wiggles through 0.38, 0.32, 0.18, 0.12 and 0.1 V every 25 mV. The curves
+# cross at (0.1, 1.1), (0.6625, 0.53125), (1.1125, 0.35), (1.1375, 0.25) and
+# (1.1625, 0.15). The stable point at (1.1125, 0.35) holds the same data as
+# (1.1625, 0.15), so no lobe separates the states and the margin is undefined.
+
+test butterfly-wiggle {a stable point beside a data state fails} -body {
+    bonsize::margins::butterfly \
+        {{0.0 1.1} {0.5 1.1} {0.7 0.4} {1.05 0.4} {1.1 0.38} {1.125 0.32} {1.15 0.18} {1.175 0.12} {1.2 0.1}} \
+        {{0.0 1.2} {0.4 1.1} {0.7 0.1} {1.2 0.1}}
+} -returnCodes error -result {the transfer curves cross 5 times with the middle stable point at (1.113, 0.35) V beside a data state, so the read margin is undefined}
+
 # N-curve with hand-worked margins
 #
 # The current into the node, sampled every 100 mV from 0 V, is
@@ -132,6 +182,66 @@ test ncurve-one-zero {a current that rises through zero once has one zero and no
 test ncurve-two-zeros {a curve with two zeros fails} -body {
     bonsize::margins::ncurve [ncurve {-10 -5 5 15 25 15 5 -5 -15 -25 -30 -35 -40}]
 } -returnCodes error -result {the N-curve crosses zero 2 times, not once or three times}
+
+# N-curve with a lobe below a nanoampere
+#
+# At a low word line the access device holds the low node with a current of
+# a few hundred picoamperes, while the other lobe still carries microamperes.
+# The current, sampled every 100 mV from 0 V, is
+#   -0.4 0.4 0.8 0.4 -0.4 nA, then -8 -16 -24 -12 -4 4 12 20 uA
+# The zeros fall midway between samples, at 0.05 V, 0.35 V and 0.95 V. The
+# lobes are 0.3 V and 0.6 V wide and peak at 0.8 nA and -24 uA, so the voltage
+# margin is 0.3 V and the current margin 0.8 nA. The mirrored curve puts the
+# weak lobe last and must give the same margins.
+
+set weakCurrents {-0.0004 0.0004 0.0008 0.0004 -0.0004 -8 -16 -24 -12 -4 4 12 20}
+
+test ncurve-weak-lobe {a lobe of 0.8 nA beside one of 24 uA keeps its zeros} -body {
+    set curve [bonsize::margins::ncurve [ncurve $weakCurrents]]
+    list [rounded [dict get $curve zeros]] [rounded [dict get $curve voltage]] \
+        [rounded [dict get $curve current] 1e12]
+} -result {{0.05 0.35 0.95} 0.3 8e-10}
+
+test ncurve-weak-lobe-mirrored {the weak lobe last gives the same margins} -body {
+    set curve [bonsize::margins::ncurve [ncurve $weakCurrents 1]]
+    list [rounded [dict get $curve zeros]] [rounded [dict get $curve voltage]] \
+        [rounded [dict get $curve current] 1e12]
+} -result {{0.25 0.85 1.15} 0.3 8e-10}
+
+# Samples of 5 pA either side of zero beside a 24 uA lobe are solver noise, not
+# a lobe. The curve keeps one falling zero in the noise and the rising one at
+# 0.95 V, so it has no stable low point and fails.
+test ncurve-noise-lobe {a lobe no larger than solver noise does not count} -body {
+    bonsize::margins::ncurve [ncurve {-0.000005 0.000005 -0.000005 0.000005 -0.000005 -8 -16 -24 -12 -4 4 12 20}]
+} -returnCodes error -result {the N-curve crosses zero 2 times, not once or three times}
+
+# N-curve with a stable middle point
+#
+# The current, sampled every 100 mV from 0 V, is
+#   -5 5 -5 -15 -5 5 15 5 -5 -15 -25 -5 5 uA
+# It crosses zero at 0.05, 0.15, 0.45, 0.75 and 1.15 V. The data states sit at
+# 0.05 V and 1.15 V, each held by the lobe next to it, 0.1 V wide with 5 uA and
+# 0.4 V wide with -25 uA. The middle lobes belong to the stable point at 0.45 V
+# and do not count, so the margins are 0.1 V and 5 uA. The mirrored curve puts
+# the narrow, weak lobe last.
+
+set fiveCurrents {-5 5 -5 -15 -5 5 15 5 -5 -15 -25 -5 5}
+
+test ncurve-five {five zeros give the margins of the outer lobes} -body {
+    set curve [bonsize::margins::ncurve [ncurve $fiveCurrents]]
+    list [rounded [dict get $curve zeros]] [rounded [dict get $curve voltage]] \
+        [rounded [dict get $curve current] 1e9]
+} -result {{0.05 0.15 0.45 0.75 1.15} 0.1 5e-6}
+
+test ncurve-five-mirrored {the narrow, weak outer lobe last gives the same margins} -body {
+    set curve [bonsize::margins::ncurve [ncurve $fiveCurrents 1]]
+    list [rounded [dict get $curve zeros]] [rounded [dict get $curve voltage]] \
+        [rounded [dict get $curve current] 1e9]
+} -result {{0.05 0.45 0.75 1.05 1.15} 0.1 5e-6}
+
+test ncurve-seven-zeros {a curve with seven zeros fails} -body {
+    bonsize::margins::ncurve [ncurve {-5 5 -5 5 -5 5 -5 5 15 25 35 45 55}]
+} -returnCodes error -result {the N-curve crosses zero 7 times, more than the five of a cell with a stable middle point}
 
 # Read sweep files
 
@@ -193,6 +303,64 @@ test snm-single {a folder with one equilibrium point gives no margin} -body {
 test snm-mismatch {a butterfly of three crossings with an N-curve of one zero fails} -body {
     bonsize::margins::snm [case snm_mismatch]
 } -returnCodes error -result {the butterfly has 3 equilibrium points and the N-curve 1}
+
+# Real runs of the snm bench
+#
+# Each margins_ folder holds the deck and cell of an ngspice run at tt, 27 C and
+# 1.2 V, with the sweeps thinned to the rows that linear interpolation needs.
+# All use 0.4/2.0 um access devices.
+#
+# | Folder                 | Latch        | xpb width | Clamp   | Word line | Crossings |
+# |------------------------|--------------|-----------|---------|-----------|-----------|
+# | margins_low_read       | 0.15/0.13 um | 0.15 um   | 2.1 um  | 87.3 mV   | 3         |
+# | margins_five_crossings | 0.15/0.40 um | 0.15 um   | 0.33 um | 840 mV    | 5         |
+# | margins_five_uneven    | 0.15/0.40 um | 0.153 um  | 0.33 um | 840 mV    | 5         |
+#
+# At the low word line the access device holds the low node against the off
+# pMOS with at most 0.672 nA, while the other lobe peaks at 19 uA. The N-curve
+# crosses zero at 20.2 mV, 962.1 mV and 1199.99 mV, on the butterfly's points.
+
+test ncurve-low-read {the real N-curve at a low word line has three zeros} -body {
+    set points [lmap row [bonsize::margins::sweep [case margins_low_read snm_forward.dat] 4] {
+        list [lindex $row 0] [expr {-[lindex $row 3]}]
+    }]
+    set curve [bonsize::margins::ncurve $points]
+    list [rounded [dict get $curve zeros] 1e5] [rounded [dict get $curve current] 1e12]
+} -result {{0.02022 0.96213 1.19999} 6.72e-10}
+
+test snm-low-read {a low word line gives the read margin and the weak lobe's current} -body {
+    set figures [bonsize::margins::snm [case margins_low_read]]
+    list [rounded [dict get $figures read_mv] 1e2] [rounded [dict get $figures svnm_mv] 1e2] \
+        [rounded [dict get $figures sinm_ua] 1e6] [expr {[dict get $figures points_apart_mv] < 0.1}] \
+        [dict get $figures views_agree]
+} -result {220.43 237.86 0.000672 1 1}
+
+# The symmetric cell at 840 mV crosses at q near 37, 64, 224, 522 and 637 mV.
+# The outer lobes hold 2.64 mV and the middle ones 9.94 mV, which only bound
+# the stable point at q = qb = 224 mV. The N-curve's outer lobes are 26.9 mV
+# and 115.5 mV wide.
+
+test snm-five-crossings {five crossings give the outer lobes' margins} -body {
+    set figures [bonsize::margins::snm [case margins_five_crossings]]
+    list [rounded [dict get $figures read_mv] 1e2] [rounded [dict get $figures svnm_mv] 1e2] \
+        [rounded [dict get $figures sinm_ua] 1e4] [expr {[dict get $figures points_apart_mv] < 0.1}] \
+        [dict get $figures views_agree]
+} -result {2.64 26.95 0.0795 1 1}
+
+test snm-five-uneven {five uneven crossings give the smaller outer lobe} -body {
+    set figures [bonsize::margins::snm [case margins_five_uneven]]
+    list [rounded [dict get $figures read_mv] 1e2] [rounded [dict get $figures svnm_mv] 1e2] \
+        [rounded [dict get $figures sinm_ua] 1e4] [expr {[dict get $figures points_apart_mv] < 0.1}] \
+        [dict get $figures views_agree]
+} -result {2.38 46.91 0.0718 1 1}
+
+# The sweeps of the double_access_width fault at TT, 85 C and 1.32 V, from the
+# extracted cell with a 3.0/2.0 um access device, as the fault run of the sign-off wrote them
+test snm-five-fault {the doubled-width fault's five crossings give a margin under 80 mV} -body {
+    set figures [bonsize::margins::snm [case margins_five_fault]]
+    list [rounded [dict get $figures read_mv] 1e2] [rounded [dict get $figures svnm_mv] 1e2] \
+        [expr {[dict get $figures read_mv] < 80}] [dict get $figures views_agree]
+} -result {22.25 100.53 1 1}
 
 test snm-no-backward {a folder without the backward sweep fails} -body {
     bonsize::margins::snm [case snm_nobackward]
