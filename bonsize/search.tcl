@@ -3,24 +3,9 @@
 namespace eval bonsize::search {
     namespace export grid count screen run
 
-    # Keys of a grid file, each with its unit
-    variable keys {
-        vneg_low   V
-        vneg_step  V
-        access_w   um
-        access_l   um
-        latch_w    um
-        latch_l    um
-        pullup_w   um
-        pullup_l   um
-        clamp_w    um
-        clamp_l    um
-        read_edge  ns
-        write_rise ns
-        wl_fall    ns
-        survivors  {}
-        confirm    {}
-    }
+    # Keys of a grid file, each with its unit: the vneg walk, the sizes and edges of
+    # the parameter file, and how many candidates go on to passes 2 and 3
+    variable keys [list vneg_low V vneg_step V {*}[lrange $bonsize::params::keys 2 end] survivors {} confirm {}]
 
     # Limits of the specification and of the project's rows
     variable limits {
@@ -152,42 +137,30 @@ proc bonsize::search::Round {vneg} {
 
 # Give every cell geometry of the grid
 proc bonsize::search::geometries {grid} {
-    set found {}
-    foreach aw [dict get $grid access_w] {
-        foreach al [dict get $grid access_l] {
-            foreach lw [dict get $grid latch_w] {
-                foreach ll [dict get $grid latch_l] {
-                    lappend found [dict create access_w $aw access_l $al latch_w $lw latch_l $ll]
-                }
-            }
-        }
-    }
-    return $found
+    return [Product $grid {access_w access_l latch_w latch_l}]
 }
 
-# Give every read path and edge choice of the grid
+# Give every read path of the grid
 proc bonsize::search::drivers {grid} {
-    set found {}
-    foreach pw [dict get $grid pullup_w] {
-        foreach pl [dict get $grid pullup_l] {
-            foreach cw [dict get $grid clamp_w] {
-                foreach cl [dict get $grid clamp_l] {
-                    lappend found [dict create pullup_w $pw pullup_l $pl clamp_w $cw clamp_l $cl]
-                }
-            }
-        }
-    }
-    return $found
+    return [Product $grid {pullup_w pullup_l clamp_w clamp_l}]
 }
 
+# Give every choice of edges of the grid
 proc bonsize::search::edges {grid} {
-    set found {}
-    foreach read [dict get $grid read_edge] {
-        foreach rise [dict get $grid write_rise] {
-            foreach fall [dict get $grid wl_fall] {
-                lappend found [dict create read_edge $read write_rise $rise wl_fall $fall]
+    return [Product $grid {read_edge write_rise wl_fall}]
+}
+
+# Give every combination of the values of some grid keys, the first key varying slowest
+proc bonsize::search::Product {grid keys} {
+    set found [list {}]
+    foreach key $keys {
+        set next {}
+        foreach partial $found {
+            foreach value [dict get $grid $key] {
+                lappend next [dict merge $partial [dict create $key $value]]
             }
         }
+        set found $next
     }
     return $found
 }
@@ -905,9 +878,10 @@ proc bonsize::search::Check {candidateName row figure at limit sense} {
     }
 }
 
-# Conditions of the simulated passes, where pass 1 and the study found each row tightest
+# Conditions of the simulated passes, where pass 1 and the study found each row tightest.
+# The clamped read level rises with the supply, so the read margin is also taken at 85 C and 1.32 V.
 namespace eval bonsize::search {
-    variable readConditions {{fs 0 1.08} {sf 85 1.08} {ff 85 1.08} {ss 85 1.08} {tt 27 1.2}}
+    variable readConditions {{fs 0 1.08} {sf 85 1.08} {ff 85 1.08} {ss 85 1.08} {tt 27 1.2} {ff 85 1.32} {fs 85 1.32}}
     variable writeConditions {{ss 85 1.08} {sf 85 1.08} {sf 0 1.08} {ss 0 1.32}}
     variable disturbConditions {{sf 0 1.32} {ss 0 1.32} {ff 85 1.08}}
     variable drawn {pre_layout=0}
@@ -1396,7 +1370,8 @@ proc bonsize::search::run {args} {
             if {[dict exists $ranks $id]} {
                 set record [dict merge $record [dict get $ranks $id]]
             }
-            lappend screened [Verdict $record [expr {[dict exists $record rank] && [dict get $record rank] <= [llength $survivors]}]]
+            set onward [expr {[dict exists $record rank] && [dict get $record rank] <= [llength $survivors] ? "simulated" : ""}]
+            lappend screened [Verdict $record $onward]
         }
     }
     puts "search: pass 1 decided $levels levels of [llength $summaries] geometries, solving [llength $screened];\
@@ -1411,8 +1386,8 @@ proc bonsize::search::run {args} {
     set confirmed [confirm $best $tables ${-work} ${-workers} ${-samples}]
     set index 0
     set confirmed [lmap record $confirmed {dict merge $record [dict create rank [incr index] decided simulation]}]
-    set simulated [lmap record $simulated {Verdict $record 0}]
-    set confirmed [lmap record $confirmed {Verdict $record 0}]
+    set simulated [lmap record $simulated {Verdict $record [expr {[dict get $record rank] <= [llength $best] ? "confirmed" : ""}]}]
+    set confirmed [lmap record $confirmed {Verdict $record [expr {[dict get $record rank] == 1 ? "chosen" : ""}]}]
     results ${-results} $screened $simulated $confirmed
 
     # Write the chosen point and say what it misses
@@ -1441,17 +1416,20 @@ proc bonsize::search::run {args} {
     return [dict create winner $winner candidates $candidates simulated $simulatedCount share $share seconds $seconds]
 }
 
-proc bonsize::search::Verdict {record chosen} {
+# Label a record chosen, failing, sent on to the next pass or ranked out
+proc bonsize::search::Verdict {record onward} {
     if {[dict exists $record verdict] && [dict get $record verdict] ne ""} {
         return $record
     }
     if {![dict exists $record decided]} {
         dict set record decided solver
     }
-    if {[dict size [dict get $record misses]] > 0} {
+    if {$onward eq "chosen"} {
+        dict set record verdict chosen
+    } elseif {[dict size [dict get $record misses]] > 0} {
         dict set record verdict fails
-    } elseif {$chosen} {
-        dict set record verdict simulated
+    } elseif {$onward ne ""} {
+        dict set record verdict $onward
     } else {
         dict set record verdict ranked_out
     }
