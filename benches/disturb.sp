@@ -33,7 +33,8 @@ xdown wl gdown vneg vneg sg13_lv_nmos w=1.0u l=0.13u
 
 * Time the pulse from read_edge and wl_fall
 * Scale the gate ramps by 0.5 and 2.2, which brought the loaded word line's edges of the first
-* hand-chosen cell to read_edge and wl_fall at TT, 27 C and 1.2 V. Deck parameters stand in quotes,
+* hand-chosen cell to read_edge and wl_fall at TT, 27 C and 1.2 V. The chosen read path rises
+* faster and falls slower with them (study, Device voltages). Deck parameters stand in quotes,
 * because make fills every braced name from the parameter file.
 .param start = 1n
 .param rise_ramp = {0.5 * {read_edge} * 1n}
