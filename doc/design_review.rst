@@ -23,8 +23,8 @@ First review
    * - 2
      - The ``vneg`` window that meets hold at SF, 0 C and 1.32 V and halves the array current at TT is a few millivolts wide.
      - high
-     - The hand sweep stepped ``vneg`` by 2 mV and chose -25 mV for the chosen cell, inside a window of about -23.6 mV to -25.5 mV (study, Word-line level). The search will step by 1 mV.
-     - The ``hold`` row on the extracted cell at every corner and condition. The cell's standby estimate is in the study; the ``standby`` row waits for the macro (``sram4t:spec:standby``). Hold at the ends of the tolerance, with mismatch and with bitline duty are ``study:`` items.
+     - The search bisects each edge of the window to 1 mV and ranks the cells that miss no row by the width of their window. The chosen cell meets hold and the standby ratio from -23 mV to -55 mV, and ``vneg`` sits in the middle at -39 mV (study, Search).
+     - The search run that wrote ``design/sizes.tcl``, and the ``hold`` row on the extracted cell at every corner and condition. The ``standby`` row waits for the macro (``sram4t:spec:standby``). Hold and standby at the ends of the tolerance stand under ``study:vneg_tolerance``.
    * - 3
      - The standby ratio taken from the whole macro's ``vdd`` current counts periphery leakage.
      - high
@@ -33,7 +33,7 @@ First review
    * - 4
      - A diode-connected sink holds the bitlines at 0.36 V to 0.63 V and costs most of the read margin.
      - high
-     - A bitline budget of 0.1 V. The ``snm`` and ``disturb`` benches hold the bitlines at 0.1 V from ideal sources until the sense amplifier exists.
+     - A bitline budget of 0.1 V, since cut to 20 mV by finding 16. The ``snm`` and ``disturb`` benches hold the bitlines at 20 mV from ideal sources until the sense amplifier exists.
      - Not built yet. The sense amplifier and its input-level bench are pending under ``cells:senseamp``.
    * - 5
      - A tapless cell fails leaf LVS and its hold bench floats the wells.
@@ -43,8 +43,8 @@ First review
    * - 6
      - A long access gate couples its channel charge onto the stored-0 node on the word line's rising edge and loses the data in one read.
      - high
-     - The ``disturb`` bench and the project's ``read_disturb`` row. The hand sweep found that the chosen cell keeps its data with word-line edges of 0.4 ns and loses it at 0.3 ns and faster (study, Word-line edge). The 0.4 ns edge is now a requirement on the word-line driver.
-     - The ``read_disturb`` row on the extracted cell at every corner and condition. The driver's edge is pending under ``cells:wldriver``, the device-voltage report under ``bonsize:device_voltage``, and the written-0 node's dip to -0.66 V under ``study:device_voltage``.
+     - The ``disturb`` bench and the project's ``read_disturb`` row. The read edge is 2 ns through a stand-in of the driver's read path, and the search simulates read disturb and the device voltage in its second and third passes.
+     - The ``read_disturb`` row on the extracted cell at every corner and condition, and the search's third pass, in which the chosen cell kept 0.540 V at the four-sigma point with both models (study, Search). The driver's edge is pending under ``cells:wldriver`` and the device-voltage row under ``bonsize:device_voltage``.
    * - 7
      - Nine pattern runs of the extracted macro do not fit the CI budget.
      - high
@@ -58,13 +58,13 @@ First review
    * - 9
      - The double-width fault asks for a width outside the drawable range, and the crashed build counts as no catch.
      - medium
-     - ``bitcell4t`` declares an access width range up to 1.2 um, four times the chosen 0.30 um.
-     - The test ``fault-double-width-builds`` builds the patched copy, and the whole sign-off run plants the fault.
+     - ``bitcell4t`` draws access widths up to 3.0 um, and the search refuses a grid whose largest access width the cell cannot draw twice over.
+     - The test ``fault-double-width-builds`` builds the patched copy, the test ``grid-double`` refuses a grid of 1.55 um, and the whole sign-off run plants the fault on the chosen 1.5 um access device.
    * - 10
      - The 4T area row is likely out of reach with long access gates.
      - medium
-     - None yet. Folded access gates and added storage-node capacitance are still to be tried.
-     - The ``area_4t`` and ``area_6t`` stretch rows. ``bitcell6t`` is pending under ``cells:bitcell6t``.
+     - None yet. The chosen cell is 22.2 um2, larger than the first cell's 12.5 um2, because hold under mismatch needs a wide access device (study, Search). Folded access gates and added storage-node capacitance are not in the search's grid, since ``bitcell4t`` draws neither yet.
+     - The ``area_4t`` and ``area_6t`` stretch rows. ``bitcell6t`` is pending under ``cells:bitcell6t``, and the untried routes under ``study:area_4t``.
 
 Second review
 -------------
@@ -95,13 +95,13 @@ Second review
      - Not built yet (``cells:pulsegen`` and ``cells:wldriver``).
    * - 5
      - The sizes are fixed on nominal hold, without mismatch or bitline duty.
-     - The case holds. 40 mismatch samples of the chosen cell at SF, 0 C and 1.32 V put 31 stored-0 nodes above 0.6 V and lost 4 states (study, Hold with mismatch). The search will rank its candidates on hold with mismatch and with the worst write share on the bitline.
-     - ``study:hold_mismatch``, ``study:hold_bitline_duty`` and ``bonsize:search``.
+     - The case held for the first cell, whose 40 mismatch samples at SF, 0 C and 1.32 V put 31 stored-0 nodes above 0.6 V and lost 4 states (study, Hold with mismatch). The search judges every candidate on hold and ``hold_access`` at the four-sigma point, ``hold_access`` with the bitline at 20 mV for 20% of the cycle and at ``vdd`` for the 15% write share, and confirms the best with 40 samples.
+     - The search run that wrote ``design/sizes.tcl``. The chosen cell holds 0.207 V at four sigma and 0.315 V at four sigma with the column in use, and all 40 samples hold (study, Search). The rows on the extracted cell stand under ``bonsize:hold_mismatch`` and ``bonsize:hold_access``.
 
 Review of the word-line level change
 ------------------------------------
 
-This review and the next apply to a plan that lowers the word line's high level in reads. Nothing of that plan is built yet. The cell benches still drive the cell from ideal sources with 0.4 ns word-line edges, a full-swing word line and read bitlines at 0.1 V, and no bench runs with ``rfmode=1``, so most rows below are open.
+This review and the next apply to a plan that lowers the word line's high level in reads. The read benches now raise the word line through a schematic stand-in of the driver's pull-up and clamp, with bitlines at 20 mV, and the search runs its schematics with both models. The driver itself and the project rows on ``rfmode=1`` are not built, so several rows below stay open.
 
 .. list-table::
    :header-rows: 1
@@ -116,22 +116,22 @@ This review and the next apply to a plan that lowers the word line's high level 
      - With the word line at 0.65 of ``vdd``, a cell with a 0.22/0.40 um latch and a 0.50/3.0 um access device was expected to write in more than 1 ns, or not at all, at SF, 0 C and 1.08 V. A check run wrote in 0.66 ns there and in 0.73 ns at SF, 85 C, so the case does not fail, but the lowered level moves the slowest write from SS, 85 C to SF, 85 C.
      - low
      - The word line is lowered in reads only. The driver's clamp is on only during a read, and a write drives the word line to ``vdd``.
-     - The ``write0`` and ``write1`` rows on the extracted cell at all 45 conditions, whose bench drives the word line to ``vdd`` from an ideal source. The driver's write level in the ``wl_level`` row is open under ``cells:wldriver``.
+     - The ``write0`` and ``write1`` rows on the extracted cell at all 45 conditions, whose bench drives the word line to ``vdd`` from an ideal source with a 1 ns rise. The chosen cell writes in 0.27 ns at SS, 85 C and 1.08 V. The driver's write level in the ``wl_level`` row is open under ``cells:wldriver``.
    * - 12
      - The kit's devices run the quasi-static charge model unless ``rfmode=1`` is set, while the channel transit time of a 2.5 um to 5 um access gate, 0.5 ns to 2 ns, is close to the 0.4 ns edge. In one read at SF, 85 C and 1.2 V the stored-0 node peaked at 2.07 V with the default model and at 1.52 V with ``rfmode=1``.
      - high
      - Every transient figure of the cell and driver benches is also run with ``rfmode=1``, the study records both, and the design keeps the margin of the worse model. Finding 20 makes these runs project rows.
-     - Open under ``bonsize:nqs``. The sign-off runs the extracted netlists with the default model, and no bench sets ``rfmode=1`` yet.
+     - The search's second and third passes run every transient with both models. The chosen cell wrote in 0.245 ns and 0.374 ns and reached 1.614 V and 1.616 V of device voltage on its schematic (study, Search). The sign-off still runs the extracted netlists with the default model only, which stays open under ``bonsize:nqs``.
    * - 13
      - A row of 32 access gates of about 1.5 um2 each draws about 0.3 pC within a 0.4 ns edge. From a separate ``vwl`` rail with 1 pF to 3 pF the level would droop by 100 mV to 300 mV and stop a write at the lowered level, and a bench with an ideal ``vwl`` source cannot show it.
      - high
      - No separate rail. The read level is the ratio of the driver's pull-up to a clamp nMOS, charged from ``vdd``, and it sits lowest at FS, where the read margin is smallest.
-     - Open under ``cells:wldriver``, which brings the ``wl_level`` row on the extracted driver with the real row load.
+     - The ``snm`` and ``disturb`` benches raise the word line through the pull-up and clamp from ``vdd``, and the disturb bench loads it with a 16-cell row. The chosen read path settles at 0.223 V at FS, 0 C and 1.08 V. The ``wl_level`` row on the extracted driver stays open under ``cells:wldriver``.
    * - 14
      - A cell whose stored-0 node reaches 0.6 V at the mean plus three standard deviations leaves a bit above 0.6 V in about 29% of 256-bit macros. A cell that loses its state in 1% of samples passes a 40-sample check two times in three, while 92% of its macros lose a bit.
      - high
      - The ``hold_mismatch`` row is stated at the most likely failing point four sigma from nominal, which keeps about 99% of macros whole. The solver finds the point, the hold bench applies it as threshold shifts from voltage sources in series with the gates, since the kit's device subcircuits fix ``delvto`` at 0, and 40 fixed-seed samples are a second check.
-     - Open under ``bonsize:hold_mismatch``. The solver takes a threshold shift for each device, checked against ngspice with series gate sources in the test ``agreement-shift``, and the search of the four-sigma point is pending under ``bonsize:search``. The chosen cell already fails the 40 samples at SF, 0 C and 1.32 V (``study:hold_mismatch``).
+     - The search finds the four-sigma point on the sphere (tests ``mismatch-linear`` and ``mismatch-quadratic`` against closed forms) and simulates it with series gate sources. For the chosen cell the solver and ngspice gave 0.207 V at SF, 0 C and 1.32 V, and 40 samples all held with a mean plus four standard deviations of 0.179 V (study, Search). The row on the extracted cell stays open under ``bonsize:hold_mismatch``.
    * - 15
      - At the old rate of 2.1 s of wall time for each bench run on 2 cores, the 40 to 380 runs that the new rows add take the 2-core CI total from 59 minutes to 60 to 72 minutes, past the 60-minute limit.
      - medium
@@ -141,7 +141,7 @@ This review and the next apply to a plan that lowers the word line's high level 
 Review of the read clamp and the separate edges
 -----------------------------------------------
 
-The reviewer checked each finding on the leading probe cell, with a 0.22/0.40 um latch, a 0.60/3.0 um access device and ``vneg`` at -25 mV. The chosen cell in ``design/sizes.tcl`` is still the hand-chosen one.
+The reviewer checked each finding on the leading probe cell, with a 0.22/0.40 um latch, a 0.60/3.0 um access device and ``vneg`` at -25 mV. The chosen cell in ``design/sizes.tcl`` now comes from the search, with a 1.5/2.0 um access device, a 0.15/0.40 um latch and ``vneg`` at -39 mV.
 
 .. list-table::
    :header-rows: 1
@@ -156,12 +156,12 @@ The reviewer checked each finding on the leading probe cell, with a 0.22/0.40 um
      - A read of another word in the same column holds the shared bitline at the input stage's level, and that bitline is the source of the access device on an unselected cell's stored-0 side. At SF, 0 C and 1.32 V the probe cell's stored-0 node sat at 0.42 V with grounded bitlines, at 0.53 V with that bitline at 10 mV and at 0.65 V at 20 mV, and the state was lost at 50 mV. With 0.1 V for 4.8 ns of every 10 ns the node passed 0.6 V after 0.61 ms of back-to-back reads. No row saw it, because every hold bench grounds the bitlines.
      - high
      - A project row ``hold_access`` with its own bench, the column in use at the shortest cycle, nominally and at four sigma, screened by the solver with leakage weighted by the duty of each bitline level. The bitline level and its time in each cycle are budgets derived from that row, starting at 20 mV for at most 2 ns, and the pre-discharge grounds the bitlines as soon as the latch has resolved. The row takes in the write-share study.
-     - Open under ``bonsize:hold_access``, with the ``bitline_level`` row of the sense amplifier under ``cells:senseamp`` and the early return to ground under ``cells:predischarge``. The write share stands under ``study:hold_bitline_duty`` until the row takes it in. The ``snm`` and ``disturb`` benches still hold the read bitlines at 0.1 V (``bonsize:interim_benches``).
+     - The search screens every candidate on ``hold_access`` by the solver at four sigma, with the bitline at 20 mV for 20% of the cycle and at ``vdd`` for 15%, and this row decided most of the geometries without a window. The chosen cell gives 0.315 V (study, Search). The ``snm`` and ``disturb`` benches hold the read bitlines at 20 mV. The row and its bench stay open under ``bonsize:hold_access``, with the ``bitline_level`` row under ``cells:senseamp`` and the early return to ground under ``cells:predischarge``.
    * - 17
      - At SS, 85 C and 1.32 V, a cell of the written row that keeps its 0 had its stored-0 node kicked to 2.18 V on a 0.2 ns rise and pulled to -0.81 V on a 0.2 ns fall, which puts 2.13 V across the opposite pMOS gate. A 2 ns fall still gave -0.42 V (1.74 V), and only a 4 ns fall came down to the 1.65 V limit. The plan asked only for fast write edges, so ``device_voltage`` could never be met.
      - high
      - ``wl_edge`` bounds every rising and falling edge of both pulses by ``device_voltage``. The write rise is about 1 ns, which peaked at 1.60 V and wrote in 0.43 ns, or 0.72 ns with ``rfmode=1``, at 85 C and 1.08 V. The falls are slow through the access threshold, and the fall edge and the storage-node capacitance are search variables. The write driver stays on and the pre-discharge off until the word line is below the access threshold, and the driver's selects are held until the word line is down.
-     - Open. The device-voltage report is pending under ``bonsize:device_voltage``, and the extracted cell's written-0 dip to -0.66 V (1.98 V) at SS, 85 C and 1.32 V with the write bench's 0.4 ns edges under ``study:device_voltage``. ``wl_edge`` stands under ``cells:wldriver``, the order at the end of a pulse under ``cells:writedriver`` and ``cells:predischarge``, and the fall edge and storage-node capacitance under ``bonsize:search``.
+     - The write bench rises in 1 ns and falls over ``wl_fall``, with the bitlines held until the word line is down, and every transient bench prints ``device_v``. The fall is a search variable, and 18 of the 48 candidates of pass 2 failed on the device voltage. The chosen 4 ns fall gives 1.614 V on the schematic (study, Search) and 1.606 V on the extracted cell (study, Device voltages). The row stays open under ``bonsize:device_voltage``, ``wl_edge`` under ``cells:wldriver``, and the order at the end of a pulse under ``cells:writedriver`` and ``cells:predischarge``. Storage-node capacitance is not in the search's grid (``study:area_4t``).
    * - 18
      - A row of 32 access gates behind a schematic pull-up and clamp rose in 1.7 ns at FF, 0 C and 1.32 V and in 3.3 ns at SS, 85 C and 1.08 V. The edge was 7.1 times the delay of a ten-inverter chain at FS, 85 C and 1.32 V and 4.9 times at SS, so a fixed ``saen`` delay that covers FS puts the access at SS near 5.9 ns against the 5 ns row. The estimate adds a front end of 0.7 ns and a back end of 0.6 ns to the edge.
      - high
@@ -171,9 +171,9 @@ The reviewer checked each finding on the leading probe cell, with a 0.22/0.40 um
      - No loss in 40 samples is consistent with a loss in up to 7% of reads (95%, one-sided). A cell that fails one read in a thousand passes 40 samples 96% of the time, while 23% of its macros hold a failing bit. The interim benches kept 0.4 ns edges, at which the plan's own probe lost 12 of 40 samples, so the search would have chosen sizes at an edge already ruled out.
      - high
      - ``disturb_mismatch`` is stated at the four-sigma point, from the written state and from settled standby, at the fastest read edge that ``wl_edge`` allows, with 40 samples as a second check. Until the driver exists, the interim benches use 2 ns read edges through a schematic of the pull-up and clamp.
-     - Open under ``bonsize:disturb_mismatch``. The ``read_disturb`` row checks the nominal cell only, and the ``disturb`` and ``write`` benches still use ideal 0.4 ns edges (``bonsize:interim_benches``).
+     - The ``disturb`` bench reads with 2 ns edges through the stand-in, whose loaded word line rose in 0.83 ns at its fastest condition with the chosen read path. The search's third pass kept the chosen cell's data at the four-sigma point with both models and in 40 samples (study, Search). The row on the extracted cell stays open under ``bonsize:disturb_mismatch``.
    * - 20
      - With ``rfmode=1`` a write at SF, 85 C and 1.08 V took 0.52 ns instead of 0.18 ns, and a 0.70/5.0 um access device would take 0.9 ns to 1.5 ns, so it could miss the 1 ns write rows while CI passed on the default model. A run with ``rfmode=1`` costs 1.85 to 2.2 times as much.
      - high
      - The ``_nqs`` twins of ``write0``, ``write1``, ``read_disturb``, ``disturb_mismatch`` and ``device_voltage`` are project rows at 1.08 V and 1.32 V and at 0 C and 85 C of every corner. They run in the search's second and third passes and in CI, and the CI table counts them.
-     - Open under ``bonsize:nqs``, with the search's passes under ``bonsize:search`` and the twins' CI time under ``bonsize:ci_budget``.
+     - The search's second and third passes run both models, and 2 of the 48 candidates of pass 2 failed on ``rfmode=1`` alone. The ``_nqs`` rows in CI stay open under ``bonsize:nqs``, and their CI time under ``bonsize:ci_budget``.

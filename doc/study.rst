@@ -1,10 +1,12 @@
 Study
 =====
 
-This study records how the sizes in ``design/sizes.tcl`` were chosen and what the chosen cell gives on its schematic and after extraction. Until the search exists, the sizes come from the hand sweep below.
+This study records how the sizes in ``design/sizes.tcl`` were chosen and what the chosen cell gives on its schematic and after extraction. The sizes come from ``bonsize search`` (Search). The hand sweep before it chose a first cell, with a 0.30/2.50 um access device, a 0.15/0.13 um latch pMOS and ``vneg`` at -25 mV, which met every row nominally but not under mismatch. Its sections stay as the record of why the search and its read path exist, and each section gives the cell its figures belong to.
 
 Hand sweep
 ----------
+
+The hand sweep and its subsections are of the first cell, with the benches as they were then, driven by ideal 0.4 ns word-line edges to ``vdd`` and with the read bitlines at 0.1 V. The commands below ran those benches, and today's benches give other figures for the same candidates.
 
 ``benches/hand_sweep.tcl`` runs the project's own cell benches on the schematic of ``bitcell4t`` for a list of candidates. Each candidate runs in its own copy of the repository under ``build/sweep/``, through ``signoff sim --schematic``, at all five corners and at 1.08 V, 1.2 V and 1.32 V and 0 C, 27 C and 85 C, the same 45 conditions that the cell rows use. The pseudo-bench ``standby`` estimates the cell's standby ratio at TT and 27 C from the ``vdda`` current of one cell at ``vneg`` and at 0 V, found from a nodeset at the written state. It is the cell-only estimate, not the ``standby`` row, which needs the macro. The script prints the worst figure of each row for each candidate and writes every run to a CSV file.
 
@@ -91,7 +93,7 @@ Hold is worst at SF, 0 C and 1.32 V for every candidate, and the standby estimat
 Word-line level
 ~~~~~~~~~~~~~~~
 
-For the chosen 0.30/2.50 um access device:
+For the first cell's 0.30/2.50 um access device:
 
 .. list-table::
    :header-rows: 1
@@ -170,12 +172,269 @@ One run with 40 fixed-seed mismatch samples of the hold bench at SF, 0 C and 1.3
 
     signoff sim signoff/sram4t.toml hold --schematic --samples 40 --corner sf --at vdd=1.32 --at temp=0
 
-In 31 of the 40 samples the larger of the two stored-0 nodes lies above 0.6 V, and in 4 the state is lost. The nominal cell meets hold by 9 mV, and the window of ``vneg`` is narrower than the spread of a single cell. This stays open as ``study:hold_mismatch``. The search is to rank its candidates on hold with mismatch.
+In 31 of the 40 samples the larger of the two stored-0 nodes lies above 0.6 V, and in 4 the state is lost. The nominal cell meets hold by 9 mV, and the window of ``vneg`` is narrower than the spread of a single cell. The search ranks its candidates on hold at the four-sigma point instead, and the chosen cell holds in all 40 samples at the same condition (Search, Mismatch).
+
+Search
+------
+
+``bonsize search`` chose the sizes in ``design/sizes.tcl``. The README (Search) describes its three passes and options. This section gives the grid, the run that wrote the file, what each pass found and why the chosen cell ranked first. Every figure here comes from that run and its ``results/search.csv`` unless a section names another run.
+
+::
+
+    tclsh bin/bonsize search --limit 1500000 --workers 8
+
+Grid
+~~~~
+
+The grid in ``design/grid.tcl`` holds 162 geometries, 8 read paths and 3 edge sets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variable
+     - Values
+   * - Access W (um)
+     - 0.4, 0.6, 0.8, 1.0, 1.2, 1.5
+   * - Access L (um)
+     - 2.0, 3.0, 4.0
+   * - Latch W (um)
+     - 0.15, 0.22, 0.30
+   * - Latch L (um)
+     - 0.13, 0.25, 0.40
+   * - Read pull-up W/L (um)
+     - 6.0/0.8, 8.0/0.8
+   * - Read clamp W/L (um)
+     - 1.6/0.8, 2.0/0.8, 2.4/0.8, 3.2/0.8
+   * - Read edge, write rise (ns)
+     - 2.0, 1.0
+   * - Word-line fall (ns)
+     - 4.0, 6.0, 8.0
+   * - ``vneg``
+     - 0 V to -0.33 V, coarse in 10 mV steps, then 1 mV steps at each edge of the window
+
+Counting every ``vneg`` level in 1 mV steps, the grid holds 1,286,928 candidates. The probe of the plan's review used a pull-up of 2.0/0.8 um against a clamp of 0.5/0.8 um. The grid keeps that ratio of 4 at four times the width (8.0/2.0 um) and spreads the clamp around it, because the probe's read path did not bring the word line of a loaded 16-cell row to its settled level within the 3 ns read pulse of the ``disturb`` bench. The grid holds no folded access gates and no added storage-node capacitance, because ``bitcell4t`` draws neither yet. It stops at 4.0 um of access length, short of the 5.0 um that the cell can draw.
+
+Run and benchmark
+~~~~~~~~~~~~~~~~~
+
+The run that wrote ``design/sizes.tcl`` and ``results/search.csv`` started from an empty ``build/search`` on the 8-core machine, with eight workers. A few short sign-off simulations and a helper's ngspice runs shared the machine during its first half. It took 2,772 s, 46 min 12 s of wall time, and 14,285 s of processor time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Wall time
+     - Work
+   * - Characterise
+     - 803 s
+     - 27 devices at 45 conditions, 90 ngspice runs
+   * - Pass 1
+     - 1,186 s
+     - 7,018 solved levels of 162 geometries
+   * - Pass 2
+     - 424 s
+     - 936 simulations of 8 geometries
+   * - Pass 3
+     - 359 s
+     - 909 simulations of 3 candidates
+
+The step times come from the files each step left in ``build/search``. Characterisation used only about two cores, because the search's own process writes the tables one at a time while the ngspice runs wait on it, and pass 1 ended on the two workers that held three of the 18 access devices each, against two for the others.
+
+Of the 1,286,928 candidates the search simulated 192, the 8 survivors of pass 1 with each of the 8 read paths and 3 edge sets, so 99.99% were decided by the solver alone, against the aim of 95%. The file ``results/search.csv`` holds the 7,018 solved levels of pass 1, the 48 candidates of pass 2 and the 3 of pass 3, with their verdicts ``chosen``, ``confirmed``, ``simulated``, ``fails`` and ``ranked_out``.
+
+The run used ``bonsize/margins.tcl`` before the change in the findings below. Five of its 583 read runs in passes 2 and 3 gave five crossings and no figure then, and give 7 mV to 36 mV with today's file. Those read paths miss 80 mV both ways, so the file and the choice stand as written.
+
+Pass 1
+~~~~~~
+
+For each geometry the solver walks ``vneg`` down in 10 mV steps and bisects each edge of the window to 1 mV. A level passes when hold at all 45 conditions, the standby ratio at TT, 27 C and all three supplies, and hold and ``hold_access`` at the four-sigma point meet their limits. The four-sigma point is searched on the sphere of radius 4 in the four normalised threshold shifts, with sigma from the ``delvto`` spread of ``mos_CORNER_mismatch`` scaled by the gate area. Each geometry keeps the level in the middle of its window, and the width of that window is its tolerance.
+
+47 of the 162 geometries have a window. No geometry with an access width of 0.4 um or 0.6 um has one, and the counts rise with the access width, 6 at 0.8 um, 9 at 1.0 um, 13 at 1.2 um and 19 at 1.5 um. The latch length works the same way, with 1 geometry at 0.13 um, 13 at 0.25 um and 33 at 0.40 um. A long latch pMOS leaks less into the stored-0 node, so hold is met down to a deeper ``vneg``, where the standby ratio is lower. Of the 115 geometries without a window, the level that came closest misses ``hold_access`` in 83, ``hold_mismatch`` in 59, the standby ratio in 28 and nominal hold in 12 (a level can miss more than one row). ``hold_access`` is the row that decides, as the plan's review expected (finding 16).
+
+Feasibility map
+~~~~~~~~~~~~~~~
+
+.. image:: feasibility_map.png
+
+``doc/feasibility_map.py`` draws the map from ``results/search.csv`` and ``results/read_map.csv``::
+
+    tclsh benches/read_map.tcl
+    python3 doc/feasibility_map.py
+
+Each panel is one latch size and one clamp width, with the access width across and the access length up. A field shows hold and ``hold_access`` at four sigma at the geometry's chosen ``vneg``, and the read margin at FS, 0 C and 1.08 V with that clamp and the 8.0/0.8 um pull-up. The read map ran all 1,296 read runs of the grid at that condition, and every one kept at least 80 mV, between 221 mV and 444 mV. The read level depended on the read path alone, from 0.117 V to 0.389 V. With the clamp, the read margin no longer limits the access width, and hold with the column in use sets the whole map. The read margin is tightest at 85 C and 1.32 V instead, where the clamped level is highest (Pass 3).
+
+Pass 2
+~~~~~~
+
+The 8 best geometries of pass 1 ran on their schematics with both models, at the conditions where pass 1 and the hand sweep found each row tightest, and the read margin also at FF and FS, 85 C, 1.32 V. The read margin ran with every read path, and the two read paths with the highest read level that met 80 mV went on with each of the 3 falls, 48 candidates in all. The read margin of the survivors was smallest at FF, 85 C, 1.32 V for most of them. 30 of them met every row. The other 18 missed the 1.65 V device limit, all with an access length of 3.0 um or 4.0 um, by up to 0.12 V (1.769 V for a 1.5/4.0 um access device with a 0.15/0.40 um latch). A longer access gate couples more channel charge onto the storage nodes at each edge. For the 2.0 um gates each 2 ns of slower fall lowered the device voltage by 20 mV to 30 mV, while the 1.5/4.0 um access device stayed at 1.769 V with every fall.
+
+Pass 3
+~~~~~~
+
+The 3 best candidates of pass 2 share one geometry. Two have the 8.0/0.8 um pull-up against the 2.4/0.8 um clamp, with falls of 4 ns and 6 ns, and one has the 6.0/0.8 um pull-up against the 2.0/0.8 um clamp with a 4 ns fall. All three met every row at all 45 conditions with both models. The ranking found them equal in misses, window and standby current, so it took the shorter fall and, between the two read paths, kept the order of pass 2, which puts the higher read level first. The chosen read path settles at 0.223 V at FS, 0 C, 1.08 V against 0.200 V, which leaves more read current for the access row, and keeps 173.5 mV of read margin against 269.5 mV. The 4 ns fall gives the higher device voltage, 1.614 V against 1.585 V with 6 ns, still within the limit. Pass 3 would confirm more different cells if it took the best candidate of each geometry.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Default model
+     - ``rfmode=1``
+     - Worst condition
+   * - Hold
+     - at most 0.6 V
+     - 0.081 V
+     -
+     - SF, 0 C, 1.32 V
+   * - Read margin
+     - at least 80 mV
+     - 173.5 mV
+     -
+     - FF, 85 C, 1.32 V
+   * - Write 0 and write 1
+     - at most 1 ns
+     - 0.245 ns
+     - 0.374 ns
+     - 
+   * - Read disturb
+     - at least 0.1 V
+     - 0.540 V
+     - 0.539 V
+     - 
+   * - Device voltage
+     - at most 1.65 V
+     - 1.614 V
+     - 1.616 V
+     - SS, 0 C, 1.32 V, write
+   * - Hold at four sigma
+     - at most 0.6 V
+     - 0.207 V, solver 0.207 V
+     -
+     - SF, 0 C, 1.32 V
+   * - ``hold_access`` at four sigma
+     - at most 0.6 V
+     - solver 0.315 V, 0.157 V nominal
+     -
+     - SF, 0 C, 1.32 V
+   * - Read disturb at four sigma
+     - at least 0.1 V
+     - 0.540 V
+     - 0.540 V
+     - FF, 85 C, 1.08 V
+   * - Solver against ngspice, stored-0 node
+     - 
+     - 1.39 mV nominal, 0.27 mV at four sigma
+     -
+     - over the 45 conditions
+
+The results file keeps the worst condition of hold and the read margin only. The write, read disturb and device voltage conditions come from the run folders of pass 3. The read level of the chosen read path is lowest at FS, 0 C, 1.08 V, 0.223 V. The loaded word line of the stand-in rose in 0.83 ns at its fastest condition, faster than the 2 ns read edge, because the 8.0/0.8 um pull-up is strong. Read disturb kept its data at that edge at the four-sigma point and in every sample, so the edge does no harm to this cell. The word-line driver's ``wl_edge`` row will bound the real edge.
+
+Chosen cell against the probes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan's review named two probe cells, and the search reached both. The table gives pass 1's figures of each at its ``vneg``, beside the chosen cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - First probe
+     - Second probe
+     - Chosen
+   * - Access W/L (um)
+     - 0.60/3.0
+     - 1.0/3.0
+     - 1.5/2.0
+   * - Latch W/L (um)
+     - 0.22/0.40
+     - 0.22/0.40
+     - 0.15/0.40
+   * - ``vneg``
+     - -25 mV
+     - -30 mV
+     - -39 mV
+   * - Window of ``vneg``
+     - none
+     - 6 mV each side
+     - 16 mV each side, -23 mV to -55 mV
+   * - Hold at four sigma
+     - 0.576 V
+     - 0.399 V
+     - 0.207 V
+   * - ``hold_access`` at four sigma
+     - 0.729 V
+     - 0.503 V
+     - 0.315 V
+   * - Standby ratio at 1.08, 1.2 and 1.32 V
+     - 0.476, 0.484, 0.494
+     - 0.404, 0.409, 0.417
+     - 0.299, 0.301, 0.304
+   * - Standby current per bit at 1.2 V
+     - 60.5 pA
+     - 85.0 pA
+     - 115.3 pA
+   * - Pass-1 rank
+     - misses ``hold_access``
+     - 21 of 47
+     - 1 of 47
+
+The first probe's four-sigma points, 0.58 V for hold and 0.73 V with the column in use, repeat the review's 0.58 V and 0.75 V, and it has no level that meets ``hold_access``. The second probe meets every row of pass 1 with the review's figures (0.53 V with the column in use, a ratio of 0.42), but only in a window of 6 mV each side of -30 mV. The search found a better cell. The chosen cell holds its four-sigma points 0.2 V to 0.3 V lower, its standby ratio is 0.30 instead of 0.41, and its window is 16 mV each side. Its window ends at -23 mV, where the standby ratio at 1.32 V falls to 0.492, and at -55 mV, where ``hold_access`` at four sigma reaches 0.579 V. It ranked first because, among cells that miss no row, the ranking takes the widest window first. The plan's review found the window a few millivolts wide for the first cell (finding 2), and the window has to take the driver's error on ``vneg`` and the process spread. The price is standby current. The chosen cell draws 115 pA per bit at TT, 27 C and 1.2 V, a third more than the second probe's 85 pA, and its wider access device makes the cell 22.2 um2 against 17.0 um2 for the second probe, both drawn by today's ``bitcell4t``.
+
+Standby
+~~~~~~~
+
+The standby current of one bit of the chosen cell at TT and 27 C, from the tables of the drawn devices (pass 1, ``pre_layout=0``) and from the schematic tables of ``make leakage`` (``bin/bonsize standby --corner tt --temp 27``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply
+     - Drawn devices, pass 1
+     - Schematic tables
+   * - 1.08 V
+     - ratio 0.299
+     - 109.9 pA, ratio 0.300
+   * - 1.2 V
+     - 115.3 pA, ratio 0.301
+     - 116.2 pA, ratio 0.303
+   * - 1.32 V
+     - ratio 0.304
+     - 123.0 pA, ratio 0.307
+
+The ratio is that of one cell at ``vneg`` against 0 V. The specification's ``standby`` row takes the macro's ``vdda`` current with both data states and the bitlines' leakage, and waits for the macro.
+
+Mismatch
+~~~~~~~~
+
+At SF, 0 C and 1.32 V the stored-0 node of the chosen cell sits at 0.081 V nominally and at 0.207 V at the four-sigma point. The 40 fixed-seed samples of pass 3 at the same condition all held, with a mean of 0.096 V and a standard deviation of 0.021 V. Their mean plus four standard deviations, 0.179 V, lies 28 mV below the four-sigma point, because the stored-0 voltage curves upward along the failing direction. The gap is smaller than the 50 mV to 100 mV of the plan's probes, since this node sits far below the steep part of that curve. The 40 samples of read disturb at FF, 85 C and 1.08 V all kept their data, 0.540 V from ``vdd/2``.
+
+On the extracted cell, 40 samples of the hold bench at the same condition also all held, with the stored-0 node between 0.065 V and 0.150 V and a standard deviation of 0.021 V::
+
+    signoff sim signoff/sram4t.toml hold --samples 40 --corner sf --at vdd=1.32 --at temp=0
+
+The first cell put 31 of 40 such samples above 0.6 V (Hold with mismatch).
+
+Findings on the way
+~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Finding
+     - What was done
+   * - The first run took the read margin of pass 2 at FS, 0 C, 1.08 V and at 85 C, 1.08 V, where the full-swing hand sweep had found it tightest. Pass 3 then found the chosen cell's worst margin at FF, 85 C, 1.32 V, 173.5 mV against 221 mV in pass 2, because the clamped read level rises with the supply
+     - Pass 2 now also reads at FF and FS, 85 C, 1.32 V. The run above is the rerun with this change
+   * - The results file labelled the chosen candidate ``ranked_out``
+     - The candidate that pass 3 ranks first is ``chosen``, those sent on to the next pass are ``simulated`` or ``confirmed``, and the test ``verdict-order`` covers the order of the labels
+   * - At a read level of 0.088 V, the N-curve's 1 nA band swallowed a whole lobe of the curve. At read levels of 0.62 V to 0.87 V, and with the doubled-width fault at TT, 85 C, 1.32 V, the butterfly curves cross five times, and ``bin/bonsize snm`` refused them
+     - ``bonsize/margins.tcl`` scales the N-curve's band with the curve's largest current, down to 1 pA, and takes the margin of five crossings from the lobe between each data state and its nearest unstable crossing. It fails with a message where the middle stable point sits beside a data state. The tests ``snm-low-read``, ``snm-five-crossings``, ``snm-five-uneven`` and ``snm-five-fault`` run on the saved sweeps of such cases
+   * - The read current at the clamped level is not measured. The ``access`` row needs it at SS with the slowest read edge (plan's review, finding 18)
+     - Open until the sense amplifier and the access bench exist (``sram4t:spec:access``)
 
 Extracted cell
 --------------
 
-A whole ``signoff run signoff/sram4t.toml`` judges the same rows on the netlist that Magic extracts from the drawn cell, with its wiring capacitance of 2.78 fF. The table gives the worst of the 45 conditions from that run, beside the schematic's from the hand sweep.
+A whole ``signoff run signoff/sram4t.toml`` judges the rows on the netlist that Magic extracts from the drawn cell, 3.65 um by 4.80 um with 3.72 fF of wiring capacitance. The table gives the worst of the 45 conditions from the clean-clone CI run, beside the schematic's from the third pass of the search.
 
 .. list-table::
    :header-rows: 1
@@ -187,43 +446,68 @@ A whole ``signoff run signoff/sram4t.toml`` judges the same rows on the netlist 
      - Worst condition
    * - ``hold``
      - at most 0.6 V
-     - 0.591 V
-     - 0.555 V
+     - 0.081 V
+     - 0.081 V
      - SF, 0 C, 1.32 V
    * - ``read_snm``
      - at least 80 mV
-     - 89.1 mV
-     - 89.1 mV
-     - FS, 0 C, 1.08 V
+     - 173.5 mV
+     - 173.5 mV
+     - FF, 85 C, 1.32 V
    * - ``write0``
      - at most 1 ns
-     - 0.235 ns
-     - 0.263 ns
+     - 0.245 ns
+     - 0.265 ns
      - SS, 85 C, 1.08 V
    * - ``write1``
      - at most 1 ns
-     - 0.235 ns
-     - 0.267 ns
+     - 0.245 ns
+     - 0.269 ns
      - SS, 85 C, 1.08 V
    * - ``read_disturb``
      - at least 0.1 V
      - 0.540 V
      - 0.540 V
      - FF, 85 C, 1.08 V
+   * - ``solver_agree``
+     - at most 50 mV
+     - 1.39 mV
+     - 1.40 mV
+     - SF, 0 C, 1.08 V
 
-The extracted stored-0 node sits 36 mV lower than the schematic's. Magic's netlist sets the kit's ``pre_layout=0``, which shortens the pMOS gate overlap that the schematic models add in place of wiring capacitance, and the shorter overlap carries less gate tunnelling current into the stored-0 node. In a one-off ngspice run of the hold operating point on the extracted netlist at SF, 0 C and 1.32 V, not kept in the repository, returning the two pMOS alone to the default ``pre_layout=1`` moved the node from 0.555 V to 0.592 V, while removing the drawn drain and source areas made no difference. The read margin does not move, since those gate currents are picoamperes against read currents of microamperes. The butterfly and the N-curve find the same equilibrium points within 0.003 mV and agree in sign at every condition, in the project's rows ``read_views_agree`` and ``read_views_sign``. The stretch row over 40 mismatch samples at TT gives at least 149 mV.
+The search simulates its schematics with the kit's ``pre_layout=0``, as Magic's netlist sets it, so hold and the read margin agree with the extracted cell to the microvolt. The wiring capacitance slows the writes by about 0.02 ns. The butterfly and the N-curve find the same equilibrium points within 0.11 mV and agree in sign at every condition, in the project's rows ``read_views_agree`` and ``read_views_sign``. The stretch row over 40 mismatch samples at TT gives at least 409 mV.
+
+``pre_layout`` matters for hold. On the first cell the extracted stored-0 node sat 36 mV below the schematic's at SF, 0 C and 1.32 V, 0.555 V against 0.591 V. The schematic models add a longer pMOS gate overlap in place of wiring capacitance when ``pre_layout=1``, and the longer overlap carries more gate tunnelling current into the stored-0 node. In a one-off ngspice run of that operating point on the first cell's extracted netlist, not kept in the repository, returning the two pMOS alone to ``pre_layout=1`` moved the node from 0.555 V to 0.592 V, while removing the drawn drain and source areas made no difference. The search therefore characterises and simulates its devices with ``pre_layout=0``.
 
 Device voltages
 ~~~~~~~~~~~~~~~
 
-The cell benches print the extremes of the storage nodes. The project's report of gate-to-channel voltages is not built yet, so these come from two runs of the extracted cell at 1.32 V:
+The cell benches print ``device_v``, the largest voltage between any two terminals of the checked cells' devices. It is not a row yet (``bonsize:device_voltage``), so these figures come from two runs of the extracted chosen cell at 1.32 V, where the kick and the dip are largest:
 
 ::
 
     signoff sim signoff/sram4t.toml write --at vdd=1.32
     signoff sim signoff/sram4t.toml disturb --at vdd=1.32
 
-The falling word line at the end of a write pulls the written-0 node to -0.66 V at SS and 85 C (``write.dip_v``). The opposite pMOS, which that node turns on, then has 1.98 V between its gate and its channel at ``vdda``, above the 1.65 V limit of the SG13G2 Process Specification (Sections 2.1 to 2.3). A read lifts the stored-0 node to 1.68 V at SF and 85 C (``disturb.peak0_v``), against 2.20 V on the schematic in the hand sweep. The write case stays open as ``study:device_voltage``.
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - ``device_v``
+     - Condition
+     - Storage node
+   * - ``write``
+     - 1.606 V
+     - SS, 0 C, 1.32 V
+     - written-0 node dips to -0.286 V
+   * - ``disturb``
+     - 1.447 V
+     - SS, 85 C, 1.32 V
+     - stored-0 node peaks at 0.221 V at SF, 0 C, 1.32 V
+
+Both lie within the 1.65 V rating of the SG13G2 Process Specification (Sections 2.1 to 2.3), the write by 44 mV. The schematic gave 1.614 V at the same condition in the search's third pass, and 1.616 V with ``rfmode=1``. On the first cell the write bench's 0.4 ns fall pulled the written-0 node to -0.66 V, 1.98 V across the opposite pMOS, and the 4 ns fall of the chosen edges brings it to -0.29 V.
+
+In the same ``disturb`` run the stand-in's loaded word line rose in 0.94 ns to 2.22 ns and fell in 5.0 ns to 8.0 ns, against the parameter file's 2.0 ns and 4.0 ns. The stand-in's gate ramps were set on the first cell's read path, whose weaker pull-up and lighter row gave the parameter file's edges at TT, 27 C and 1.2 V. The faster rise is the harsher case for read disturb, and the slower fall of a read from the clamped level stays far from the device limit, so the chosen cell's rows stand. The test ``benches-disturb-edges`` fails on this and is listed as a known miss until the word-line driver replaces the stand-in.
 
 Leakage tables
 --------------
@@ -248,12 +532,12 @@ Leakage tables
 
 ``make leakage`` took 52 s in the clean-clone CI run on 8 cores. One table holds about 42,000 points and loads in about 0.7 s (Solver speed).
 
-The tables that ``make`` builds hold the schematic devices, which take the kit's default ``pre_layout=1``. The extracted cell's devices take ``pre_layout=0`` and their drawn diffusion areas, and the solver's stored-0 node at SF, 0 C, 1.32 V is 590.6 mV from the first and 555.0 mV from the second, the same 36 mV as between the schematic and the extracted cell in the hold row (Extracted cell). The search has to characterise the devices as the drawing gives them, or it judges hold 36 mV too high at that condition.
+The tables that ``make`` builds hold the schematic devices, which take the kit's default ``pre_layout=1``. The extracted cell's devices take ``pre_layout=0`` and their drawn diffusion areas. For the first cell the solver's stored-0 node at SF, 0 C, 1.32 V was 590.6 mV from the first and 555.0 mV from the second, the same 36 mV as between its schematic and its extracted cell (Extracted cell). The search therefore characterises its devices with ``pre_layout=0``, in ``build/search/leakage``.
 
 Solver against the extracted cell
 ---------------------------------
 
-The project row ``solver_agree`` runs ``bin/bonsize agree`` at the 45 conditions. It characterises the four devices of the extracted netlist with signoff's model lines, runs the hold operating points of both data states, and solves the same states. The table comes from the command logs of the clean-clone CI run (``signoff run signoff/sram4t.toml``, bench ``solver``), state a, which equals state b to the last digit.
+The project row ``solver_agree`` runs ``bin/bonsize agree`` at the 45 conditions. It characterises the four devices of the extracted netlist with signoff's model lines, runs the hold operating points of both data states, and solves the same states. The table is of the first cell, from the command logs of the clean-clone CI run of that cell (``signoff run signoff/sram4t.toml``, bench ``solver``), state a, which equals state b to the last digit. For the chosen cell the same row gives at most 1.40 mV, at SF, 0 C, 1.08 V (Extracted cell).
 
     =======  ====  ======  ===========  ===========  ===========  ===========
     Corner   Temp  Supply  Solver       ngspice      Stored-0     Stored-1
@@ -353,7 +637,7 @@ Far below the knee both storage nodes drift up towards ``vdd``, a few millivolts
 Knee
 ----
 
-``bin/bonsize knee --vdd 1.2`` on the tables of ``make leakage`` gives the word-line level below which the access device's drain current at ``vdd`` stops falling.
+For the first cell's 0.30/2.50 um access device, ``bin/bonsize knee --vdd 1.2`` on the tables of ``make leakage`` gave the word-line level below which the access device's drain current at ``vdd`` stops falling.
 
 .. list-table::
    :header-rows: 1
@@ -383,12 +667,12 @@ Knee
      - -0.224 V
      - -0.318 V
 
-The 4-kb negative word-line paper (Section II-A) gives -0.4 V for its 0.18 um process at 1.8 V. On this kit the knee lies between -0.14 V and -0.33 V, always above the -0.33 V floor, so the floor does not limit ``vneg``. The chosen -25 mV is far above every knee.
+The 4-kb negative word-line paper (Section II-A) gives -0.4 V for its 0.18 um process at 1.8 V. On this kit the knee lies between -0.14 V and -0.33 V, always above the -0.33 V floor, so the floor does not limit ``vneg``. The first cell's -25 mV and the chosen cell's -39 mV are far above every knee of the first cell's access device, and CI's estimates stage prints the chosen device's knees on every run.
 
 Drift
 -----
 
-``bin/bonsize drift --corner tt --temp 27 --vdd 1.2 --vdd 1.32 --levels 0,-0.025,-0.05,-0.075,-0.1,-0.125,-0.15,-0.2,-0.25,-0.3,-0.33`` gives the stored-0 voltage against ``vneg``.
+For the first cell, ``bin/bonsize drift --corner tt --temp 27 --vdd 1.2 --vdd 1.32 --levels 0,-0.025,-0.05,-0.075,-0.1,-0.125,-0.15,-0.2,-0.25,-0.3,-0.33`` gives the stored-0 voltage against ``vneg``.
 
 .. list-table::
    :header-rows: 1
@@ -432,7 +716,7 @@ The paper (Section II-C) reports the stored-0 node settling at 1.23 V, 68% of it
 Standby estimate
 ----------------
 
-At TT and 27 C, the bit's ``vdda`` current and the ratio of the current at -25 mV to that at 0 V, from three sources. The schematic tables are those of ``make leakage`` (``bin/bonsize standby --corner tt --temp 27``), and the extracted tables and operating points come from the ``solver`` bench of the clean-clone CI run.
+At TT and 27 C, the first cell's ``vdda`` current and the ratio of the current at -25 mV to that at 0 V, from three sources. The chosen cell's figures are in the search's section (Search, Standby). The schematic tables are those of ``make leakage`` (``bin/bonsize standby --corner tt --temp 27``), and the extracted tables and operating points come from the ``solver`` bench of the clean-clone CI run.
 
 .. list-table::
    :header-rows: 1
@@ -459,7 +743,7 @@ These are one cell's figures. The ``standby`` row takes the macro's ``vdda`` cur
 Solver speed
 ------------
 
-``tclsh benches/solver_benchmark.tcl`` solves the chosen cell at the 45 conditions from the tables of ``make leakage`` and then runs the same 45 hold operating points of the schematic in ngspice, one at a time, on one core each. One run on the 8-core machine with nothing else running gave these figures.
+``tclsh benches/solver_benchmark.tcl`` solved the first cell at the 45 conditions from the tables of ``make leakage`` and then runs the same 45 hold operating points of the schematic in ngspice, one at a time, on one core each. One run on the 8-core machine with nothing else running gave these figures.
 
 .. list-table::
    :header-rows: 1
@@ -512,4 +796,4 @@ Two runs of ``.ci/run`` on clean clones with an empty ``HOME``, the second pinne
 Not run yet
 -----------
 
-Hold and standby at both ends of a ``vneg`` tolerance, hold with the bitline at ``vdd`` for the share of time that writes to other rows allow, the 4T against 6T margins and the area comparison are not run yet. Each is listed under ``study:`` in ``signoff/pending``.
+Hold and standby of the extracted cell at both ends of the driver's tolerance on ``vneg``, hold with the bitline at ``vdd`` for the write share as a bench of its own, the 4T against 6T margins and the area comparison are not run yet. Folded access gates and added storage-node capacitance are not in the search's grid. Each is listed in ``signoff/pending``.

@@ -2,7 +2,7 @@
 
 bonsize sizes and builds a low-standby SRAM on IHP SG13G2. The memory uses the loadless four-transistor cell, with a cross-coupled pair of `sg13_lv_pmos` loads and two `sg13_lv_nmos` access devices, and holds its word lines slightly below ground in standby. The negative level cuts the access devices' leakage towards the grounded bitlines, while the same leakage still has to hold each stored-0 node against the off pMOS above it.
 
-bonsize is a Tcl package that runs from `tclsh` and from Magic's console. It reads and writes the parameter file `design/sizes.tcl`, which the hand-drawn Magic leaf cells and their schematics both take their sizes from, characterises the kit's thin-oxide devices in ngspice, solves the cell's standby state from those tables, and measures the cell's static margins from the benches' sweeps. The first block is `sram4t_16x16`, a 16-word by 16-bit macro. This release builds its cell, `bitcell4t`, and signs it off on its own.
+bonsize is a Tcl package that runs from `tclsh` and from Magic's console. It reads and writes the parameter file `design/sizes.tcl`, which the hand-drawn Magic leaf cells and their schematics both take their sizes from, characterises the kit's thin-oxide devices in ngspice, solves the cell's standby state from those tables, measures the cell's static margins from the benches' sweeps, and searches the sizes, `vneg` and the word-line driver's read path against the specification. The first block is `sram4t_16x16`, a 16-word by 16-bit macro. This release builds its cell, `bitcell4t`, and signs it off on its own.
 
 ## Setting up
 
@@ -40,22 +40,42 @@ The last line must be `SIGNOFF PASS`. While items stand in `signoff/pending`, th
 
 | Port | Function |
 |---|---|
-| `bl`, `blb` | Bitline pair, grounded in standby and held near 0.1 V by the sense amplifier during a read |
-| `wl` | Word line, at `vneg` in standby and at `vdd` during an access |
+| `bl`, `blb` | Bitline pair, grounded in standby and held at 20 mV or less by the sense amplifier during a read |
+| `wl` | Word line, at `vneg` in standby, at a read level set by the driver's pull-up against its clamp during a read, and at `vdd` during a write |
 | `vdda` | Array supply, the sources and n-well of the pMOS loads |
 | `vss` | Ground and substrate |
 
-The cell ties its own n-well and substrate on its top and bottom edges, so rows mirrored about those edges share the ties. The current sizes are in the table below. They were chosen by hand from the sweep in the study (Hand sweep), and the search will replace them.
+The cell ties its own n-well and substrate on its top and bottom edges, so rows mirrored about those edges share the ties. `bonsize search` chose the sizes below (study, Search). The drawn cell is 3.65 um by 4.80 um.
 
 | Parameter | Value |
 |---|---|
-| `vneg` | -25 mV |
-| Access nMOS W/L | 0.30 um / 2.50 um |
-| Latch pMOS W/L | 0.15 um / 0.13 um |
+| `vneg` | -39 mV, with hold and standby met from -23 mV to -55 mV |
+| Access nMOS W/L | 1.5 um / 2.0 um |
+| Latch pMOS W/L | 0.15 um / 0.40 um |
+| Read pull-up pMOS W/L | 8.0 um / 0.8 um |
+| Read clamp nMOS W/L | 2.4 um / 0.8 um |
+| Read edge | 2.0 ns |
+| Write rise | 1.0 ns |
+| Word-line fall | 4.0 ns |
+
+The read path and the edges belong to the word-line driver, which is not drawn yet. The benches use them through a schematic stand-in (Benches).
 
 ## Parameter file
 
-`design/sizes.tcl` holds one line per parameter, `param NAME VALUE UNIT`, with the keys `vneg` (V), `access_w`, `access_l`, `latch_w` and `latch_l` (um). bonsize refuses a file with a missing, unknown or repeated key, a value that is not a number, a wrong unit or any other command, and it refuses `vneg` below -0.33 V, the level at which a deselected access device at 1.32 V would see more than the 1.65 V gate limit. Each drawing script in `cells/` declares the sizes it can draw with `bonsize::drawable`, and bonsize refuses sizes outside that range.
+`design/sizes.tcl` holds one line per parameter, `param NAME VALUE UNIT`. `bonsize search` writes it, and its first lines name the command that did. The keys are below.
+
+| Key | Unit | Meaning |
+|---|---|---|
+| `vneg` | V | Word-line level in standby |
+| `access_w`, `access_l` | um | Access nMOS |
+| `latch_w`, `latch_l` | um | Latch pMOS |
+| `pullup_w`, `pullup_l` | um | The word-line driver's read pull-up pMOS |
+| `clamp_w`, `clamp_l` | um | The word-line driver's read clamp nMOS |
+| `read_edge` | ns | Word-line rise of a read |
+| `write_rise` | ns | Word-line rise of a write |
+| `wl_fall` | ns | Word-line fall after either |
+
+bonsize refuses a file with a missing, unknown or repeated key, a value that is not a number, a wrong unit, a size or edge that is not positive, or any other command, and it refuses `vneg` below -0.33 V, the level at which a deselected access device at 1.32 V would see more than the 1.65 V gate limit. Each drawing script in `cells/` declares the sizes it can draw with `bonsize::drawable`, and bonsize refuses sizes outside that range.
 
     bin/bonsize check bitcell4t
     bin/bonsize fill cells/bitcell4t.spice build/netlist/bitcell4t.spice
@@ -101,14 +121,16 @@ By default the devices are the access and latch devices of `design/sizes.tcl`, n
 
 ## Benches
 
-The cell benches are ngspice decks in `benches/`. Until the word-line driver, the write driver and the sense amplifier exist, they drive the cell from ideal sources, and each says so in its title line.
+The cell benches are ngspice decks in `benches/`, filled from `design/sizes.tcl` by `make`. Until the word-line driver, the write driver and the sense amplifier are drawn, the read benches raise the word line through a schematic stand-in of the driver's read path, a `sg13_lv_pmos` pull-up from `vdd` against a `sg13_lv_nmos` clamp to `vss` with the sizes of the parameter file, and hold the bitlines at 20 mV from ideal sources. The write bench drives the word line and bitlines from ideal sources. Each stand-in bench says so in its title line.
 
 | Bench | Figures | Method |
 |---|---|---|
-| `hold` | `stored0_v` | Word line at `vneg`, bitlines grounded. The written state is followed by a DC sweep of the word line from 0 V to `vneg`, starting from a nodeset at the written state |
-| `snm` | `read_mv`, `svnm_mv`, `sinm_ua` | Word line at `vdd`, bitlines at 0.1 V. Two forcing sweeps give the butterfly and the N-curve, which `bin/bonsize snm` reads |
-| `write` | `w0_ns`, `w1_ns` | A 1.0 ns word-line pulse with 0.4 ns edges. The figure is the time from the word line's 50% rise until the storage nodes cross, and it is printed only if the new state still holds 5 ns after the pulse |
-| `disturb` | `kept_v` | A 1.0 ns read pulse with 0.4 ns edges, on cells that start from the written state and from the settled standby point. The figure is the smallest distance of any storage node from `vdd/2`, on its own side, 5 ns after the pulse |
+| `hold` | `stored0_v`, `sweep_apart_mv` | Word line at `vneg`, bitlines grounded. The written state is followed by a DC sweep of the word line from 0 V to `vneg`, starting from a nodeset at the written state |
+| `snm` | `read_mv`, `svnm_mv`, `sinm_ua`, `read_level_v` | Word line at the stand-in's settled read level, bitlines at 20 mV. Two forcing sweeps give the butterfly and the N-curve, which `bin/bonsize snm` reads |
+| `write` | `w0_ns`, `w1_ns`, `dip_v`, `device_v` | The word line rises over `write_rise`, holds `vdd` until 1 ns after its 50% point and falls over `wl_fall`, while the bitlines hold the new data until it is down. The figure is the time from the word line's 50% rise until the storage nodes cross, printed only if the new state still holds 5 ns after the pulse |
+| `disturb` | `kept_v`, `peak0_v`, `device_v`, `read_level_v`, `wl_rise_ns`, `wl_fall_ns` | A 3 ns read pulse through the stand-in on a row of 16 cells, two starting from the written state and two from the settled standby point. The figure is the smallest distance of any storage node from `vdd/2`, on its own side, 5 ns after the pulse |
+
+`device_v` is the largest voltage between any two terminals of the checked cells' devices over the transient, leaving out the first 0.5 ns. The kit's thin-oxide devices are rated for 1.65 V (SG13G2 Process Specification, Sections 2.1 to 2.3). The benches print the figure, and it is not a row yet (`bonsize:device_voltage` in `signoff/pending`).
 
 The bench `solver` is a command, `bin/bonsize agree`, that signoff runs at each condition. It characterises the four devices as Magic extracted them, with the model lines that signoff gives, runs the hold operating points of the extracted cell in both data states, and solves the same states from its tables. It prints the difference of each node, and the bit's `vdda` current and standby ratio from both.
 
@@ -122,9 +144,38 @@ Besides the specification's rows, the project holds the cell to five rows of its
 | `read_views_agree` | `snm.points_apart_mv`, the equilibrium points of the butterfly against the zeros of the N-curve | at most 5 mV |
 | `read_views_sign` | `snm.views_agree`, 1 when the butterfly margin and the N-curve voltage margin agree in sign | at least 1 |
 
-The word-line edge of 0.4 ns is a requirement on the word-line driver, since a faster edge kicks the stored-0 node over the trip point through the long access gate. The study (Word-line edge) gives the runs behind it.
+The read edge of 2 ns and the slow fall are requirements on the word-line driver. A faster rise kicks the stored-0 node through the long access gate, and a fast fall pulls a written-0 node below ground far enough to overstress the opposite pMOS (study, Word-line edge and Search).
 
 The macro benches `standby`, `access` and `pattern` come with the macro. The pattern bench will give each of the 16 words its own value, with every column differing from the others, write all 16 words before reading any, then repeat with the complements.
+
+## Search
+
+`bonsize search` chooses the cell's sizes, `vneg` and the read path, and writes them into `design/sizes.tcl`. The grid is `design/grid.tcl`, one line per key, `grid KEY VALUES`, with the keys of the parameter file as lists of values, `vneg_low` and `vneg_step` for the coarse walk of `vneg` from 0 V, and `survivors` and `confirm` for the number of geometries that go on to the second and third passes. The search refuses a grid outside the cell's drawable ranges, one whose largest access width the cell cannot draw twice over, and a `vneg_low` below -0.33 V.
+
+    tclsh bin/bonsize search --limit 1500000 --workers 8
+
+The count limit is required. The search refuses to start if the grid holds more candidates than the limit, and it counts every `vneg` level in 1 mV steps from 0 V to `vneg_low` for each geometry, read path and edge set.
+
+| Pass | Method | Judged on |
+|---|---|---|
+| 1 | Solver only, on tables of the grid's devices as Magic draws them (`pre_layout=0`). A coarse walk of `vneg` and bisection of each edge to 1 mV | Hold at 45 conditions, the standby ratio at TT, 27 C and all three supplies, and hold and `hold_access` at the most likely failing mismatch point four sigma from nominal |
+| 2 | Schematic runs of the survivors at the tightest conditions of pass 1, with the default model and with `rfmode=1` | Read margin through the stand-in, hold at the four-sigma point from series gate sources, both writes, read disturb and `device_v` |
+| 3 | Schematic runs of the best few at all 45 conditions | Every row of pass 2, the four-sigma points of hold and read disturb, 40 fixed-seed mismatch samples at their tightest conditions, and the solver's node voltages against ngspice |
+
+`hold_access` is hold with the stored-0 side's bitline at 20 mV for 20% of the cycle and at `vdd` for 15%, the column in use by reads and writes of other words. Candidates are ranked by the number of rows they miss, then by how far, then by the width of the `vneg` window that meets hold and standby, then by the standby current, and then by the shorter fall.
+
+| Option | Meaning |
+|---|---|
+| `--limit N` | Largest number of candidates |
+| `--grid FILE` | The grid, `design/grid.tcl` by default |
+| `--workers N` | ngspice runs and pass-1 workers at a time, the number of cores by default |
+| `--samples N` | Mismatch samples in pass 3, 40 by default |
+| `--work DIR` | Run folder, `build/search` by default. Leakage tables and pass-1 summaries in it are reused while their devices and grid are unchanged |
+| `--results FILE` | Every candidate and figure, `results/search.csv` by default |
+
+A search in which no candidate meets every row still finishes. It writes the candidate that misses the fewest rows by the least, and prints each row and condition it misses.
+
+`benches/read_map.tcl` runs the read margin of every geometry and read path of the grid at FS, 0 C and 1.08 V into `results/read_map.csv`, and `doc/feasibility_map.py` draws `doc/feasibility_map.png` from both results files (study, Search).
 
 ## Repository
 
@@ -132,10 +183,12 @@ The macro benches `standby`, `access` and `pattern` come with the macro. The pat
 |---|---|
 | `bonsize/` | The Tcl package |
 | `bin/bonsize` | Command-line entry |
-| `design/sizes.tcl` | The chosen sizes and `vneg` |
+| `design/sizes.tcl` | The chosen sizes, `vneg`, read path and edges, written by `bonsize search` |
+| `design/grid.tcl` | The search grid |
+| `results/` | The search's candidates and the read map |
 | `cells/` | Leaf cell drawings (`CELL.tcl`) and schematics (`CELL.spice`) |
 | `layout/` | The Magic batch driver |
 | `benches/` | ngspice decks, the hand sweep and the solver benchmark |
 | `signoff/` | Sign-off configuration, the locked limits and the open items |
-| `doc/` | Design review table and study |
+| `doc/` | Design review table, study, and the feasibility map with its script |
 | `tests/` | tcltest suite with its cases and planted faults |
