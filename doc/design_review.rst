@@ -3,6 +3,8 @@ Design review
 
 This table follows the findings of the plan's design review (Design review of the architecture, findings 1 to 10), the cases of the second review of the plan, and the findings of the plan's two later reviews, Review of the word-line level change (findings 11 to 15) and Review of the read clamp and the separate edges (findings 16 to 20). For each it gives the failing case, its severity, the fix or the reason there is none, and the test or run that covers it. A covering part that is not built yet is named, and ``signoff/pending`` holds it under the key given. The two later reviews did not grade their findings, so the severity of findings 11 to 20 is the project's own reading of each failing case.
 
+The search run that wrote ``design/sizes.tcl`` (study, Search) and the clean-clone CI run of the chosen cell cover parts of findings 2, 6, 9, 10, 11, 12, 13, 14, 15, 16, 17, 19 and 20 and of the second review's case 5. Each row says what that run covers and what stays open.
+
 First review
 ------------
 
@@ -136,7 +138,7 @@ This review and the next apply to a plan that lowers the word line's high level 
      - At the old rate of 2.1 s of wall time for each bench run on 2 cores, the 40 to 380 runs that the new rows add take the 2-core CI total from 59 minutes to 60 to 72 minutes, past the 60-minute limit.
      - medium
      - The CI table uses the rate of the first CI run, 220 cell runs in 21 s on 8 cores, about 0.8 core-seconds each. That puts about 800 cell and driver runs at about 10 minutes on 2 cores. Every issue that adds a stage reports its time on 8 cores and its estimate for 2.
-     - ``.ci/run`` prints the time of each of its stages at the end of every run. With the leakage tables and the 45 ``solver`` runs, the whole run took 2 min 56 s on 8 cores and 5 min 53 s pinned to 2 (study, CI time). The rows that the later findings add are not built, so the rest of the 2-core column stays open under ``bonsize:ci_budget``.
+     - ``.ci/run`` prints the time of each of its stages at the end of every run. With the leakage tables, the 45 ``solver`` runs and the planted fault, the whole run on the chosen cell took 4 min 21 s on 8 cores and 8 min 2 s pinned to 2 (study, CI time). The rows that the later findings add are not built, so the rest of the 2-core column stays open under ``bonsize:ci_budget``.
 
 Review of the read clamp and the separate edges
 -----------------------------------------------

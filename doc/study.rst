@@ -261,7 +261,7 @@ Feasibility map
     tclsh benches/read_map.tcl
     python3 doc/feasibility_map.py
 
-Each panel is one latch size and one clamp width, with the access width across and the access length up. A field shows hold and ``hold_access`` at four sigma at the geometry's chosen ``vneg``, and the read margin at FS, 0 C and 1.08 V with that clamp and the 8.0/0.8 um pull-up. The read map ran all 1,296 read runs of the grid at that condition, and every one kept at least 80 mV, between 221 mV and 444 mV. The read level depended on the read path alone, from 0.117 V to 0.389 V. With the clamp, the read margin no longer limits the access width, and hold with the column in use sets the whole map. The read margin is tightest at 85 C and 1.32 V instead, where the clamped level is highest (Pass 3).
+Each panel is one latch size and one clamp width, with the access width across and the access length up. A field shows hold and ``hold_access`` at four sigma at the geometry's chosen ``vneg``, and the read margin at FS, 0 C and 1.08 V with that clamp and whichever of the two pull-ups gives the higher read level while keeping 80 mV. The read map ran all 1,296 read runs of the grid at that condition, and every one kept at least 80 mV, between 221 mV and 444 mV. The read level depended on the read path alone, from 0.117 V to 0.389 V. With the clamp, the read margin no longer limits the access width, and hold with the column in use sets the whole map. The read margin is tightest at 85 C and 1.32 V instead, where the clamped level is highest (Pass 3).
 
 Pass 2
 ~~~~~~
@@ -295,12 +295,12 @@ The 3 best candidates of pass 2 share one geometry. Two have the 8.0/0.8 um pull
      - at most 1 ns
      - 0.245 ns
      - 0.374 ns
-     - 
+     - SS, 85 C, 1.08 V
    * - Read disturb
      - at least 0.1 V
      - 0.540 V
      - 0.539 V
-     - 
+     - FF, 85 C, 1.08 V, and SS, 0 C, 1.08 V with ``rfmode=1``
    * - Device voltage
      - at most 1.65 V
      - 1.614 V
@@ -378,28 +378,32 @@ The plan's review named two probe cells, and the search reached both. The table 
      - 21 of 47
      - 1 of 47
 
-The first probe's four-sigma points, 0.58 V for hold and 0.73 V with the column in use, repeat the review's 0.58 V and 0.75 V, and it has no level that meets ``hold_access``. The second probe meets every row of pass 1 with the review's figures (0.53 V with the column in use, a ratio of 0.42), but only in a window of 6 mV each side of -30 mV. The search found a better cell. The chosen cell holds its four-sigma points 0.2 V to 0.3 V lower, its standby ratio is 0.30 instead of 0.41, and its window is 16 mV each side. Its window ends at -23 mV, where the standby ratio at 1.32 V falls to 0.492, and at -55 mV, where ``hold_access`` at four sigma reaches 0.579 V. It ranked first because, among cells that miss no row, the ranking takes the widest window first. The plan's review found the window a few millivolts wide for the first cell (finding 2), and the window has to take the driver's error on ``vneg`` and the process spread. The price is standby current. The chosen cell draws 115 pA per bit at TT, 27 C and 1.2 V, a third more than the second probe's 85 pA, and its wider access device makes the cell 22.2 um2 against 17.0 um2 for the second probe, both drawn by today's ``bitcell4t``.
+The first probe's four-sigma points, 0.58 V for hold and 0.73 V with the column in use, repeat the review's 0.58 V and 0.75 V, and it has no level that meets ``hold_access``. The second probe meets every row of pass 1 close to the review's figures (0.50 V at four sigma with the column in use against the review's 0.53 V, and a ratio of 0.42 as there), but only in a window of 6 mV each side of -30 mV. The search found a better cell. The chosen cell holds its four-sigma points 0.2 V to 0.3 V lower, its standby ratio is 0.30 instead of 0.41, and its window is 16 mV each side. Its window ends at -23 mV, where the standby ratio at 1.32 V falls to 0.492, and at -55 mV, where ``hold_access`` at four sigma reaches 0.579 V. It ranked first because, among cells that miss no row, the ranking takes the widest window first. The plan's review found the window a few millivolts wide for the first cell (finding 2), and the window has to take the driver's error on ``vneg`` and the process spread. The price is standby current. The chosen cell draws 115 pA per bit at TT, 27 C and 1.2 V, a third more than the second probe's 85 pA, and its wider access device makes the cell 22.2 um2 against 17.0 um2 for the second probe, both drawn by today's ``bitcell4t``.
 
 Standby
 ~~~~~~~
 
-The standby current of one bit of the chosen cell at TT and 27 C, from the tables of the drawn devices (pass 1, ``pre_layout=0``) and from the schematic tables of ``make leakage`` (``bin/bonsize standby --corner tt --temp 27``).
+The standby current of one bit of the chosen cell at TT and 27 C, and the ratio of that current at -39 mV to the current at 0 V. The extracted figures come from the ``solver`` bench of the clean-clone CI run, which solves the extracted devices' tables and runs ngspice's operating point of the extracted cell. Pass 1 of the search gave the same figures as the extracted tables to the last digit, since both hold the devices with ``pre_layout=0``. The schematic tables are those of ``make leakage`` (``bin/bonsize standby --corner tt --temp 27``), with the kit's default ``pre_layout=1``.
 
 .. list-table::
    :header-rows: 1
 
    * - Supply
-     - Drawn devices, pass 1
+     - Extracted, solver
+     - Extracted, ngspice
      - Schematic tables
    * - 1.08 V
-     - ratio 0.299
-     - 109.9 pA, ratio 0.300
+     - 109.3 pA, 0.299
+     - 109.3 pA, 0.299
+     - 109.9 pA, 0.300
    * - 1.2 V
-     - 115.3 pA, ratio 0.301
-     - 116.2 pA, ratio 0.303
+     - 115.3 pA, 0.301
+     - 115.3 pA, 0.301
+     - 116.2 pA, 0.303
    * - 1.32 V
-     - ratio 0.304
-     - 123.0 pA, ratio 0.307
+     - 121.7 pA, 0.304
+     - 121.7 pA, 0.304
+     - 123.0 pA, 0.307
 
 The ratio is that of one cell at ``vneg`` against 0 V. The specification's ``standby`` row takes the macro's ``vdda`` current with both data states and the bitlines' leakage, and waits for the macro.
 
@@ -530,7 +534,7 @@ Leakage tables
      - With drain points only out to 1 mV from the source, the stored-0 node at TT, 27 C, 1.2 V came out at 11 mV against 4.8 mV in ngspice, and the array current a factor of ten low
      - The grid adds points at 2 mV, 5 mV and 10 mV from each source, and the solver takes the array current from the latch devices' drain and gate currents, since the on pMOS's source current keeps its sign but is linear within a microvolt of ``vdda``
 
-``make leakage`` took 52 s in the clean-clone CI run on 8 cores. One table holds about 42,000 points and loads in about 0.7 s (Solver speed).
+``make leakage`` took 75 s for the chosen cell's devices in the clean-clone CI run on 8 cores. One table holds about 42,000 points and loads in about 0.7 s (Solver speed).
 
 The tables that ``make`` builds hold the schematic devices, which take the kit's default ``pre_layout=1``. The extracted cell's devices take ``pre_layout=0`` and their drawn diffusion areas. For the first cell the solver's stored-0 node at SF, 0 C, 1.32 V was 590.6 mV from the first and 555.0 mV from the second, the same 36 mV as between its schematic and its extracted cell (Extracted cell). The search therefore characterises its devices with ``pre_layout=0``, in ``build/search/leakage``.
 
@@ -766,7 +770,7 @@ ngspice takes 6.0 times as long as the solver, and 0.2 times as long as the solv
 CI time
 -------
 
-Two runs of ``.ci/run`` on clean clones with an empty ``HOME``, the second pinned to two processors with ``taskset -c 0,1``, gave these stage times.
+Two runs of ``.ci/run`` on clean clones of the commit that adopted the chosen cell, with an empty ``HOME``, the second pinned to two processors with ``taskset -c 0,1``, gave these stage times.
 
 .. list-table::
    :header-rows: 1
@@ -775,23 +779,25 @@ Two runs of ``.ci/run`` on clean clones with an empty ``HOME``, the second pinne
      - 8 cores
      - 2 cores
    * - Build
-     - 0 s
+     - 1 s
      - 0 s
    * - Leakage tables
-     - 52 s
-     - 84 s
+     - 75 s
+     - 93 s
    * - Solver estimates
-     - 6 s
-     - 7 s
+     - 12 s
+     - 8 s
    * - Tests
-     - 17 s
-     - 21 s
-   * - Sign-off, with the 45 ``solver`` runs
-     - 100 s
-     - 241 s
+     - 42 s
+     - 34 s
+   * - Sign-off, with the 45 ``solver`` runs and the planted fault
+     - 131 s
+     - 347 s
    * - Whole run
-     - 2 min 56 s
-     - 5 min 53 s
+     - 4 min 21 s
+     - 8 min 2 s
+
+The first cell's run with the benches of that time took 100 s for the sign-off stage on 8 cores and 241 s on 2, and 2 min 56 s and 5 min 53 s in all. CI does not run the search. The rows that later issues add, the ``_nqs`` twins, the four-sigma and sample benches and the macro, are not in these times.
 
 Not run yet
 -----------
