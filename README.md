@@ -188,7 +188,7 @@ A search in which no candidate meets every row still finishes. It writes the can
 | `results/` | The search's candidates and the read map |
 | `cells/` | Leaf cell drawings (`CELL.tcl`) and schematics (`CELL.spice`) |
 | `layout/` | The Magic batch driver |
-| `benches/` | ngspice decks, the hand sweep and the solver benchmark |
+| `benches/` | ngspice decks, the hand sweep, the read map and the solver benchmark |
 | `signoff/` | Sign-off configuration, the locked limits and the open items |
 | `doc/` | Design review table, study, and the feasibility map with its script |
 | `tests/` | tcltest suite with its cases and planted faults |
