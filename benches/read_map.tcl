@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Read margin map of the search grid
 
-# The reads run at FS, 0 C and 1.08 V, where the read margin is smallest.
+# The reads run at FS, 0 C and 1.08 V, where the clamped read level is lowest.
 # doc/feasibility_map.py draws the map from results/read_map.csv.
 
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] bonsize]
@@ -51,10 +51,7 @@ proc read_map::row {result} {
                 set value [dict get $result sizes $column]
             }
         }
-        if {[string match {*[,"]*} $value]} {
-            set value "\"[string map {\" \"\"} $value]\""
-        }
-        lappend fields $value
+        lappend fields [bonsize::search::Field $value]
     }
     return [join $fields ,]
 }

@@ -191,15 +191,9 @@ proc bonsize::margins::butterfly {forward backward} {
     # Five crossings at a high word line put a third stable point between the
     # data states, with both nodes part way down. Fail when it sits in the outer
     # quarter next to a data state, since a wiggle there leaves no lobe to measure.
-    if {$count == 5} {
-        set first [lindex $zeros 0]
-        set last [lindex $zeros end]
-        set quarter [expr {($last - $first) / 4.0}]
-        set middle [lindex $zeros 2]
-        if {$middle < $first + $quarter || $middle > $last - $quarter} {
-            lassign [lindex $crossings 2] q qb
-            error [format "the transfer curves cross 5 times with the middle stable point at (%.4g, %.4g) V beside a data state, so the read margin is undefined" $q $qb]
-        }
+    if {$count == 5 && [Beside $zeros]} {
+        lassign [lindex $crossings 2] q qb
+        error [format "the transfer curves cross 5 times with the middle stable point at (%.4g, %.4g) V beside a data state, so the read margin is undefined" $q $qb]
     }
 
     # Take the lobe next to each outer crossing, away from the wings outside them.
@@ -222,10 +216,19 @@ proc bonsize::margins::butterfly {forward backward} {
     return [dict create lobes $lobes margin [tcl::mathfunc::min {*}$lobes] crossings $crossings]
 }
 
+# Say whether the middle of five zeros lies in the outer quarter of their span
+proc bonsize::margins::Beside {zeros} {
+    set first [lindex $zeros 0]
+    set last [lindex $zeros end]
+    set quarter [expr {($last - $first) / 4.0}]
+    set middle [lindex $zeros 2]
+    return [expr {$middle < $first + $quarter || $middle > $last - $quarter}]
+}
+
 # Accept one, three or five crossings of a curve
 proc bonsize::margins::Count {curve count} {
     if {$count % 2 == 0} {
-        error "$curve $count times, not once or three times"
+        error "$curve $count times, not once, three or five times"
     }
     if {$count > 5} {
         error "$curve $count times, more than the five of a cell with a stable middle point"

@@ -1227,12 +1227,17 @@ proc bonsize::search::Row {pass record} {
         if {[string is double -strict $value] && ![string is integer -strict $value]} {
             set value [format %.6g $value]
         }
-        if {[string match {*[,"]*} $value]} {
-            set value "\"[string map {\" \"\"} $value]\""
-        }
-        lappend fields $value
+        lappend fields [Field $value]
     }
     return [join $fields ,]
+}
+
+# Quote a CSV field that holds a comma or a quote
+proc bonsize::search::Field {value} {
+    if {[string match {*[,"]*} $value]} {
+        return "\"[string map {\" \"\"} $value]\""
+    }
+    return $value
 }
 
 # Write every record of the three passes

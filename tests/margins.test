@@ -127,6 +127,17 @@ test butterfly-wiggle {a stable point beside a data state fails} -body {
         {{0.0 1.2} {0.4 1.1} {0.7 0.1} {1.2 0.1}}
 } -returnCodes error -result {the transfer curves cross 5 times with the middle stable point at (1.113, 0.35) V beside a data state, so the read margin is undefined}
 
+# The middle stable point of five crossings is beside a data state when it lies
+# in the outer quarter of the crossings' span, here 0 to 1 with quarters at 0.25 and 0.75
+
+test beside-low {a middle zero just inside the low quarter is beside, just outside is not} -body {
+    list [bonsize::margins::Beside {0 0.1 0.249 0.8 1.0}] [bonsize::margins::Beside {0 0.1 0.251 0.8 1.0}]
+} -result {1 0}
+
+test beside-high {a middle zero just inside the high quarter is beside, just outside is not} -body {
+    list [bonsize::margins::Beside {0 0.2 0.751 0.9 1.0}] [bonsize::margins::Beside {0 0.2 0.749 0.9 1.0}]
+} -result {1 0}
+
 # N-curve with hand-worked margins
 #
 # The current into the node, sampled every 100 mV from 0 V, is
@@ -181,7 +192,7 @@ test ncurve-one-zero {a current that rises through zero once has one zero and no
 
 test ncurve-two-zeros {a curve with two zeros fails} -body {
     bonsize::margins::ncurve [ncurve {-10 -5 5 15 25 15 5 -5 -15 -25 -30 -35 -40}]
-} -returnCodes error -result {the N-curve crosses zero 2 times, not once or three times}
+} -returnCodes error -result {the N-curve crosses zero 2 times, not once, three or five times}
 
 # N-curve with a lobe below a nanoampere
 #
@@ -213,7 +224,15 @@ test ncurve-weak-lobe-mirrored {the weak lobe last gives the same margins} -body
 # 0.95 V, so it has no stable low point and fails.
 test ncurve-noise-lobe {a lobe no larger than solver noise does not count} -body {
     bonsize::margins::ncurve [ncurve {-0.000005 0.000005 -0.000005 0.000005 -0.000005 -8 -16 -24 -12 -4 4 12 20}]
-} -returnCodes error -result {the N-curve crosses zero 2 times, not once or three times}
+} -returnCodes error -result {the N-curve crosses zero 2 times, not once, three or five times}
+
+# With a largest current of 24 uA the band is 24 pA, so a weak lobe of 25 pA
+# keeps its zeros and one of 23 pA falls inside the band and fails
+test ncurve-band-edge {a lobe just past the scaled band counts, one just inside does not} -body {
+    set kept [bonsize::margins::ncurve [ncurve {-0.000025 0.000025 0.000025 0.000025 -0.000025 -8 -16 -24 -12 -4 4 12 20}]]
+    set lost [catch {bonsize::margins::ncurve [ncurve {-0.000023 0.000023 0.000023 0.000023 -0.000023 -8 -16 -24 -12 -4 4 12 20}]} message]
+    list [rounded [dict get $kept zeros]] $lost $message
+} -result {{0.05 0.35 0.95} 1 {the N-curve crosses zero 2 times, not once, three or five times}}
 
 # N-curve with a stable middle point
 #
