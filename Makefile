@@ -10,17 +10,19 @@ PACKAGE  := $(wildcard bonsize/*.tcl)
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 TABLES   := build/leakage/done
+SIGMA4   := build/sigma4/hold.tcl build/sigma4/disturb.tcl
 LAYOUTS  := $(CELLS:%=build/mag/%.mag)
 DECKS    := $(BENCHES:%=build/benches/%.sp)
 
-.PHONY: all netlists layouts benches leakage test signoff clean
+.PHONY: all netlists layouts benches leakage sigma4 test signoff clean
 
-all: netlists layouts benches leakage
+all: netlists layouts benches leakage sigma4
 
 netlists: $(NETLISTS)
 layouts: $(LAYOUTS)
 benches: $(DECKS)
 leakage: $(TABLES)
+sigma4: $(SIGMA4)
 
 # Fill the schematic sizes
 build/netlist/%.spice: cells/%.spice $(SIZES) $(PACKAGE)
@@ -34,6 +36,14 @@ build/benches/%.sp: benches/%.sp $(SIZES) $(PACKAGE)
 $(TABLES): $(SIZES) $(PACKAGE)
 	BONSIZE_SIZES=$(SIZES) $(TCLSH) bin/bonsize characterise --tables build/leakage
 	@touch $@
+
+# Solve the four-sigma points of hold and hold with the column in use from the tables
+build/sigma4/hold.tcl: $(TABLES) $(SIZES) $(PACKAGE)
+	BONSIZE_SIZES=$(SIZES) $(TCLSH) bin/bonsize sigma4 hold --out $@
+
+# Search the four-sigma point of read disturb on the schematic
+build/sigma4/disturb.tcl: benches/disturb.sp cells/bitcell4t.spice $(SIZES) $(PACKAGE)
+	BONSIZE_SIZES=$(SIZES) $(TCLSH) bin/bonsize sigma4 disturb --out $@
 
 # Draw a leaf cell in Magic batch mode, writing its .mag and GDS
 build/mag/%.mag: cells/%.tcl layout/draw.tcl $(SIZES) $(PACKAGE)

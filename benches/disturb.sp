@@ -1,4 +1,4 @@
-disturb: bitcell4t read pulse from the written state and from settled standby, interim bench with a schematic stand-in of the word-line driver and bitlines at 20 mV from ideal sources, until the word-line driver and sense amplifier are drawn
+disturb: bitcell4t read pulse from the written state and from settled standby, interim bench with the word line shaped by an ideal source to the read level of a schematic stand-in of the pull-up and clamp, and bitlines at 20 mV from ideal sources, until the word-line driver and sense amplifier are drawn
 
 * xa and xb start written (0 on q, 0 on qb), xc and xd from the standby operating point
 xa bla blba wl vdda 0 bitcell4t
@@ -6,49 +6,30 @@ xb blb blbb wl vdda 0 bitcell4t
 xc blc blbc wl vdda 0 bitcell4t
 xd bld blbd wl vdda 0 bitcell4t
 
-* Load the word line with the rest of the 16-cell row
-xe1 0 0 wl vdda 0 bitcell4t
-xe2 0 0 wl vdda 0 bitcell4t
-xe3 0 0 wl vdda 0 bitcell4t
-xe4 0 0 wl vdda 0 bitcell4t
-xe5 0 0 wl vdda 0 bitcell4t
-xe6 0 0 wl vdda 0 bitcell4t
-xe7 0 0 wl vdda 0 bitcell4t
-xe8 0 0 wl vdda 0 bitcell4t
-xe9 0 0 wl vdda 0 bitcell4t
-xe10 0 0 wl vdda 0 bitcell4t
-xe11 0 0 wl vdda 0 bitcell4t
-xe12 0 0 wl vdda 0 bitcell4t
-
 vdd vdd 0 {vdd}
 vdda vdda 0 {vdd}
-vneg vneg 0 {vneg}
 
-* Drive the word line through the read pull-up against the clamp, with a pull-down to vneg
-* The pull-down is a fixed stand-in of 1.0/0.13 um with its bulk at vneg, as in the driver's isolated
-* p-well. It takes the word line the last step from 0 V to vneg once the clamp has brought it down.
-xpull wl gpull vdd vdd sg13_lv_pmos w={pullup_w}u l={pullup_l}u
-xclamp wl gclamp 0 0 sg13_lv_nmos w={clamp_w}u l={clamp_l}u
-xdown wl gdown vneg vneg sg13_lv_nmos w=1.0u l=0.13u
+* Settle a copy of the read pull-up and clamp at the read level, unloaded
+xpullset level 0 vdd vdd sg13_lv_pmos w={pullup_w}u l={pullup_l}u
+xclampset level vdd 0 0 sg13_lv_nmos w={clamp_w}u l={clamp_l}u
 
 * Time the pulse from read_edge and wl_fall
-* Scale the gate ramps by 0.5 and 2.2, which brought the loaded word line's edges of the first
-* hand-chosen cell to read_edge and wl_fall at TT, 27 C and 1.2 V. The chosen read path rises
-* faster and falls slower with them (study, Device voltages). Deck parameters stand in quotes,
-* because make fills every braced name from the parameter file.
+* A linear ramp over 1.25 times an edge spans that edge from 10% to 90%. Deck parameters stand
+* in quotes, because make fills every braced name from the parameter file.
 .param start = 1n
-.param rise_ramp = {0.5 * {read_edge} * 1n}
-.param fall_ramp = {2.2 * {wl_fall} * 1n}
-.param fall_start = 'start + 0.1n + rise_ramp + 3n'
-.param down = 'fall_start + fall_ramp + 0.1n'
+.param rise = {1.25 * {read_edge} * 1n}
+.param fall = {1.25 * {wl_fall} * 1n}
+.param fall_start = 'start + rise + 3n'
+.param down = 'fall_start + fall'
+.csparam start = start
 .csparam check = 'down + 5n'
 .csparam run_end = 'down + 5.5n'
 
-* Switch the pull-down off and ramp the pull-up and clamp on together, hold, ramp the pull-up off,
-* then switch the clamp off and the pull-down on
-vgclamp gclamp 0 pwl(0 {vneg} 'start + 0.1n' {vneg} 'start + 0.1n + rise_ramp' {vdd} 'down - 0.1n' {vdd} 'down' {vneg})
-vgdown gdown 0 pwl(0 {vdd} 'start' {vdd} 'start + 0.1n' {vneg} 'down - 0.1n' {vneg} 'down' {vdd})
-vgpull gpull 0 pwl(0 {vdd} 'start + 0.1n' {vdd} 'start + 0.1n + rise_ramp' 0 'fall_start' 0 'fall_start + fall_ramp' {vdd})
+* Shape the word line from vneg to the stand-in's read level and back
+* The source is stiff, so it feeds the access gates' channel charge at once and kicks the
+* storage nodes at least as hard as a driver would at the same edges.
+vramp ramp 0 pwl(0 0 'start' 0 'start + rise' 1 'fall_start' 1 'down' 0)
+bwl wl 0 v = {vneg} + (v(level) - ({vneg})) * v(ramp)
 
 * Hold the checked cells' bitlines at 20 mV from just before the rise until the word line is down
 vbl bl 0 pwl(0 0 'start - 0.1n' 0 'start' 20m 'down' 20m 'down + 0.1n' 0)
@@ -64,14 +45,6 @@ vblbd blbd bl 0
 * Hold the written state through the operating point, and guide the others to standby
 .ic v(xa.q)=0 v(xa.qb)={vdd} v(xb.q)={vdd} v(xb.qb)=0
 .nodeset v(xc.q)=0 v(xc.qb)={vdd} v(xd.q)={vdd} v(xd.qb)=0
-.nodeset v(xe1.q)=0 v(xe1.qb)={vdd} v(xe2.q)={vdd} v(xe2.qb)=0 v(xe3.q)=0 v(xe3.qb)={vdd}
-+ v(xe4.q)={vdd} v(xe4.qb)=0 v(xe5.q)=0 v(xe5.qb)={vdd} v(xe6.q)={vdd} v(xe6.qb)=0
-+ v(xe7.q)=0 v(xe7.qb)={vdd} v(xe8.q)={vdd} v(xe8.qb)=0 v(xe9.q)=0 v(xe9.qb)={vdd}
-+ v(xe10.q)={vdd} v(xe10.qb)=0 v(xe11.q)=0 v(xe11.qb)={vdd} v(xe12.q)={vdd} v(xe12.qb)=0
-
-* Settle a copy of the pull-up and clamp at the read level, unloaded
-xpullset level 0 vdd vdd sg13_lv_pmos w={pullup_w}u l={pullup_l}u
-xclampset level vdd 0 0 sg13_lv_nmos w={clamp_w}u l={clamp_l}u
 
 .options num_threads=1
 .control
@@ -86,8 +59,6 @@ meas tran peak_c max v(xc.q) from=0.5n
 meas tran peak_d max v(xd.qb) from=0.5n
 
 * time the word line's edges on its own swing from vneg to its highest level
-* The pull-up and clamp may not settle within the hold, so the highest level can lie below the
-* settled read level of the unloaded copy. Both are printed.
 let read_level_v = v(level)[0]
 let low = {vneg}
 meas tran wl_high_v max v(wl) from=0.5n
@@ -136,6 +107,17 @@ let standby0_v = (start0_c + start0_d + abs(start0_c - start0_d)) / 2
 print kept_v
 print peak0_v
 print standby0_v
+
+* take the closest approach of any checked cell's nodes from the rise on
+let window = time gt $&start
+let rest = {vdd} * (1 - window)
+let apart = vector(4)
+let apart[0] = vecmin((v(xa.qb) - v(xa.q)) * window + rest)
+let apart[1] = vecmin((v(xb.q) - v(xb.qb)) * window + rest)
+let apart[2] = vecmin((v(xc.qb) - v(xc.q)) * window + rest)
+let apart[3] = vecmin((v(xd.q) - v(xd.qb)) * window + rest)
+let closest_v = vecmin(apart)
+print closest_v
 
 * take the largest voltage between any two terminals of the checked cells' devices
 * Each access device spans the word line, its bitline and its node, and each load vdda and both nodes.

@@ -73,11 +73,12 @@ proc bonsize::leakage::device {type w l {name {}} {params {}}} {
     return [dict create name $name type $type w $w l $l params $params]
 }
 
-# Give the access and latch devices of a parameter file
-proc bonsize::leakage::devices {sizes} {
+# Give the access and latch devices of a parameter file, each with the given
+# device parameters
+proc bonsize::leakage::devices {sizes {params {}}} {
     return [list \
-        [device nmos [dict get $sizes access_w] [dict get $sizes access_l]] \
-        [device pmos [dict get $sizes latch_w] [dict get $sizes latch_l]]]
+        [device nmos [dict get $sizes access_w] [dict get $sizes access_l] {} $params] \
+        [device pmos [dict get $sizes latch_w] [dict get $sizes latch_l] {} $params]]
 }
 
 # Round a voltage to the microvolt so that grid points compare exactly

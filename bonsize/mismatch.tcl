@@ -127,17 +127,20 @@ proc bonsize::mismatch::shifts {roles sigmas point} {
 # Find the point on a sphere of normalised shifts where a figure is highest.
 #
 # The command is called with the point as one list and gives a number or
-# "lost", which ranks above every number. Options: -evaluations the limit of
-# figure evaluations, -dimensions the length of a point.
+# "lost", which ranks above every number. With -batch 1 it is called instead
+# with a list of points that do not depend on each other's values, and gives
+# a list of values in the same order, so that a slow figure can run them side
+# by side. Options: -evaluations the limit of figure evaluations, -dimensions
+# the length of a point, -batch 1 to take points in lists (default 0).
 proc bonsize::mismatch::worst {command radius args} {
     variable evaluations
     variable State
     if {[llength $args] % 2} {
         error "options '$args' do not come in pairs"
     }
-    set options [dict merge [dict create -evaluations $evaluations -dimensions 4] $args]
+    set options [dict merge [dict create -evaluations $evaluations -dimensions 4 -batch 0] $args]
     foreach key [dict keys $options] {
-        if {$key ni {-evaluations -dimensions}} {
+        if {$key ni {-evaluations -dimensions -batch}} {
             error "unknown option $key"
         }
     }
@@ -153,6 +156,9 @@ proc bonsize::mismatch::worst {command radius args} {
             error "$key '$value' is not a whole number of at least 1"
         }
     }
+    if {[dict get $options -batch] ni {0 1}} {
+        error "-batch '[dict get $options -batch]' is neither 0 nor 1"
+    }
     set dimensions [dict get $options -dimensions]
     set limit [dict get $options -evaluations]
 
@@ -163,8 +169,8 @@ proc bonsize::mismatch::worst {command radius args} {
     }
 
     array unset State
-    array set State [list command $command radius [expr {double($radius)}] limit $limit count 0 \
-        point {} value {} lost 0 first {}]
+    array set State [list command $command batch [dict get $options -batch] radius [expr {double($radius)}] \
+        limit $limit count 0 point {} value {} lost 0 first {}]
     try {
         Search $dimensions
     } trap {BONSIZE MISMATCH LIMIT} {} {
@@ -176,17 +182,56 @@ proc bonsize::mismatch::worst {command radius args} {
     return $found
 }
 
-# Evaluate the figure at a point and keep the best point on the sphere. A
-# lost point on the sphere ends the search, since nothing ranks above it.
+# Evaluate the figure at a point
 proc bonsize::mismatch::Figure {point {sphere 1}} {
+    return [lindex [Figures [list $point] $sphere] 0]
+}
+
+# Evaluate the figure at a list of points and give their values in order.
+# Only the points the limit leaves room for are evaluated, and the limit
+# error follows once their values are kept. A batch is counted whole even
+# where a lost point inside it ends the search.
+proc bonsize::mismatch::Figures {points {sphere 1}} {
     variable State
-    if {$State(count) >= $State(limit)} {
+    set taken [lrange $points 0 [expr {$State(limit) - $State(count) - 1}]]
+    set values {}
+    if {$State(batch) && [llength $taken] > 0} {
+        # Evaluate the batch in one call
+        set size [llength $taken]
+        set start [Format [lindex $taken 0]]
+        incr State(count) $size
+        if {[catch {uplevel #0 [linsert $State(command) end $taken]} found]} {
+            error "the figure failed on $size points starting at {$start}: $found"
+        }
+        if {[catch {llength $found} length]} {
+            error "the figure gave '$found' for $size points starting at {$start}, not a list of values"
+        }
+        if {$length != $size} {
+            error "the figure gave $length values for $size points starting at {$start}"
+        }
+        foreach point $taken value $found {
+            lappend values [Keep $point $value $sphere]
+        }
+    } else {
+        # Evaluate one point at a time
+        foreach point $taken {
+            incr State(count)
+            if {[catch {uplevel #0 [linsert $State(command) end $point]} value]} {
+                error "the figure failed at {[Format $point]}: $value"
+            }
+            lappend values [Keep $point $value $sphere]
+        }
+    }
+    if {[llength $taken] < [llength $points]} {
         return -code error -errorcode {BONSIZE MISMATCH LIMIT} "the limit of $State(limit) evaluations is spent"
     }
-    incr State(count)
-    if {[catch {uplevel #0 [linsert $State(command) end $point]} value]} {
-        error "the figure failed at {[Format $point]}: $value"
-    }
+    return $values
+}
+
+# Check a figure's value and keep the best point on the sphere. A lost point
+# on the sphere ends the search, since nothing ranks above it.
+proc bonsize::mismatch::Keep {point value sphere} {
+    variable State
     if {$value eq "lost"} {
         if {$sphere} {
             set State(point) $point
@@ -216,11 +261,16 @@ proc bonsize::mismatch::Search {dimensions} {
 
     # Take the slope at nominal by central differences. A lost probe points
     # the first-order step straight at itself.
+    set probes {}
+    for {set axis 0} {$axis < $dimensions} {incr axis} {
+        lappend probes [Axis $dimensions $axis $offset] [Axis $dimensions $axis [expr {-$offset}]]
+    }
+    set values [Figures $probes 0]
     set slope {}
     set toward {}
     for {set axis 0} {$axis < $dimensions} {incr axis} {
-        set up [Figure [Axis $dimensions $axis $offset] 0]
-        set down [Figure [Axis $dimensions $axis [expr {-$offset}]] 0]
+        set up [lindex $values [expr {2 * $axis}]]
+        set down [lindex $values [expr {2 * $axis + 1}]]
         if {$toward eq "" && $up eq "lost"} {
             set toward [Axis $dimensions $axis 1]
         }
@@ -249,12 +299,16 @@ proc bonsize::mismatch::Search {dimensions} {
     foreach gradient $slope axis [lsearch -all $slope *] {
         lappend axes [list $axis 1 $gradient] [list $axis -1 [expr {-$gradient}]]
     }
+    set points {}
     foreach entry [lsort -real -decreasing -index 2 $axes] {
         lassign $entry axis sign
         set point [Axis $dimensions $axis [expr {$sign * $radius}]]
         if {[Angle $point $first] > 1e-9} {
-            lappend starts [list $point [Figure $point]]
+            lappend points $point
         }
+    }
+    foreach point $points value [Figures $points] {
+        lappend starts [list $point $value]
     }
 
     # Climb from each start, the highest first
@@ -294,28 +348,43 @@ proc bonsize::mismatch::Climb {point value ends} {
         }
         set candidates {}
 
-        # Probe along each tangent
+        # Probe along each tangent and along each pair for the cross terms
+        set offsets {}
+        for {set k 0} {$k < $count} {incr k} {
+            lappend offsets [Axis $count $k $probe] [Axis $count $k [expr {-$probe}]]
+        }
+        for {set j 0} {$j < $count} {incr j} {
+            for {set k [expr {$j + 1}]} {$k < $count} {incr k} {
+                set offset [lrepeat $count 0.0]
+                lset offset $j $probe
+                lset offset $k $probe
+                lappend offsets $offset
+            }
+        }
+        set values [Figures [lmap offset $offsets {Rotate $point $basis $offset}]]
+        foreach offset $offsets found $values {
+            lappend candidates [list $offset $found probe]
+        }
+
+        # Fit the gradient and the diagonal
         set gradient {}
         set hessian {}
         set ups {}
         for {set k 0} {$k < $count} {incr k} {
-            set up [Figure [Rotate $point $basis [Axis $count $k $probe]]]
-            set down [Figure [Rotate $point $basis [Axis $count $k [expr {-$probe}]]]]
-            lappend candidates [list [Axis $count $k $probe] $up probe] [list [Axis $count $k [expr {-$probe}]] $down probe]
+            set up [lindex $values [expr {2 * $k}]]
+            set down [lindex $values [expr {2 * $k + 1}]]
             lappend ups $up
             lappend gradient [expr {($up - $down) / (2 * $probe)}]
             lappend hessian [lrepeat $count 0.0]
             lset hessian $k $k [expr {($up + $down - 2 * $value) / ($probe * $probe)}]
         }
 
-        # Probe pairs for the cross terms
+        # Fit the cross terms
+        set index [expr {2 * $count}]
         for {set j 0} {$j < $count} {incr j} {
             for {set k [expr {$j + 1}]} {$k < $count} {incr k} {
-                set offset [lrepeat $count 0.0]
-                lset offset $j $probe
-                lset offset $k $probe
-                set both [Figure [Rotate $point $basis $offset]]
-                lappend candidates [list $offset $both probe]
+                set both [lindex $values $index]
+                incr index
                 set cross [expr {($both - [lindex $ups $j] - [lindex $ups $k] + $value) / ($probe * $probe)}]
                 lset hessian $j $k $cross
                 lset hessian $k $j $cross

@@ -3,6 +3,7 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set patch [file join $root tests faults double_access_width.patch]
+set fastEdge [file join $root tests faults fast_read_edge.patch]
 
 # Copy the sources without build output
 proc copyProject {name} {
@@ -12,12 +13,16 @@ proc copyProject {name} {
     return $copy
 }
 
-test fault-header {the double-width patch says it is a deliberate test bug} -body {
-    set handle [open $patch r]
-    set first [gets $handle]
-    close $handle
-    string match -nocase "*deliberate test bug*" $first
-} -result 1
+test fault-header {every patch says in its first line that it is a deliberate test bug} -body {
+    set found {}
+    foreach path [lsort [glob [file join $root tests faults *.patch]]] {
+        set handle [open $path r]
+        set first [gets $handle]
+        close $handle
+        lappend found [file tail $path] [string match -nocase "*deliberate test bug*" $first]
+    }
+    set found
+} -result {double_access_width.patch 1 fast_read_edge.patch 1}
 
 test fault-double-width-builds {the patched copy still draws, fills and builds} -body {
     set copy [copyProject double_width]
@@ -39,5 +44,20 @@ test fault-double-width-builds {the patched copy still draws, fills and builds} 
 } -cleanup {
     file delete -force $copy
 } -result {1 1 1}
+
+test fault-fast-edge-builds {the fast-edge copy builds and its read bench ramps the word line in 0.4 ns} -body {
+    set copy [copyProject fast_edge]
+    puts "faults: applying the fast-edge patch"
+    exec patch -p1 -d $copy -i $fastEdge
+    puts "faults: building the patched copy"
+    exec make -C $copy netlists layouts benches >@ stdout 2>@ stderr
+    set handle [open [file join $copy build benches disturb.sp] r]
+    set deck [read $handle]
+    close $handle
+    list [dict get [bonsize::params::read [file join $copy design sizes.tcl]] read_edge] \
+        [regexp {\.param rise = \{1\.25 \* 0\.4 \* 1n\}} $deck]
+} -cleanup {
+    file delete -force $copy
+} -result {0.4 1}
 
 finish

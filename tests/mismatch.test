@@ -90,6 +90,12 @@ proc counted {command point} {
     return [{*}$command $point]
 }
 
+# Evaluate a figure at a list of points, noting the size of each call
+proc batched {command points} {
+    lappend ::sizes [llength $points]
+    return [lmap point $points {{*}$command $point}]
+}
+
 # Give a figure that is lost where one coordinate passes a level
 proc beyond {axis sign level command point} {
     if {$sign * [lindex $point $axis] > $level} {
@@ -375,6 +381,88 @@ test mismatch-held {a held answer says lost 0} -body {
     dict get [bonsize::mismatch::worst {linear {0 0 0 1}} $radius] lost
 } -result 0
 
+# Batches
+#
+# A batch run evaluates the same points as a sequential one, so where no
+# point is lost it gives the same answer after the same count. The first
+# calls take the 8 slope probes, the first-order point, the 8 signed axes and
+# the 9 probes of the first climb step in 4 dimensions.
+
+test mismatch-batch-same {batch and sequential runs give the same point, value and count} -body {
+    set found {}
+    foreach {name figure} {
+        quadratic {quadratic {0.03 0.01 -0.02 0.005} {0.002 0.01 -0.003 0.0}}
+        saddle {quadratic {0.01 0 0 0} {0 0.02 0 0}}
+    } {
+        set ::sizes {}
+        set single [bonsize::mismatch::worst $figure $radius]
+        set batch [bonsize::mismatch::worst [list batched $figure] $radius -batch 1]
+        set points [tcl::mathop::+ {*}$::sizes]
+        puts [format "mismatch: %s in batches, value %.6g, %d calls, %d points, %d counted" \
+            $name [dict get $batch value] [llength $::sizes] $points [dict get $batch evaluations]]
+        lappend found [expr {$batch eq $single}] [expr {$points == [dict get $batch evaluations]}]
+    }
+    return $found
+} -result {1 1 1 1}
+
+test mismatch-batch-calls {the batch command takes each group of probes in one call} -body {
+    set ::sizes {}
+    set found [bonsize::mismatch::worst [list batched {quadratic {0.03 0.01 -0.02 0.005} {0.002 0.01 -0.003 0.0}}] \
+        $radius -batch 1]
+    puts "mismatch: batch sizes [lrange $::sizes 0 9] ..."
+    list [lrange $::sizes 0 4] [expr {[llength $::sizes] < [dict get $found evaluations]}]
+} -result {{8 1 8 9 1} 1}
+
+test mismatch-batch-limits {every limit gives the same answer in batch and sequential runs} -body {
+    set differ {}
+    set figure {quadratic {0.03 0.01 -0.02 0.005} {0.002 0.01 -0.003 0.0}}
+    for {set limit 9} {$limit <= 60} {incr limit} {
+        set single [bonsize::mismatch::worst $figure $radius -evaluations $limit]
+        set batch [bonsize::mismatch::worst [list batched $figure] $radius -evaluations $limit -batch 1]
+        if {$batch ne $single} {
+            lappend differ $limit
+        }
+    }
+    puts "mismatch: limits 9 to 60 compared in batch and sequential runs"
+    return $differ
+} -result {}
+
+test mismatch-batch-limit-cut {a limit inside a batch keeps the best point evaluated} -body {
+    # The limit leaves room for 2 of the 7 signed axes after the first-order
+    # point (4, 0, 0, 0), and the first of them, (0, 4, 0, 0), is higher
+    set ::sizes {}
+    set found [bonsize::mismatch::worst [list batched {quadratic {0.01 0 0 0} {0 0.02 0 0}}] $radius -evaluations 11 -batch 1]
+    list $::sizes [dict get $found point] [format %.6g [dict get $found value]] [dict get $found evaluations]
+} -result {{8 1 2} {0.0 4.0 0.0 0.0} 0.32 11}
+
+test mismatch-batch-lost {a lost point inside a batch ends the search at that point} -body {
+    # The fourth of the 8 signed axes, (0, 0, -4, 0), is lost. The batch is
+    # evaluated and counted whole, where a sequential run stops after 13.
+    set ::sizes {}
+    set command [list beyond 2 -1 3.5 [list linear {0.03 0.01 0 0}]]
+    set found [bonsize::mismatch::worst [list batched $command] $radius -batch 1]
+    puts "mismatch: lost in a batch at {[bonsize::mismatch::Format [dict get $found point]]} after [dict get $found evaluations] evaluations"
+    list $::sizes [dict get $found point] [dict get $found value] [dict get $found lost] [dict get $found evaluations]
+} -result {{8 1 8} {0.0 0.0 -4.0 0.0} lost 1 17}
+
+test mismatch-batch-short {a batch command that gives one value too few fails} -body {
+    bonsize::mismatch::worst {apply {points {lrange [lmap point $points {lindex $point 0}] 1 end}}} $radius -batch 1
+} -returnCodes error -result {the figure gave 7 values for 8 points starting at {0.4 0 0 0}}
+
+test mismatch-batch-garbage {a batch command that gives garbage for one point fails naming it} -body {
+    bonsize::mismatch::worst {apply {points {
+        lmap point $points {expr {[lindex $point 1] < 0 ? "held" : [lindex $point 0]}}
+    }}} $radius -batch 1
+} -returnCodes error -result {the figure gave 'held' at {0 -0.4 0 0}, neither a number nor lost}
+
+test mismatch-batch-not-list {a batch command that gives no list fails} -body {
+    bonsize::mismatch::worst {apply {points {return {0.1 "0.2}}}} $radius -batch 1
+} -returnCodes error -result {the figure gave '0.1 "0.2' for 8 points starting at {0.4 0 0 0}, not a list of values}
+
+test mismatch-batch-error {a batch command that fails fails the search} -body {
+    bonsize::mismatch::worst {error "no table"} $radius -batch 1
+} -returnCodes error -result {the figure failed on 8 points starting at {0.4 0 0 0}: no table}
+
 # Options
 
 test mismatch-radius {a radius that is not positive fails} -body {
@@ -388,5 +476,9 @@ test mismatch-option {an unknown option fails} -body {
 test mismatch-option-value {a limit that is not a whole number fails} -body {
     bonsize::mismatch::worst {linear {1 0 0 0}} $radius -evaluations 2.5e2
 } -returnCodes error -result {-evaluations '2.5e2' is not a whole number of at least 1}
+
+test mismatch-option-batch {a batch flag other than 0 or 1 fails} -body {
+    bonsize::mismatch::worst {linear {1 0 0 0}} $radius -batch yes
+} -returnCodes error -result {-batch 'yes' is neither 0 nor 1}
 
 finish

@@ -1,0 +1,1 @@
+# Only comments, and no point
