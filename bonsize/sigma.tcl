@@ -1,7 +1,7 @@
 # Four-sigma points and mismatch benches
 
 namespace eval bonsize::sigma {
-    namespace export hold disturb write read point tightest netlist settled bench
+    namespace export hold disturb write read point tightest netlist settled bench compare
 
     variable roles {access0 access1 latch0 latch1}
     variable rows {hold hold_access disturb}
@@ -15,7 +15,6 @@ namespace eval bonsize::sigma {
     # Stretch the column's shortest cycle of 10 ns 200 times, and run 1,500
     # stretched cycles with windows of 100 cycles for the settling check
     variable column {
-        read_level  0.02
         cycle_ns    10
         stretch     200
         cycles      1500
@@ -673,8 +672,8 @@ proc bonsize::sigma::compare {text shifts header folder {cycles 2000}} {
 # Give the cycle values of the hold_access deck
 proc bonsize::sigma::Cycle {} {
     variable column
-    return [dict merge $column [dict create read_share $bonsize::search::readShare \
-        write_share $bonsize::search::writeShare]]
+    return [dict merge $column [dict create read_level $bonsize::search::readLevel \
+        read_share $bonsize::search::readShare write_share $bonsize::search::writeShare]]
 }
 
 # Judge three window maxima of a settling node, each a fixed time after the

@@ -3,7 +3,7 @@ Design review
 
 This table follows the findings of the plan's design review (Design review of the architecture, findings 1 to 10), the cases of the second review of the plan, and the findings of the plan's two later reviews, Review of the word-line level change (findings 11 to 15) and Review of the read clamp and the separate edges (findings 16 to 20). For each it gives the failing case, its severity, the fix or the reason there is none, and the test or run that covers it. A covering part that is not built yet is named, and ``signoff/pending`` holds it under the key given. The two later reviews did not grade their findings, so the severity of findings 11 to 20 is the project's own reading of each failing case.
 
-The search run that wrote ``design/sizes.tcl`` (study, Search) and the clean-clone CI run of the chosen cell cover parts of findings 2, 6, 9, 10, 11, 12, 13, 14, 15, 16, 17, 19 and 20 and of the second review's case 5. Each row says what that run covers and what stays open.
+The search run that wrote ``design/sizes.tcl`` (study, Search) and the clean-clone CI run of the chosen cell cover parts of findings 2, 6, 9, 10, 11, 12, 13, 15, 17 and 20 and of the second review's case 5. Findings 14, 16 and 19 are covered by the project rows ``hold_mismatch``, ``hold_access`` and ``disturb_mismatch`` on the extracted cell. Each row says what covers it and what stays open.
 
 First review
 ------------
@@ -98,7 +98,7 @@ Second review
    * - 5
      - The sizes are fixed on nominal hold, without mismatch or bitline duty.
      - The case held for the first cell, whose 40 mismatch samples at SF, 0 C and 1.32 V put 31 stored-0 nodes above 0.6 V and lost 4 states (study, Hold with mismatch). The search judges every candidate on hold and ``hold_access`` at the four-sigma point, ``hold_access`` with the bitline at 20 mV for 20% of the cycle and at ``vdd`` for the 15% write share, and confirms the best with 40 samples.
-     - The search run that wrote ``design/sizes.tcl``. The chosen cell holds 0.207 V at four sigma and 0.315 V at four sigma with the column in use, and all 40 samples hold (study, Search). The rows on the extracted cell stand under ``bonsize:hold_mismatch`` and ``bonsize:hold_access``.
+     - The search run that wrote ``design/sizes.tcl``. The chosen cell holds 0.207 V at four sigma and 0.315 V at four sigma with the column in use, and all 40 samples hold (study, Search). On the extracted cell the project rows ``hold_mismatch`` and ``hold_access`` give 0.207 V and 0.339 V (study, Hold and read disturb under mismatch).
 
 Review of the word-line level change
 ------------------------------------
@@ -128,12 +128,12 @@ This review and the next apply to a plan that lowers the word line's high level 
      - A row of 32 access gates of about 1.5 um2 each draws about 0.3 pC within a 0.4 ns edge. From a separate ``vwl`` rail with 1 pF to 3 pF the level would droop by 100 mV to 300 mV and stop a write at the lowered level, and a bench with an ideal ``vwl`` source cannot show it.
      - high
      - No separate rail. The read level is the ratio of the driver's pull-up to a clamp nMOS, charged from ``vdd``, and it sits lowest at FS, where the read margin is smallest.
-     - The ``snm`` and ``disturb`` benches raise the word line through the pull-up and clamp from ``vdd``, and the disturb bench loads it with a 16-cell row. The chosen read path settles at 0.223 V at FS, 0 C and 1.08 V. The ``wl_level`` row on the extracted driver stays open under ``cells:wldriver``.
+     - The ``snm`` bench raises the word line through the pull-up and clamp from ``vdd``, and the ``disturb`` bench shapes it to the level of the same pull-up and clamp at the parameter file's edges (study, Read disturb under mismatch). The chosen read path settles at 0.223 V at FS, 0 C and 1.08 V. The ``wl_level`` row on the extracted driver, loaded by its row, stays open under ``cells:wldriver``.
    * - 14
      - A cell whose stored-0 node reaches 0.6 V at the mean plus three standard deviations leaves a bit above 0.6 V in about 29% of 256-bit macros. A cell that loses its state in 1% of samples passes a 40-sample check two times in three, while 92% of its macros lose a bit.
      - high
      - The ``hold_mismatch`` row is stated at the most likely failing point four sigma from nominal, which keeps about 99% of macros whole. The solver finds the point, the hold bench applies it as threshold shifts from voltage sources in series with the gates, since the kit's device subcircuits fix ``delvto`` at 0, and 40 fixed-seed samples are a second check.
-     - The search finds the four-sigma point on the sphere (tests ``mismatch-linear`` and ``mismatch-quadratic`` against closed forms) and simulates it with series gate sources. For the chosen cell the solver and ngspice gave 0.207 V at SF, 0 C and 1.32 V, and 40 samples all held with a mean plus four standard deviations of 0.179 V (study, Search). The row on the extracted cell stays open under ``bonsize:hold_mismatch``.
+     - The project row ``hold_mismatch`` on the extracted cell at SF, 0 C and 1.32 V, the tightest condition of ``make sigma4``. Its bench applies the solver's four-sigma point as sources in series with the gates of the extracted devices and gives 0.207 V, 0.3 mV from the solver, and the 40 samples all hold at 0.065 V to 0.150 V (study, Hold and read disturb under mismatch). The test ``sigma-bench-hold-solver`` holds the bench within 10 mV of the solver, and ``sigma-bench-sample-lost`` shows that a sample that loses its state prints a figure over the limit. The search finds the point on the sphere (tests ``mismatch-linear`` and ``mismatch-quadratic`` against closed forms).
    * - 15
      - At the old rate of 2.1 s of wall time for each bench run on 2 cores, the 40 to 380 runs that the new rows add take the 2-core CI total from 59 minutes to 60 to 72 minutes, past the 60-minute limit.
      - medium
@@ -158,7 +158,7 @@ The reviewer checked each finding on the leading probe cell, with a 0.22/0.40 um
      - A read of another word in the same column holds the shared bitline at the input stage's level, and that bitline is the source of the access device on an unselected cell's stored-0 side. At SF, 0 C and 1.32 V the probe cell's stored-0 node sat at 0.42 V with grounded bitlines, at 0.53 V with that bitline at 10 mV and at 0.65 V at 20 mV, and the state was lost at 50 mV. With 0.1 V for 4.8 ns of every 10 ns the node passed 0.6 V after 0.61 ms of back-to-back reads. No row saw it, because every hold bench grounds the bitlines.
      - high
      - A project row ``hold_access`` with its own bench, the column in use at the shortest cycle, nominally and at four sigma, screened by the solver with leakage weighted by the duty of each bitline level. The bitline level and its time in each cycle are budgets derived from that row, starting at 20 mV for at most 2 ns, and the pre-discharge grounds the bitlines as soon as the latch has resolved. The row takes in the write-share study.
-     - The search screens every candidate on ``hold_access`` by the solver at four sigma, with the bitline at 20 mV for 20% of the cycle and at ``vdd`` for 15%, and this row decided most of the geometries without a window. The chosen cell gives 0.315 V (study, Search). The ``snm`` and ``disturb`` benches hold the read bitlines at 20 mV. The row and its bench stay open under ``bonsize:hold_access``, with the ``bitline_level`` row under ``cells:senseamp`` and the early return to ground under ``cells:predischarge``.
+     - The project row ``hold_access`` on the extracted cell at SF, 0 C and 1.32 V, nominally and at the solver's four-sigma point, with the bitlines from stand-in sources at 20 mV for 2 ns and at ``vdd`` for 1.5 ns of every 10 ns cycle, stretched with its shares kept. The stored-0 node settles at 0.179 V nominally and 0.339 V at four sigma, and a run at the real cycle lies within a millivolt of the stretched one (study, Column in use). The write share is in the same bench. The search screens every candidate on the same case by the solver, and this decided most geometries without a window. The ``bitline_level`` row stays open under ``cells:senseamp`` and the early return to ground under ``cells:predischarge``.
    * - 17
      - At SS, 85 C and 1.32 V, a cell of the written row that keeps its 0 had its stored-0 node kicked to 2.18 V on a 0.2 ns rise and pulled to -0.81 V on a 0.2 ns fall, which puts 2.13 V across the opposite pMOS gate. A 2 ns fall still gave -0.42 V (1.74 V), and only a 4 ns fall came down to the 1.65 V limit. The plan asked only for fast write edges, so ``device_voltage`` could never be met.
      - high
@@ -173,7 +173,7 @@ The reviewer checked each finding on the leading probe cell, with a 0.22/0.40 um
      - No loss in 40 samples is consistent with a loss in up to 7% of reads (95%, one-sided). A cell that fails one read in a thousand passes 40 samples 96% of the time, while 23% of its macros hold a failing bit. The interim benches kept 0.4 ns edges, at which the plan's own probe lost 12 of 40 samples, so the search would have chosen sizes at an edge already ruled out.
      - high
      - ``disturb_mismatch`` is stated at the four-sigma point, from the written state and from settled standby, at the fastest read edge that ``wl_edge`` allows, with 40 samples as a second check. Until the driver exists, the interim benches use 2 ns read edges through a schematic of the pull-up and clamp.
-     - The ``disturb`` bench reads with 2 ns edges through the stand-in, whose loaded word line rose in 0.83 ns at its fastest condition with the chosen read path. The search's third pass kept the chosen cell's data at the four-sigma point with both models and in 40 samples (study, Search). The row on the extracted cell stays open under ``bonsize:disturb_mismatch``.
+     - The project row ``disturb_mismatch`` on the extracted cell at FF, 85 C and 1.08 V, where nominal reads come closest, with the word line shaped at the parameter file's 2.0 ns read edge. Its four-sigma point comes from a search of the shaped read on the schematic, and every node ends 0.540 V on its own side there and in all 40 samples (study, Read disturb under mismatch). The planted fault ``fast_read_edge`` sets the edge back to 0.4 ns and is not caught, since the chosen cell keeps its data even then, and it stays open under ``sram4t:faults:fast_read_edge``. The ``_nqs`` twin stays open under ``bonsize:nqs``, and the edge of the real driver under ``cells:wldriver``.
    * - 20
      - With ``rfmode=1`` a write at SF, 85 C and 1.08 V took 0.52 ns instead of 0.18 ns, and a 0.70/5.0 um access device would take 0.9 ns to 1.5 ns, so it could miss the 1 ns write rows while CI passed on the default model. A run with ``rfmode=1`` costs 1.85 to 2.2 times as much.
      - high

@@ -416,7 +416,7 @@ On the extracted cell, 40 samples of the hold bench at the same condition also a
 
     signoff sim signoff/sram4t.toml hold --samples 40 --corner sf --at vdd=1.32 --at temp=0
 
-The first cell put 31 of 40 such samples above 0.6 V (Hold with mismatch).
+The first cell put 31 of 40 such samples above 0.6 V (Hold with mismatch). The project rows ``hold_mismatch`` and ``disturb_mismatch`` now run these samples and the four-sigma points on the extracted cell in every sign-off (Hold and read disturb under mismatch).
 
 Findings on the way
 ~~~~~~~~~~~~~~~~~~~
@@ -505,18 +505,123 @@ The cell benches print ``device_v``, the largest voltage between any two termina
      - SS, 0 C, 1.32 V
      - written-0 node dips to -0.286 V
    * - ``disturb``
-     - 1.447 V
-     - SS, 85 C, 1.32 V
-     - stored-0 node peaks at 0.221 V at SF, 0 C, 1.32 V
+     - 1.477 V
+     - SF, 85 C, 1.32 V
+     - stored-0 node peaks at 0.247 V at SF, 0 C, 1.32 V
 
 Both lie within the 1.65 V rating of the SG13G2 Process Specification (Sections 2.1 to 2.3), the write by 44 mV. The schematic gave 1.614 V at the same condition in the search's third pass, and 1.616 V with ``rfmode=1``. On the first cell the write bench's 0.4 ns fall pulled the written-0 node to -0.66 V, 1.98 V across the opposite pMOS, and the 4 ns fall of the chosen edges brings it to -0.29 V.
 
-In the same ``disturb`` run the stand-in's loaded word line rose in 0.94 ns to 2.22 ns and fell in 5.0 ns to 8.0 ns, against the parameter file's 2.0 ns and 4.0 ns. The stand-in's gate ramps were set on the first cell's read path, whose weaker pull-up and lighter row gave the parameter file's edges at TT, 27 C and 1.2 V. The faster rise is the harsher case for read disturb, and the slower fall of a read from the clamped level stays far from the device limit, so the chosen cell's rows stand. The test ``benches-disturb-edges`` fails on this and is listed as a known miss until the word-line driver replaces the stand-in.
+The ``disturb`` figures are those of the bench as it now stands, with the word line shaped at the parameter file's edges (Read disturb under mismatch). The stand-in that raised the word line before, through the pull-up and clamp on a row of 16 cells, rose in 0.94 ns to 2.22 ns and fell in 5.0 ns to 8.0 ns at 1.32 V with the chosen read path, and gave 1.447 V at SS, 85 C, 1.32 V.
+
+Hold and read disturb under mismatch
+------------------------------------
+
+Three project rows hold the extracted cell under mismatch and with its column in use. Each runs as a command bench, ``bin/bonsize bench NAME``, which applies the four-sigma point of the row to the extracted netlist that signoff gives it. The figures below come from the sign-off stage of the clean-clone CI run (CI time).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Four-sigma point
+     - Samples
+     - Condition
+   * - ``hold_mismatch``
+     - stored-0 node at most 0.6 V
+     - 0.207 V
+     - 0.065 V to 0.150 V, all 40 held
+     - SF, 0 C, 1.32 V
+   * - ``hold_access``
+     - stored-0 node at most 0.6 V
+     - 0.339 V, nominally 0.179 V
+     - not sampled
+     - SF, 0 C, 1.32 V
+   * - ``disturb_mismatch``
+     - every node at least 0.1 V on its own side of ``vdd/2``
+     - 0.540 V
+     - 0.540 V in all 40
+     - FF, 85 C, 1.08 V
+
+All three are met. Each row runs at the tightest condition that ``make sigma4`` finds, and its bench refuses to run anywhere else, so a change of sizes that moves the tightest condition fails the row until the configuration follows it.
+
+Four-sigma points
+~~~~~~~~~~~~~~~~~
+
+``make sigma4`` writes the four-sigma points into ``build/sigma4/hold.tcl`` and ``build/sigma4/disturb.tcl``, one line for each row and condition with the solved or simulated figure, the four threshold shifts and the tightest condition. The benches read these files and fail with the file and line named when one is missing or garbled.
+
+For ``hold`` and ``hold_access`` the solver works from the leakage tables of ``make leakage``, which now characterise the devices with ``pre_layout=0`` as the search does. It solves every condition nominally, searches the four-sigma sphere at the five conditions with the highest nominal stored-0 voltage, and takes the highest as the tightest. With the column in use the stored-0 side's bitline is at 20 mV for 20% of the cycle and at ``vdd`` for 15%, and the stored-1 side's at 20 mV in reads and at ground in writes, since a write to another word drives the pair apart. Holding the stored-1 side at ``vdd`` in writes instead, as the search's screen does, moved the solved voltage by less than a microvolt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Nominal
+     - Four sigma, solved
+     - Four sigma, extracted
+     - Shifts of access0, access1, latch0, latch1
+   * - ``hold``
+     - 0.081 V
+     - 0.207 V
+     - 0.207 V
+     - 4.7, 0.0, -30.3, -4.4 mV
+   * - ``hold_access``
+     - 0.157 V
+     - 0.315 V
+     - 0.319 V mean
+     - 4.0, 0.0, -32.1, -3.1 mV
+
+A positive shift weakens a device. The failing direction at SF, 0 C and 1.32 V is a stronger off pMOS above the stored-0 node, mostly, with a weaker access device below it. The next highest conditions were SF, 0 C at 1.2 V (0.127 V) and 1.08 V (0.066 V).
+
+Read disturb has no solver, so ``bonsize sigma4 disturb`` searches its point on the drawn schematic, with the ``disturb`` bench at the tightest condition. The kept margin 5 ns after the read is flat until the state is lost, 0.540 V at every condition at 1.08 V, so the search takes the closest approach of the two storage nodes during and after the read instead, which falls smoothly as the cell nears a flip. Nominal reads came closest at FF, 85 C, 1.08 V, 0.817 V apart. Each cell takes the point of its own stored-0 node, as the bench's four-sigma copies do, and the mismatch search sends each group of independent reads to ngspice at once (``bonsize::mismatch::worst -batch 1``). In 60 reads it found the nodes 0.799 V apart at shifts of 2.5, -7.4, -0.2 and 17.8 mV, a stronger access device and a weaker pMOS on the stored-1 side. The extracted cell came 0.811 V close at that point. ``make sigma4`` took about 25 s for this search on 8 cores.
+
+Column in use
+~~~~~~~~~~~~~
+
+The ``hold_access`` bench (``benches/hold_access.sp``) drives the stored-0 side's bitline to 20 mV in reads of other words and to ``vdd`` in their writes, and the stored-1 side's to 20 mV and to ground, from stand-in ideal sources until the sense amplifier and the write driver are drawn. The cycle is the shortest one, 10 ns with 2 ns of reads and 1.5 ns of writes, stretched 200 times to 2 us with its shares kept, because the stored-0 node settles with a time constant of about 0.13 ms nominally and 0.25 ms at four sigma (one-off schematic runs at SF, 0 C, 1.32 V, not kept in the repository). The run starts from settled standby and lasts 1,500 stretched cycles, 3 ms. The bench takes each pair's highest stored-0 voltage over three windows of 100 cycles at the end, and judges the node settled when the last step is below 0.1 mV or the steps shrink fast enough that the rise still to come is at most 2 mV. The figure is the last window's highest value plus that rise. A node that has not settled fails the run.
+
+The row's figure is the highest value, not the mean, because each write of another word couples the bitline's full swing onto the stored-0 node through the cell's 41 aF of wiring capacitance between them. The node rides 21 mV above its low point for the write share of every cycle, on the stretched and on the real cycle alike. The solver's duty-weighted balance gives the mean, and the bench's means lie 3 mV and 4 mV above it.
+
+``benches/real_cycle.tcl`` runs the same bench on the real 10 ns cycle for 2,000 cycles, starting from where the stretched run ends. On the extracted cell at SF, 0 C and 1.32 V it gave these figures::
+
+    tclsh benches/real_cycle.tcl build/signoff/sram4t/spec/hold_access/sf_temp_0_vdd_1.32 build/real_cycle
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Mean, stretched
+     - Mean, real
+     - Highest, stretched
+     - Highest, real
+     - Drift over the real run
+   * - Nominal
+     - 0.1599 V
+     - 0.1592 V
+     - 0.1792 V
+     - 0.1789 V
+     - -0.20 mV in 20 us
+   * - Four sigma
+     - 0.3193 V
+     - 0.3185 V
+     - 0.3389 V
+     - 0.3386 V
+     - -0.24 mV in 20 us
+
+The real cycle sits 0.3 mV to 0.8 mV below the stretched one and still drifts down by about 0.2 mV in its 20 us, so the stretch errs by millivolts on the safe side, against a margin of 261 mV at four sigma. The test ``sigma-access-real-cycle`` repeats the comparison on the schematic. The starting budget of the plan, the input level at 20 mV for 2 ns of every 10 ns cycle with writes for 1.5 ns, holds with that margin, so neither the input level, its time in the cycle nor the cell has to move.
+
+Read disturb under mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``disturb`` bench now drives the word line from an ideal source, shaped from ``vneg`` to the read level of the stand-in's pull-up and clamp and back, with linear ramps that span ``read_edge`` and ``wl_fall`` from 10% to 90%. The stand-in that raised the word line before could not follow ``read_edge``, since its edges were set by the pull-up's current into the row. With the chosen read path it rose in 2.05 ns at FF, 85 C and 1.08 V with its gate ramp of 1.0 ns, and still in 1.79 ns with a ramp of 0.2 ns, so neither the plan's edge nor a fault in it reached the cell. The source is stiff and feeds the access gates' channel charge at once, so it kicks the storage nodes at least as hard as a driver with the same edges. The test ``benches-disturb-edges``, a known miss until now, passes. The rows ``read_disturb`` and ``disturb_mismatch`` both use the bench. The search's results predate the change and were made with the stand-in's edges. On the schematic the chosen cell's nodes came 0.895 V close at the same condition through the stand-in and 0.817 V close with the shaped edges.
+
+``disturb_mismatch`` reads at FF, 85 C, 1.08 V, at the parameter file's 2.0 ns read edge, from the written state and from settled standby, once at the four-sigma point and once in each of the 40 fixed-seed samples. Every node ended 0.540 V on its own side of ``vdd/2``, and the stored-0 nodes were kicked to 0.16 V at most.
+
+The planted fault ``fast_read_edge`` sets ``read_edge`` back to 0.4 ns, the edge at which the plan's probe cell lost 12 of 40 samples. The chosen cell keeps its data. In a copy with the patch, ``bin/bonsize sigma4 disturb`` and ``signoff sim signoff/sram4t.toml disturb_mismatch --corner ff --samples 40 --at vdd=1.08`` gave these figures at FF, 85 C and 1.08 V. The nodes came 0.598 V close at the four-sigma point on the schematic, and 0.715 V close on the extracted cell, both there and in the closest of the 40 samples. The stored-0 nodes rose to 0.48 V at most, and every node still ended 0.540 V on its own side. The fault entry in the sign-off fails for the same reason. The clamp holds the read level at 0.36 V there, which leaves the access devices nearly off, so the fault stays in and open as ``sram4t:faults:fast_read_edge``. The same low level bears on the read current, which is not measured yet (Findings on the way, Mismatch).
 
 Leakage tables
 --------------
 
-``make leakage`` writes the tables of the chosen access and latch devices at the 45 cell conditions into ``build/leakage/``, which is the command ``bin/bonsize characterise --tables build/leakage``. The README gives the grid. Three findings on the way shaped it, each from one-off runs at TT, 27 C, 1.2 V and SF, 0 C, 1.32 V that are not kept in the repository.
+``make leakage`` writes the tables of the chosen access and latch devices at the 45 cell conditions into ``build/leakage/``, which is the command ``bin/bonsize characterise --tables build/leakage``. It characterises the devices with ``pre_layout=0``, as the search and the extracted cell take them. The Knee, Drift, Standby estimate and Solver speed sections below used the first cell's tables from before that change, with the kit's default ``pre_layout=1``. The README gives the grid. Three findings on the way shaped it, each from one-off runs at TT, 27 C, 1.2 V and SF, 0 C, 1.32 V that are not kept in the repository.
 
 .. list-table::
    :header-rows: 1
@@ -802,4 +907,4 @@ The first cell's run with the benches of that time took 100 s for the sign-off s
 Not run yet
 -----------
 
-Hold and standby of the extracted cell at both ends of the driver's tolerance on ``vneg``, hold with the bitline at ``vdd`` for the write share as a bench of its own, the 4T against 6T margins and the area comparison are not run yet. Folded access gates and added storage-node capacitance are not in the search's grid. Each is listed in ``signoff/pending``.
+Hold and standby of the extracted cell at both ends of the driver's tolerance on ``vneg``, the 4T against 6T margins and the area comparison are not run yet. Folded access gates and added storage-node capacitance are not in the search's grid. Each is listed in ``signoff/pending``.

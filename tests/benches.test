@@ -256,6 +256,68 @@ test benches-disturb-cross {disturb's device_v agrees with the terminals' wavefo
     list $count [expr {abs($deck - $worked) < 5e-6}]
 } -result {16 1}
 
+# Work out the closest approach of each checked cell's nodes from written waveforms
+proc closestFromWaves {path from} {
+    set pairs {xa {qb q} xb {q qb} xc {qb q} xd {q qb}}
+    set least {}
+    set rows 0
+    foreach line [split [slurp $path] \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} {
+            continue
+        }
+        if {[llength $fields] != 9} {
+            error "$path: expected 9 columns, found [llength $fields]"
+        }
+        set rest [lassign $fields time]
+        incr rows
+        if {$time <= $from} {
+            continue
+        }
+        foreach {cell nodes} $pairs {a b} $rest {
+            set apart [expr {[lindex $nodes 0] eq "qb" ? $b - $a : $a - $b}]
+            if {![dict exists $least $cell] || $apart < [dict get $least $cell]} {
+                dict set least $cell $apart
+            }
+        }
+    }
+    if {$rows < 100} {
+        error "$path: only $rows samples"
+    }
+    set order [lsort -real -stride 2 -index 1 $least]
+    return [lrange $order 0 1]
+}
+
+# Run disturb with one node drawn down by 3 uA during the pulse, and give the
+# deck's closest approach beside the one worked out from the waveforms
+proc closestCheck {name node} {
+    set lines {}
+    if {$node ne ""} {
+        lappend lines "idrag $node 0 pwl(0 0 'start' 0 'start + 0.1n' 3u 'fall_start' 3u 'fall_start + 0.1n' 0)"
+    }
+    set vectors {v(xa.q) v(xa.qb) v(xb.q) v(xb.qb) v(xc.q) v(xc.qb) v(xd.q) v(xd.qb)}
+    set copy [extend [deck disturb] $lines [list "set wr_singlescale" "wrdata nodes.dat $vectors"]]
+    lassign [simulate $name $copy] folder figures
+    lassign [closestFromWaves [file join $folder nodes.dat] 1e-9] cell worked
+    puts [format "benches: %s closest_v %.5f V from the deck, %.5f V at %s from the waveforms" \
+        $name [dict get $figures closest_v] $worked $cell]
+    return [list [dict get $figures closest_v] $worked $cell]
+}
+
+test benches-disturb-closest {closest_v agrees with the waveforms and follows the cell drawn closest, in both orders} -body {
+    set found {}
+    foreach {name node} {disturb_plain {} disturb_drag_a xa.qb disturb_drag_d xd.q} {
+        lassign [closestCheck $name $node] deck worked cell
+        lappend found [expr {abs($deck - $worked) < 1e-3}]
+        if {$node ne ""} {
+            lappend found $cell
+        }
+        set value($name) $deck
+    }
+    lappend found [expr {$value(disturb_drag_a) < $value(disturb_plain) - 0.01}] \
+        [expr {$value(disturb_drag_d) < $value(disturb_plain) - 0.01}]
+} -result {1 1 xa 1 xd 1 1}
+
 # Writes with the budgeted edges
 
 test benches-write {both writes cross within 1 ns and the written-0 node dips below ground} -body {

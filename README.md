@@ -22,7 +22,7 @@ From the repository's root, two commands build and test everything.
     make
     make test
 
-`make` draws every leaf cell in Magic batch mode with the kit's `.magicrc`, writing `build/mag/CELL.mag` and `build/gds/CELL.gds`, fills the sizes into the schematics (`build/netlist/CELL.spice`), fills `vneg` into the benches (`build/benches/`) and writes the leakage tables of the chosen access and latch devices at the 45 cell conditions (`build/leakage/`, about a minute on 8 cores). `make test` runs the tcltest suite in `tests/`, which ends with a line `N passed, N failed`.
+`make` draws every leaf cell in Magic batch mode with the kit's `.magicrc`, writing `build/mag/CELL.mag` and `build/gds/CELL.gds`, fills the sizes into the schematics (`build/netlist/CELL.spice`), fills `vneg` into the benches (`build/benches/`), writes the leakage tables of the chosen access and latch devices at the 45 cell conditions (`build/leakage/`, about a minute on 8 cores) and writes the four-sigma points of the mismatch rows (`build/sigma4/`, about 30 s). `make test` runs the tcltest suite in `tests/`, which ends with a line `N passed, N failed`.
 
 ## Signing off
 
@@ -32,7 +32,7 @@ From the repository's root, two commands build and test everything.
 
 The last line must be `SIGNOFF PASS`. While items stand in `signoff/pending`, the run ends with `SIGNOFF OPEN`, and every open item is printed with its reason. `signoff/sram4t.limits.toml` is an unchanged copy of the locked specification. The cells, benches, the project's own rows and the planted faults are in `signoff/sram4t.toml`.
 
-`.ci/run` is the CI script. It installs the small tools it calls, runs `make` with the leakage tables as a stage of their own, prints the solver's standby estimate, knees and hold voltages from those tables, runs `make test` and the whole sign-off run, then prints `signoff/pending` and the time each stage took. The study (CI time) gives the times of a run on 8 cores and on 2.
+`.ci/run` is the CI script. It installs the small tools it calls, runs `make` with the leakage tables and the four-sigma points as stages of their own, prints the solver's standby estimate, knees and hold voltages from those tables, runs `make test` and the whole sign-off run, then prints `signoff/pending` and the time each stage took. The study (CI time) gives the times of a run on 8 cores and on 2.
 
 ## The cell
 
@@ -58,7 +58,7 @@ The cell ties its own n-well and substrate on its top and bottom edges, so rows 
 | Write rise | 1.0 ns |
 | Word-line fall | 4.0 ns |
 
-The read path and the edges belong to the word-line driver, which is not drawn yet. The benches use them through a schematic stand-in (Benches).
+The read path and the edges belong to the word-line driver, which is not drawn yet. The benches use the read path through a schematic stand-in and the edges from ideal sources (Benches).
 
 ## Parameter file
 
@@ -121,20 +121,23 @@ By default the devices are the access and latch devices of `design/sizes.tcl`, n
 
 ## Benches
 
-The cell benches are ngspice decks in `benches/`, filled from `design/sizes.tcl` by `make`. Until the word-line driver, the write driver and the sense amplifier are drawn, the read benches raise the word line through a schematic stand-in of the driver's read path, a `sg13_lv_pmos` pull-up from `vdd` against a `sg13_lv_nmos` clamp to `vss` with the sizes of the parameter file, and hold the bitlines at 20 mV from ideal sources. The write bench drives the word line and bitlines from ideal sources. Each stand-in bench says so in its title line.
+The cell benches are ngspice decks in `benches/`, filled from `design/sizes.tcl` by `make`. Until the word-line driver, the write driver and the sense amplifier are drawn, the read benches take the read level from a schematic stand-in of the driver's read path, a `sg13_lv_pmos` pull-up from `vdd` against a `sg13_lv_nmos` clamp to `vss` with the sizes of the parameter file, and hold the bitlines at 20 mV from ideal sources. The `snm` bench raises the word line through the stand-in itself. The `disturb` bench shapes it with an ideal source from `vneg` to the stand-in's level and back, at the parameter file's `read_edge` and `wl_fall` from 10% to 90%, because the stand-in's own edges follow its current into the row and not the plan. The write bench drives the word line and bitlines from ideal sources. Each stand-in bench says so in its title line.
 
 | Bench | Figures | Method |
 |---|---|---|
 | `hold` | `stored0_v`, `sweep_apart_mv` | Word line at `vneg`, bitlines grounded. The written state is followed by a DC sweep of the word line from 0 V to `vneg`, starting from a nodeset at the written state |
 | `snm` | `read_mv`, `svnm_mv`, `sinm_ua`, `read_level_v` | Word line at the stand-in's settled read level, bitlines at 20 mV. Two forcing sweeps give the butterfly and the N-curve, which `bin/bonsize snm` reads |
 | `write` | `w0_ns`, `w1_ns`, `dip_v`, `device_v` | The word line rises over `write_rise`, holds `vdd` until 1 ns after its 50% point and falls over `wl_fall`, while the bitlines hold the new data until it is down. The figure is the time from the word line's 50% rise until the storage nodes cross, printed only if the new state still holds 5 ns after the pulse |
-| `disturb` | `kept_v`, `peak0_v`, `device_v`, `read_level_v`, `wl_rise_ns`, `wl_fall_ns` | A 3 ns read pulse through the stand-in on a row of 16 cells, two starting from the written state and two from the settled standby point. The figure is the smallest distance of any storage node from `vdd/2`, on its own side, 5 ns after the pulse |
+| `disturb` | `kept_v`, `closest_v`, `peak0_v`, `device_v`, `read_level_v`, `wl_rise_ns`, `wl_fall_ns` | A read pulse that holds the stand-in's level for 3 ns, two cells starting from the written state and two from the settled standby point. The figure is the smallest distance of any storage node from `vdd/2`, on its own side, 5 ns after the pulse. `closest_v` is the closest approach of any cell's two nodes from the rise on |
+| `hold_access` | `stored0_v` | Word line at `vneg`. The stored-0 side's bitline sits at 20 mV for the read share of the cycle and at `vdd` for the write share, the stored-1 side's at 20 mV and at ground, on the 10 ns cycle stretched 200 times with its shares kept. The run lasts 3 ms from settled standby, and the figure is the highest stored-0 voltage of the last 100 cycles once the node has settled, nominally and at the four-sigma point |
 
 `device_v` is the largest voltage between any two terminals of the checked cells' devices over the transient, leaving out the first 0.5 ns. The kit's thin-oxide devices are rated for 1.65 V (SG13G2 Process Specification, Sections 2.1 to 2.3). The benches print the figure, and it is not a row yet (`bonsize:device_voltage` in `signoff/pending`).
 
+The benches `hold_mismatch`, `hold_access` and `disturb_mismatch` are commands, `bin/bonsize bench NAME`, that signoff runs at the row's condition. Each adds to the extracted netlist two copies of the cell at the row's four-sigma point, one for a stored 0 on `q` and one on `qb`, with a voltage source in series with each device's gate, because the kit's device subcircuits fix `delvto` at 0. In the mismatch samples of `hold_mismatch` and `disturb_mismatch` the bench runs the `hold` or `disturb` deck twice, in separate ngspice runs, once as the sample and once with `mm_ok=0` on every device and the checked cells on the copies, so that the four-sigma run stands alone. Each prints the shifts it applied, both runs' figures with the prefixes `sample_` and `sigma4_`, and the row's figure once for each.
+
 The bench `solver` is a command, `bin/bonsize agree`, that signoff runs at each condition. It characterises the four devices as Magic extracted them, with the model lines that signoff gives, runs the hold operating points of the extracted cell in both data states, and solves the same states from its tables. It prints the difference of each node, and the bit's `vdda` current and standby ratio from both.
 
-Besides the specification's rows, the project holds the cell to five rows of its own at every corner and condition.
+Besides the specification's rows, the project holds the cell to rows of its own. The first five run at every corner and condition, the last three at the tightest condition of their four-sigma points.
 
 | Row | Figure | Limit |
 |---|---|---|
@@ -143,8 +146,26 @@ Besides the specification's rows, the project holds the cell to five rows of its
 | `hold_sweep_agree` | `hold.sweep_apart_mv`, the stored-0 voltage of the operating point against that of the word-line sweep | at most 5 mV |
 | `read_views_agree` | `snm.points_apart_mv`, the equilibrium points of the butterfly against the zeros of the N-curve | at most 5 mV |
 | `read_views_sign` | `snm.views_agree`, 1 when the butterfly margin and the N-curve voltage margin agree in sign | at least 1 |
+| `hold_mismatch` | `hold_mismatch.stored0_v` at the four-sigma point and in 40 fixed-seed samples, at SF, 0 C, 1.32 V | at most 0.6 V |
+| `hold_access` | `hold_access.stored0_v`, nominally and at the four-sigma point, at SF, 0 C, 1.32 V | at most 0.6 V |
+| `disturb_mismatch` | `disturb_mismatch.kept_v` at the four-sigma point and in 40 fixed-seed samples, at FF, 85 C, 1.08 V | at least 0.1 V |
 
 The read edge of 2 ns and the slow fall are requirements on the word-line driver. A faster rise kicks the stored-0 node through the long access gate, and a fast fall pulls a written-0 node below ground far enough to overstress the opposite pMOS (study, Word-line edge and Search).
+
+### Four-sigma points
+
+`make sigma4` writes the most likely failing mismatch points four sigma from nominal into `build/sigma4/hold.tcl`, for `hold` and `hold_access`, and `build/sigma4/disturb.tcl`, for read disturb.
+
+    bin/bonsize sigma4 hold
+    bin/bonsize sigma4 disturb --workers 8
+
+`sigma4 hold` solves every condition from the leakage tables and searches the four-sigma sphere at the five conditions with the highest nominal stored-0 voltage, with and without the column in use. `sigma4 disturb` reads at every condition on the schematic with the devices as drawn, and searches the sphere at the condition where the storage nodes come closest, sending each group of independent reads to ngspice at once. Each line of a file is one row at one condition.
+
+    point hold sf 0 1.32 nominal 0.081261 sigma4 0.207133 access0 0.004729 access1 -0.000000 latch0 -0.030259 latch1 -0.004394 tightest 1
+
+The shifts are in volts, a positive one raising the threshold magnitude, and side 0 holds the stored-0 node. Exactly one condition of each row is the tightest, and the row's bench runs only there. `BONSIZE_SIGMA4` names another folder of shift files for tests.
+
+The planted fault `fast_read_edge` sets `read_edge` back to 0.4 ns and must fail `disturb_mismatch`. The chosen cell keeps its data at that edge, so the fault stands open in `signoff/pending` (study, Read disturb under mismatch).
 
 The macro benches `standby`, `access` and `pattern` come with the macro. The pattern bench will give each of the 16 words its own value, with every column differing from the others, write all 16 words before reading any, then repeat with the complements.
 
@@ -188,7 +209,7 @@ A search in which no candidate meets every row still finishes. It writes the can
 | `results/` | The search's candidates and the read map |
 | `cells/` | Leaf cell drawings (`CELL.tcl`) and schematics (`CELL.spice`) |
 | `layout/` | The Magic batch driver |
-| `benches/` | ngspice decks, the hand sweep, the read map and the solver benchmark |
+| `benches/` | ngspice decks, the hand sweep, the read map, the solver benchmark and the real-cycle comparison of `hold_access` |
 | `signoff/` | Sign-off configuration, the locked limits and the open items |
 | `doc/` | Design review table, study, and the feasibility map with its script |
 | `tests/` | tcltest suite with its cases and planted faults |
