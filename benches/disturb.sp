@@ -22,6 +22,8 @@ xclampset level vdd 0 0 sg13_lv_nmos w={clamp_w}u l={clamp_l}u
 .param fall_start = 'start + rise + 3n'
 .param down = 'fall_start + fall'
 .csparam start = start
+.csparam settled_from = 'fall_start - 0.5n'
+.csparam settled_to = 'fall_start'
 .csparam check = 'down + 5n'
 .csparam run_end = 'down + 5.5n'
 
@@ -107,6 +109,12 @@ let standby0_v = (start0_c + start0_d + abs(start0_c - start0_d)) / 2
 print kept_v
 print peak0_v
 print standby0_v
+
+* take the read current into each written cell's stored-1 bitline over the last 0.5 ns at the level
+meas tran read_a avg i(vblba) from=$&settled_from to=$&settled_to
+meas tran read_b avg i(vblb) from=$&settled_from to=$&settled_to
+let read_ua = 1e6 * (read_a + read_b - abs(read_a - read_b)) / 2
+print read_ua
 
 * take the closest approach of any checked cell's nodes from the rise on
 let window = time gt $&start

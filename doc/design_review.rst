@@ -168,7 +168,7 @@ The reviewer checked each finding on the leading probe cell, with a 0.22/0.40 um
      - A row of 32 access gates behind a schematic pull-up and clamp rose in 1.7 ns at FF, 0 C and 1.32 V and in 3.3 ns at SS, 85 C and 1.08 V. The edge was 7.1 times the delay of a ten-inverter chain at FS, 85 C and 1.32 V and 4.9 times at SS, so a fixed ``saen`` delay that covers FS puts the access at SS near 5.9 ns against the 5 ns row. The estimate adds a front end of 0.7 ns and a back end of 0.6 ns to the edge.
      - high
      - ``saen`` starts from a replica of the read path, and the read pull-up is bias-limited so that the read edge spreads by no more than about 1.3 times. ``dclk`` ends after ``saen`` and the latch time, and the plan states an access budget with the real read edge at SS.
-     - Open. The ``access`` row at SS with the slowest read edge that ``wl_edge`` allows stands under ``sram4t:spec:access``, the replica path under ``cells:pulsegen``, the bias-limited pull-up under ``cells:wldriver``, and ``sense_offset`` at FS, 0 C and 85 C with the real ``saen`` path under ``cells:senseamp``.
+     - Open. The ``access`` row at SS with the slowest read edge that ``wl_edge`` allows stands under ``sram4t:spec:access``, the replica path under ``cells:pulsegen``, the bias-limited pull-up under ``cells:wldriver``, and ``sense_offset`` at FS, 0 C and 85 C with the real ``saen`` path under ``cells:senseamp``. The ``disturb`` bench prints the read current, and the chosen read path leaves only 0.037 uA at SS, 0 C and 1.08 V (study, Read current), which stays open under ``bonsize:read_current``.
    * - 19
      - No loss in 40 samples is consistent with a loss in up to 7% of reads (95%, one-sided). A cell that fails one read in a thousand passes 40 samples 96% of the time, while 23% of its macros hold a failing bit. The interim benches kept 0.4 ns edges, at which the plan's own probe lost 12 of 40 samples, so the search would have chosen sizes at an edge already ruled out.
      - high

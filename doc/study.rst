@@ -432,8 +432,8 @@ Findings on the way
      - The candidate that pass 3 ranks first is ``chosen``, those sent on to the next pass are ``simulated`` or ``confirmed``, and the test ``verdict-order`` covers the order of the labels
    * - At a read level of 0.088 V, the N-curve's 1 nA band swallowed a whole lobe of the curve. At read levels of 0.62 V to 0.87 V, and with the doubled-width fault at TT, 85 C, 1.32 V, the butterfly curves cross five times, and ``bin/bonsize snm`` refused them
      - ``bonsize/margins.tcl`` scales the N-curve's band with the curve's largest current, down to 1 pA, and takes the margin of five crossings from the lobe between each data state and its nearest unstable crossing. It fails with a message where the middle stable point sits beside a data state. The tests ``snm-low-read``, ``snm-five-crossings``, ``snm-five-uneven`` and ``snm-five-fault`` run on the saved sweeps of such cases
-   * - The read current at the clamped level is not measured. The ``access`` row needs it at SS with the slowest read edge (plan's review, finding 18)
-     - Open until the sense amplifier and the access bench exist (``sram4t:spec:access``)
+   * - The read current at the clamped level was not measured. The ``access`` row needs it at SS with the slowest read edge (plan's review, finding 18)
+     - The ``disturb`` bench now prints it (Read current). It is far too small at cold, slow corners, and the read path stays open under ``bonsize:read_current``
 
 Extracted cell
 --------------
@@ -616,7 +616,38 @@ The ``disturb`` bench now drives the word line from an ideal source, shaped from
 
 ``disturb_mismatch`` reads at FF, 85 C, 1.08 V, at the parameter file's 2.0 ns read edge, from the written state and from settled standby, once at the four-sigma point and once in each of the 40 fixed-seed samples. Every node ended 0.540 V on its own side of ``vdd/2``, and the stored-0 nodes were kicked to 0.16 V at most.
 
-The planted fault ``fast_read_edge`` sets ``read_edge`` back to 0.4 ns, the edge at which the plan's probe cell lost 12 of 40 samples. The chosen cell keeps its data. In a copy with the patch, ``bin/bonsize sigma4 disturb`` and ``signoff sim signoff/sram4t.toml disturb_mismatch --corner ff --samples 40 --at vdd=1.08`` gave these figures at FF, 85 C and 1.08 V. The nodes came 0.598 V close at the four-sigma point on the schematic, and 0.715 V close on the extracted cell, both there and in the closest of the 40 samples. The stored-0 nodes rose to 0.48 V at most, and every node still ended 0.540 V on its own side. The fault entry in the sign-off fails for the same reason. The clamp holds the read level at 0.36 V there, which leaves the access devices nearly off, so the fault stays in and open as ``sram4t:faults:fast_read_edge``. The same low level bears on the read current, which is not measured yet (Findings on the way, Mismatch).
+The planted fault ``fast_read_edge`` sets ``read_edge`` back to 0.4 ns, the edge at which the plan's probe cell lost 12 of 40 samples. The chosen cell keeps its data. In a copy with the patch, ``bin/bonsize sigma4 disturb`` and ``signoff sim signoff/sram4t.toml disturb_mismatch --corner ff --samples 40 --at vdd=1.08`` gave these figures at FF, 85 C and 1.08 V. The nodes came 0.598 V close at the four-sigma point on the schematic, and 0.715 V close on the extracted cell, both there and in the closest of the 40 samples. The stored-0 nodes rose to 0.48 V at most, and every node still ended 0.540 V on its own side. The fault entry in the sign-off fails for the same reason. The clamp holds the read level at 0.36 V there, which leaves the access devices nearly off, so the fault stays in and open as ``sram4t:faults:fast_read_edge``. The same low level starves the read current (Read current).
+
+Read current
+~~~~~~~~~~~~
+
+The ``disturb`` bench prints ``read_ua``, the current into the stored-1 bitline of the two written cells over the last 0.5 ns at the read level, the smaller of the two. The test ``benches-disturb-read-current`` holds it within 5% of an operating point at the same word-line level. One run of the extracted chosen cell at all 45 conditions gave these figures::
+
+    signoff sim signoff/sram4t.toml disturb
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Read level
+     - ``read_ua``
+   * - SS, 0 C, 1.08 V
+     - 0.240 V
+     - 0.037 uA
+   * - SS, 27 C, 1.08 V
+     - 0.262 V
+     - 0.150 uA
+   * - FS, 0 C, 1.08 V
+     - 0.223 V
+     - 0.166 uA
+   * - SF, 85 C, 1.32 V
+     - 0.512 V
+     - 7.7 uA
+   * - FF, 85 C, 1.32 V
+     - 0.477 V
+     - 9.5 uA
+
+The clamp holds the read level between 0.22 V and 0.51 V, near or below the threshold of the 1.5/2.0 um access device, so the read current spreads 250 times over the 45 conditions and falls to 37 nA at SS, 0 C and 1.08 V. The plan's probe left 1.4 uA at its worst, and each access gate draws 2 uA to 3 uA of channel charge while the word line moves (plan, Read timing). The same low level is what keeps the cell's data at a 0.4 ns read edge (Read disturb under mismatch). The search chose the read path on margin, disturb and read level with no read-current row, so the read path has to be chosen again when the sense amplifier sets the current it needs (``bonsize:read_current``).
 
 Leakage tables
 --------------

@@ -318,6 +318,20 @@ test benches-disturb-closest {closest_v agrees with the waveforms and follows th
         [expr {$value(disturb_drag_d) < $value(disturb_plain) - 0.01}]
 } -result {1 1 xa 1 xd 1 1}
 
+test benches-disturb-read-current {read_ua is positive and lies within 5% of an operating point at the read level} -body {
+    set level [figure disturb read_level_v]
+    set cell [bonsize::params::fill [slurp [file join $::root cells bitcell4t.spice]] $::sizes]
+    set deck [join [list "* bitcell4t read current at a fixed word-line level" [bonsize::ngspice::header tt 27] \
+        ".param vdd=$::supply" $cell "xa bla blba wl vdda 0 bitcell4t" "vdda vdda 0 $::supply" "vwl wl 0 $level" \
+        "vbla bla 0 20m" "vblba blba 0 20m" ".nodeset v(xa.q)=0 v(xa.qb)=$::supply" ".options num_threads=1" \
+        ".control" "op" "let op_ua = 1e6 * i(vblba)" "print op_ua" ".endc" ".end"] \n]
+    lassign [simulate read_current $deck] folder figures
+    set transient [figure disturb read_ua]
+    set steady [dict get $figures op_ua]
+    puts [format "benches: disturb read_ua %.4f uA, operating point %.4f uA" $transient $steady]
+    list [expr {$transient > 0}] [expr {abs($transient - $steady) < 0.05 * $steady}]
+} -result {1 1}
+
 # Writes with the budgeted edges
 
 test benches-write {both writes cross within 1 ns and the written-0 node dips below ground} -body {

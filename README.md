@@ -128,7 +128,7 @@ The cell benches are ngspice decks in `benches/`, filled from `design/sizes.tcl`
 | `hold` | `stored0_v`, `sweep_apart_mv` | Word line at `vneg`, bitlines grounded. The written state is followed by a DC sweep of the word line from 0 V to `vneg`, starting from a nodeset at the written state |
 | `snm` | `read_mv`, `svnm_mv`, `sinm_ua`, `read_level_v` | Word line at the stand-in's settled read level, bitlines at 20 mV. Two forcing sweeps give the butterfly and the N-curve, which `bin/bonsize snm` reads |
 | `write` | `w0_ns`, `w1_ns`, `dip_v`, `device_v` | The word line rises over `write_rise`, holds `vdd` until 1 ns after its 50% point and falls over `wl_fall`, while the bitlines hold the new data until it is down. The figure is the time from the word line's 50% rise until the storage nodes cross, printed only if the new state still holds 5 ns after the pulse |
-| `disturb` | `kept_v`, `closest_v`, `peak0_v`, `device_v`, `read_level_v`, `wl_rise_ns`, `wl_fall_ns` | A read pulse that holds the stand-in's level for 3 ns, two cells starting from the written state and two from the settled standby point. The figure is the smallest distance of any storage node from `vdd/2`, on its own side, 5 ns after the pulse. `closest_v` is the closest approach of any cell's two nodes from the rise on |
+| `disturb` | `kept_v`, `closest_v`, `read_ua`, `peak0_v`, `device_v`, `read_level_v`, `wl_rise_ns`, `wl_fall_ns` | A read pulse that holds the stand-in's level for 3 ns, two cells starting from the written state and two from the settled standby point. The figure is the smallest distance of any storage node from `vdd/2`, on its own side, 5 ns after the pulse. `closest_v` is the closest approach of any cell's two nodes from the rise on, and `read_ua` the read current into a written cell's stored-1 bitline at the end of the level |
 | `hold_access` | `stored0_v` | Word line at `vneg`. The stored-0 side's bitline sits at 20 mV for the read share of the cycle and at `vdd` for the write share, the stored-1 side's at 20 mV and at ground, on the 10 ns cycle stretched 200 times with its shares kept. The run lasts 3 ms from settled standby, and the figure is the highest stored-0 voltage of the last 100 cycles once the node has settled, nominally and at the four-sigma point |
 
 `device_v` is the largest voltage between any two terminals of the checked cells' devices over the transient, leaving out the first 0.5 ns. The kit's thin-oxide devices are rated for 1.65 V (SG13G2 Process Specification, Sections 2.1 to 2.3). The benches print the figure, and it is not a row yet (`bonsize:device_voltage` in `signoff/pending`).
@@ -181,7 +181,7 @@ The count limit is required. The search refuses to start if the grid holds more 
 |---|---|---|
 | 1 | Solver only, on tables of the grid's devices as Magic draws them (`pre_layout=0`). A coarse walk of `vneg` and bisection of each edge to 1 mV | Hold at 45 conditions, the standby ratio at TT, 27 C and all three supplies, and hold and `hold_access` at the most likely failing mismatch point four sigma from nominal |
 | 2 | Schematic runs of the survivors at the tightest conditions of pass 1, with the default model and with `rfmode=1` | Read margin through the stand-in, hold at the four-sigma point from series gate sources, both writes, read disturb and `device_v` |
-| 3 | Schematic runs of the best few at all 45 conditions | Every row of pass 2, the four-sigma points of hold and read disturb, 40 fixed-seed mismatch samples at their tightest conditions, and the solver's node voltages against ngspice |
+| 3 | Schematic runs of the best few at all 45 conditions | Every row of pass 2, hold and read disturb at the four-sigma point of hold and in 40 fixed-seed mismatch samples at their tightest conditions, and the solver's node voltages against ngspice |
 
 `hold_access` is hold with the stored-0 side's bitline at 20 mV for 20% of the cycle and at `vdd` for 15%, the column in use by reads and writes of other words. Candidates are ranked by the number of rows they miss, then by how far, then by the width of the `vneg` window that meets hold and standby, then by the standby current, and then by the shorter fall.
 
