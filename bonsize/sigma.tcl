@@ -138,17 +138,10 @@ proc bonsize::sigma::disturb {sizes folder workers} {
     }
     puts "sigma4: disturb reads at [llength $conditions] conditions"
     set results [bonsize::ngspice::pool $runs $workers]
-    set closest ""
-    foreach condition $conditions {
-        set value [Closest [dict get $results [file join $folder nominal [join $condition _]]] $condition]
-        if {$value eq "lost"} {
-            error "sigma4: the nominal read at [join $condition] loses the state"
-        }
-        if {$closest eq "" || $value < [lindex $closest 1]} {
-            set closest [list $condition $value]
-        }
-    }
-    lassign $closest condition nominal
+    set reads [lmap condition $conditions {
+        list $condition [Closest [dict get $results [file join $folder nominal [join $condition _]]] $condition]
+    }]
+    lassign [Closer $reads] condition nominal
     puts [format "sigma4: disturb comes closest at %s, %.4f V apart" [join $condition] $nominal]
 
     # Search the sphere in batches of reads
@@ -160,6 +153,25 @@ proc bonsize::sigma::disturb {sizes folder workers} {
     puts [format "sigma4: disturb at four sigma comes %s V close after %d reads" $sigma4 [dict get $worst evaluations]]
     return [list [dict create row disturb condition $condition nominal $nominal sigma4 $sigma4 \
         shifts [bonsize::mismatch::shifts $roles $sigmas [dict get $worst point]] tightest 1]]
+}
+
+# Give the condition and figure of the read whose nodes come closest. A
+# nominal read that loses the state fails, since the cell misses read_disturb.
+proc bonsize::sigma::Closer {reads} {
+    set closest ""
+    foreach read $reads {
+        lassign $read condition value
+        if {$value eq "lost"} {
+            error "sigma4: the nominal read at [join $condition] loses the state"
+        }
+        if {$closest eq "" || $value < [lindex $closest 1]} {
+            set closest $read
+        }
+    }
+    if {$closest eq ""} {
+        error "sigma4: no read to choose from"
+    }
+    return $closest
 }
 
 # Give the schematic of bitcell4t with the devices as drawn, since the

@@ -229,6 +229,26 @@ test sigma-schematic-drawn {the search's schematic takes every device as drawn} 
     lsort -unique $devices
 } -result pre_layout=0
 
+# Pick the tightest conditions
+
+test sigma-higher-orders {stored-0 voltages sort highest first in both orders, lost above every number} -body {
+    list [lsort -command bonsize::sigma::Higher {0.1 0.3}] [lsort -command bonsize::sigma::Higher {0.3 0.1}] \
+        [lsort -command bonsize::sigma::Higher {0.3 lost 0.1}]
+} -result {{0.3 0.1} {0.3 0.1} {lost 0.3 0.1}}
+
+test sigma-closer-orders {the read whose nodes come closest wins in both orders} -body {
+    list [bonsize::sigma::Closer {{{ff 85 1.08} 0.81} {{sf 85 1.08} 0.83}}] \
+        [bonsize::sigma::Closer {{{sf 85 1.08} 0.83} {{ff 85 1.08} 0.81}}]
+} -result {{{ff 85 1.08} 0.81} {{ff 85 1.08} 0.81}}
+
+test sigma-closer-lost {a nominal read that loses the state fails} -body {
+    bonsize::sigma::Closer {{{ff 85 1.08} 0.81} {{sf 85 1.08} lost}}
+} -returnCodes error -result {sigma4: the nominal read at sf 85 1.08 loses the state}
+
+test sigma-closer-empty {no read fails} -body {
+    bonsize::sigma::Closer {}
+} -returnCodes error -result {sigma4: no read to choose from}
+
 # Fill the decks
 
 test sigma-compose {named instances take the copies and the deck's own devices lose their mismatch} -body {
