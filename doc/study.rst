@@ -217,7 +217,7 @@ Counting every ``vneg`` level in 1 mV steps, the grid holds 1,286,928 candidates
 Run and benchmark
 ~~~~~~~~~~~~~~~~~
 
-The run that wrote ``design/sizes.tcl`` and ``results/search.csv`` started from an empty ``build/search`` on the 8-core machine, with eight workers. A few short sign-off simulations and a helper's ngspice runs shared the machine during its first half. It took 2,772 s, 46 min 12 s of wall time, and 14,285 s of processor time.
+The run that wrote ``results/search.csv`` started from an empty ``build/search`` on the 8-core machine, with eight workers, after the ``disturb`` bench took the shaped word line (Read disturb under mismatch). A few short sign-off and test simulations shared the machine. It took 2,386 s, 39 min 46 s of wall time, and 11,429 s of processor time, and it wrote ``design/sizes.tcl`` unchanged.
 
 .. list-table::
    :header-rows: 1
@@ -226,23 +226,23 @@ The run that wrote ``design/sizes.tcl`` and ``results/search.csv`` started from 
      - Wall time
      - Work
    * - Characterise
-     - 803 s
+     - 814 s
      - 27 devices at 45 conditions, 90 ngspice runs
    * - Pass 1
-     - 1,186 s
+     - 1,283 s
      - 7,018 solved levels of 162 geometries
    * - Pass 2
-     - 424 s
+     - 141 s
      - 936 simulations of 8 geometries
    * - Pass 3
-     - 359 s
+     - 148 s
      - 909 simulations of 3 candidates
 
 The step times come from the files each step left in ``build/search``. Characterisation used only about two cores, because the search's own process writes the tables one at a time while the ngspice runs wait on it, and pass 1 ended on the two workers that held three of the 18 access devices each, against two for the others.
 
 Of the 1,286,928 candidates the search simulated 192, the 8 survivors of pass 1 with each of the 8 read paths and 3 edge sets, so 99.99% were decided by the solver alone, against the aim of 95%. The file ``results/search.csv`` holds the 7,018 solved levels of pass 1, the 48 candidates of pass 2 and the 3 of pass 3, with their verdicts ``chosen``, ``confirmed``, ``simulated``, ``fails`` and ``ranked_out``.
 
-The run used ``bonsize/margins.tcl`` before the change in the findings below. Five of its 583 read runs in passes 2 and 3 gave five crossings and no figure then, and give 7 mV to 36 mV with today's file. Those read paths miss 80 mV both ways, so the file and the choice stand as written.
+The run before it, with the stand-in's edges in the ``disturb`` bench and the earlier ``bonsize/margins.tcl``, took 2,772 s, of which 424 s for pass 2 and 359 s for pass 3, because each read then carried the 16-cell row. It chose the same cell, with the same 30 of 48 candidates of pass 2 meeting every row and the same misses for the other 18. Only the read-disturb figures differ between the two files.
 
 Pass 1
 ~~~~~~
@@ -300,7 +300,7 @@ The 3 best candidates of pass 2 share one geometry. Two have the 8.0/0.8 um pull
      - at least 0.1 V
      - 0.540 V
      - 0.539 V
-     - FF, 85 C, 1.08 V, and SS, 0 C, 1.08 V with ``rfmode=1``
+     - FF, 85 C, 1.08 V, and FS, 0 C, 1.08 V with ``rfmode=1``
    * - Device voltage
      - at most 1.65 V
      - 1.614 V
@@ -316,7 +316,7 @@ The 3 best candidates of pass 2 share one geometry. Two have the 8.0/0.8 um pull
      - solver 0.315 V, 0.157 V nominal
      -
      - SF, 0 C, 1.32 V
-   * - Read disturb at four sigma
+   * - Read disturb at the four-sigma point of hold
      - at least 0.1 V
      - 0.540 V
      - 0.540 V
@@ -327,7 +327,7 @@ The 3 best candidates of pass 2 share one geometry. Two have the 8.0/0.8 um pull
      -
      - over the 45 conditions
 
-The results file keeps the worst condition of hold and the read margin only. The write, read disturb and device voltage conditions come from the run folders of pass 3. The read level of the chosen read path is lowest at FS, 0 C, 1.08 V, 0.223 V. The loaded word line of the stand-in rose in 0.83 ns at its fastest condition, faster than the 2 ns read edge, because the 8.0/0.8 um pull-up is strong. Read disturb kept its data at that edge at the four-sigma point and in every sample, so the edge does no harm to this cell. The word-line driver's ``wl_edge`` row will bound the real edge.
+The results file keeps the worst condition of hold and the read margin only. The write, read disturb and device voltage conditions come from the run folders of pass 3. The read level of the chosen read path is lowest at FS, 0 C, 1.08 V, 0.223 V. The ``disturb`` bench rises over the 2 ns read edge, and read disturb kept its data at the four-sigma point of hold and in every sample. The sign-off row ``disturb_mismatch`` takes the four-sigma point of read disturb itself (Read disturb under mismatch), and the word-line driver's ``wl_edge`` row will bound the real edge.
 
 Chosen cell against the probes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -612,7 +612,7 @@ The real cycle sits 0.3 mV to 0.8 mV below the stretched one and still drifts do
 Read disturb under mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The ``disturb`` bench now drives the word line from an ideal source, shaped from ``vneg`` to the read level of the stand-in's pull-up and clamp and back, with linear ramps that span ``read_edge`` and ``wl_fall`` from 10% to 90%. The stand-in that raised the word line before could not follow ``read_edge``, since its edges were set by the pull-up's current into the row. With the chosen read path it rose in 2.05 ns at FF, 85 C and 1.08 V with its gate ramp of 1.0 ns, and still in 1.79 ns with a ramp of 0.2 ns, so neither the plan's edge nor a fault in it reached the cell. The source is stiff and feeds the access gates' channel charge at once, so it kicks the storage nodes at least as hard as a driver with the same edges. The test ``benches-disturb-edges``, a known miss until now, passes. The rows ``read_disturb`` and ``disturb_mismatch`` both use the bench. The search's results predate the change and were made with the stand-in's edges. On the schematic the chosen cell's nodes came 0.895 V close at the same condition through the stand-in and 0.817 V close with the shaped edges.
+The ``disturb`` bench now drives the word line from an ideal source, shaped from ``vneg`` to the read level of the stand-in's pull-up and clamp and back, with linear ramps that span ``read_edge`` and ``wl_fall`` from 10% to 90%. The stand-in that raised the word line before could not follow ``read_edge``, since its edges were set by the pull-up's current into the row. With the chosen read path it rose in 2.05 ns at FF, 85 C and 1.08 V with its gate ramp of 1.0 ns, and still in 1.79 ns with a ramp of 0.2 ns, so neither the plan's edge nor a fault in it reached the cell. The source is stiff and feeds the access gates' channel charge at once, so it kicks the storage nodes at least as hard as a driver with the same edges. The test ``benches-disturb-edges``, a known miss until now, passes. The rows ``read_disturb`` and ``disturb_mismatch`` both use the bench. The search ran again with the shaped bench and chose the same cell (Run and benchmark). On the schematic the chosen cell's nodes came 0.895 V close at the same condition through the stand-in and 0.817 V close with the shaped edges.
 
 ``disturb_mismatch`` reads at FF, 85 C, 1.08 V, at the parameter file's 2.0 ns read edge, from the written state and from settled standby, once at the four-sigma point and once in each of the 40 fixed-seed samples. Every node ended 0.540 V on its own side of ``vdd/2``, and the stored-0 nodes were kicked to 0.16 V at most.
 
