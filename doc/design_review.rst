@@ -138,7 +138,7 @@ This review and the next apply to a plan that lowers the word line's high level 
      - At the old rate of 2.1 s of wall time for each bench run on 2 cores, the 40 to 380 runs that the new rows add take the 2-core CI total from 59 minutes to 60 to 72 minutes, past the 60-minute limit.
      - medium
      - The CI table uses the rate of the first CI run, 220 cell runs in 21 s on 8 cores, about 0.8 core-seconds each. That puts about 800 cell and driver runs at about 10 minutes on 2 cores. Every issue that adds a stage reports its time on 8 cores and its estimate for 2.
-     - ``.ci/run`` prints the time of each of its stages at the end of every run. With the leakage tables, the 45 ``solver`` runs and the planted fault, the whole run on the chosen cell took 4 min 21 s on 8 cores and 8 min 2 s pinned to 2 (study, CI time). The rows that the later findings add are not built, so the rest of the 2-core column stays open under ``bonsize:ci_budget``.
+     - ``.ci/run`` prints the time of each of its stages at the end of every run. With the four-sigma points, the mismatch rows and two planted faults, the whole run took 7 min 58 s on 8 cores and 14 min 17 s pinned to 2 (study, CI time). The ``_nqs`` twins, the driver and the macro are not built, so the rest of the 2-core column stays open under ``bonsize:ci_budget``.
 
 Review of the read clamp and the separate edges
 -----------------------------------------------

@@ -906,7 +906,7 @@ ngspice takes 6.0 times as long as the solver, and 0.2 times as long as the solv
 CI time
 -------
 
-Two runs of ``.ci/run`` on clean clones of the commit that adopted the chosen cell, with an empty ``HOME``, the second pinned to two processors with ``taskset -c 0,1``, gave these stage times.
+Two runs of ``.ci/run`` on clean clones of the commit that reran the search, with an empty ``HOME``, the second pinned to two processors with ``taskset -c 0,1``, gave these stage times. Both ended ``SIGNOFF OPEN`` with every failing item on the pending list, and exit 0.
 
 .. list-table::
    :header-rows: 1
@@ -915,25 +915,50 @@ Two runs of ``.ci/run`` on clean clones of the commit that adopted the chosen ce
      - 8 cores
      - 2 cores
    * - Build
-     - 1 s
+     - 0 s
      - 0 s
    * - Leakage tables
-     - 75 s
-     - 93 s
+     - 66 s
+     - 92 s
+   * - Four-sigma points
+     - 74 s
+     - 90 s
    * - Solver estimates
-     - 12 s
-     - 8 s
+     - 7 s
+     - 6 s
    * - Tests
-     - 42 s
-     - 34 s
-   * - Sign-off, with the 45 ``solver`` runs and the planted fault
-     - 131 s
-     - 347 s
+     - 89 s
+     - 71 s
+   * - Sign-off
+     - 242 s
+     - 598 s
    * - Whole run
-     - 4 min 21 s
-     - 8 min 2 s
+     - 7 min 58 s
+     - 14 min 17 s
 
-The first cell's run with the benches of that time took 100 s for the sign-off stage on 8 cores and 241 s on 2, and 2 min 56 s and 5 min 53 s in all. CI does not run the search. The rows that later issues add, the ``_nqs`` twins, the four-sigma and sample benches and the macro, are not in these times.
+The sign-off stage spent 68 s on 8 cores and 241 s on 2 on the rows, and 174 s and 356 s on the two planted faults, each of which rebuilds a copy with its leakage tables and four-sigma points.
+
+The mismatch rows added these runs to each CI run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Where
+     - ngspice runs
+   * - ``make sigma4``, read disturb
+     - 45 nominal reads and 60 reads of the four-sigma search
+   * - ``hold_mismatch``
+     - 80 operating points and sweeps, a sample and the four-sigma point in each of 40 runs
+   * - ``hold_access``
+     - 1 transient of 3 ms, about 15 s
+   * - ``disturb_mismatch``
+     - 80 reads, a sample and the four-sigma point in each of 40 runs
+   * - The ``fast_read_edge`` fault
+     - a copy's 90 characterisation runs, 105 reads of ``make sigma4`` and the 80 reads of ``disturb_mismatch``
+   * - Tests
+     - 13, in ``sigma.test`` and ``benches.test``
+
+Before these rows, with the chosen cell, the whole run took 4 min 21 s on 8 cores and 8 min 2 s on 2, with 131 s and 347 s for the sign-off stage. The first cell's run took 2 min 56 s and 5 min 53 s. CI does not run the search. The ``_nqs`` twins and the macro are not in these times.
 
 Not run yet
 -----------

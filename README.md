@@ -22,7 +22,7 @@ From the repository's root, two commands build and test everything.
     make
     make test
 
-`make` draws every leaf cell in Magic batch mode with the kit's `.magicrc`, writing `build/mag/CELL.mag` and `build/gds/CELL.gds`, fills the sizes into the schematics (`build/netlist/CELL.spice`), fills `vneg` into the benches (`build/benches/`), writes the leakage tables of the chosen access and latch devices at the 45 cell conditions (`build/leakage/`, about a minute on 8 cores) and writes the four-sigma points of the mismatch rows (`build/sigma4/`, about 30 s). `make test` runs the tcltest suite in `tests/`, which ends with a line `N passed, N failed`.
+`make` draws every leaf cell in Magic batch mode with the kit's `.magicrc`, writing `build/mag/CELL.mag` and `build/gds/CELL.gds`, fills the sizes into the schematics (`build/netlist/CELL.spice`), fills `vneg` into the benches (`build/benches/`), writes the leakage tables of the chosen access and latch devices at the 45 cell conditions (`build/leakage/`, about a minute on 8 cores) and writes the four-sigma points of the mismatch rows (`build/sigma4/`, about a minute). `make test` runs the tcltest suite in `tests/`, which ends with a line `N passed, N failed`.
 
 ## Signing off
 
