@@ -220,26 +220,15 @@ proc bonsize::agree::compare {solved op vdd} {
 
 # Run the comparison at one sign-off condition from the signoff environment
 proc bonsize::agree::run {} {
-    global env
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_TEMP SIGNOFF_VDD} {
-        if {![info exists env($name)] || $env($name) eq ""} {
-            error "agree: $name is not set; run it as a signoff bench"
-        }
-    }
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
-        if {![file readable $env($name)]} {
-            error "agree: $env($name) from $name cannot be read"
-        }
-    }
-    set folder $env(SIGNOFF_DIR)
-    set vdd $env(SIGNOFF_VDD)
-    set temp $env(SIGNOFF_TEMP)
-    set corner $env(SIGNOFF_CORNER)
+    set setup [bonsize::ngspice::environment agree]
+    set folder [dict get $setup folder]
+    set netlist [dict get $setup netlist]
+    set header [dict get $setup header]
+    lassign [dict get $setup condition] corner temp vdd
     set vneg [dict get [bonsize::params::read [bonsize::params::path]] vneg]
-    set header [Slurp $env(SIGNOFF_HEADER)]
 
     # Characterise the extracted devices as Magic wrote them
-    set roles [roles [Slurp $env(SIGNOFF_NETLIST)]]
+    set roles [roles [Slurp $netlist]]
     lassign [devices $roles] specs cell
     puts "agree: characterising [llength $specs] devices at $corner, $temp C, $vdd V"
     set tables [file join $folder leakage]
@@ -248,7 +237,7 @@ proc bonsize::agree::run {} {
 
     # Run the operating points
     puts "agree: operating points of the extracted cell"
-    set op [bonsize::ngspice::run [deck $header $env(SIGNOFF_NETLIST) $vdd $vneg [dict get $roles nodes]] \
+    set op [bonsize::ngspice::run [deck $header $netlist $vdd $vneg [dict get $roles nodes]] \
         [file join $folder op]]
     foreach name {a0 a1 b0 b1 idda idda_zero} {
         if {![dict exists $op $name]} {

@@ -180,3 +180,24 @@ proc bonsize::ngspice::Gather {pipe folder} {
     }
     incr Pool(running) -1
 }
+
+# Read the signoff environment of a command bench, naming the bench in errors
+proc bonsize::ngspice::environment {who} {
+    global env
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_TEMP SIGNOFF_VDD} {
+        if {![info exists env($name)] || $env($name) eq ""} {
+            error "$who: $name is not set; run it as a signoff bench"
+        }
+    }
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {![file readable $env($name)]} {
+            error "$who: $env($name) from $name cannot be read"
+        }
+    }
+    set handle [open $env(SIGNOFF_HEADER) r]
+    set header [::read $handle]
+    close $handle
+    return [dict create folder $env(SIGNOFF_DIR) netlist $env(SIGNOFF_NETLIST) header $header \
+        condition [list $env(SIGNOFF_CORNER) $env(SIGNOFF_TEMP) $env(SIGNOFF_VDD)] \
+        mismatch [regexp {\ymos_\w+_mismatch\y} $header]]
+}

@@ -258,8 +258,6 @@ proc bonsize::sigma::Number {value} {
 
 # Read a shift file into records, naming the line of any fault
 proc bonsize::sigma::read {path} {
-    variable roles
-    variable rows
     if {![file readable $path]} {
         error "$path: no shift file; make writes it with tclsh bin/bonsize sigma4"
     }
@@ -493,25 +491,6 @@ proc bonsize::sigma::bench {name} {
     }
 }
 
-# Read the signoff environment of a command bench
-proc bonsize::sigma::Environment {} {
-    global env
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_TEMP SIGNOFF_VDD} {
-        if {![info exists env($name)] || $env($name) eq ""} {
-            error "bench: $name is not set; run it as a signoff bench"
-        }
-    }
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
-        if {![file readable $env($name)]} {
-            error "bench: $env($name) from $name cannot be read"
-        }
-    }
-    set header [Slurp $env(SIGNOFF_HEADER)]
-    return [dict create folder $env(SIGNOFF_DIR) netlist $env(SIGNOFF_NETLIST) header $header \
-        condition [list $env(SIGNOFF_CORNER) $env(SIGNOFF_TEMP) $env(SIGNOFF_VDD)] \
-        mismatch [regexp {\ymos_\w+_mismatch\y} $header]]
-}
-
 # Give the shift file of a row, from BONSIZE_SIGMA4 or build/sigma4
 proc bonsize::sigma::File {row} {
     global env
@@ -563,8 +542,7 @@ proc bonsize::sigma::Compose {bench values header netlist {instances {}} {nomina
 # Run a sample and the four-sigma point in separate ngspice runs, since a
 # sample past its fold stops Newton for the rest of a netlist
 proc bonsize::sigma::Mismatch {row bench instances figure} {
-    variable roles
-    set setup [Environment]
+    set setup [bonsize::ngspice::environment bench]
     dict with setup {}
     if {!$mismatch} {
         error "bench: the header has no mismatch section; run this bench as mismatch samples"
@@ -607,7 +585,7 @@ proc bonsize::sigma::Shifts {shifts} {
 # Run hold with the column in use, nominally and at the four-sigma point
 proc bonsize::sigma::Access {} {
     variable column
-    set setup [Environment]
+    set setup [bonsize::ngspice::environment bench]
     dict with setup {}
     if {$mismatch} {
         error "bench: hold_access runs nominally and at the four-sigma point, not as mismatch samples"

@@ -339,9 +339,11 @@ test sigma-bench-hold-solver {hold_mismatch's four-sigma point lies within 10 mV
 } -result {1 1 1}
 
 test sigma-bench-sample-lost {a sample that loses its state prints a stored-0 voltage over the 0.6 V limit} -setup {
-    environment sample_lost {sf 0 1.32} [schematic [bonsize::params::read [case sigma sizes_deep.tcl]]] 1
+    set deep [file join [temporaryDirectory] sizes_deep.tcl]
+    bonsize::params::write $deep [dict replace $sizes vneg -0.300] {{The chosen sizes with the word line at -0.30 V}}
+    environment sample_lost {sf 0 1.32} [schematic [bonsize::params::read $deep]] 1
     set env(BONSIZE_SIGMA4) [solved]
-    set env(BONSIZE_SIZES) [case sigma sizes_deep.tcl]
+    set env(BONSIZE_SIZES) $deep
 } -body {
     lassign [bonsize::sigma::bench hold_mismatch] figures
     puts [format "sigma: the sample at vneg -0.30 V holds its stored-0 node at %.3f V" [dict get $figures sample_stored0_v]]
