@@ -5,7 +5,7 @@ MAGIC    ?= magic
 MAGICRC  ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 SIZES    ?= design/sizes.tcl
 CELLS    := bitcell4t
-BENCHES  := hold snm write disturb
+BENCHES  := hold snm read_current write disturb
 PACKAGE  := $(wildcard bonsize/*.tcl)
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)

@@ -1,4 +1,4 @@
-disturb: bitcell4t read pulse from the written state and from settled standby, interim bench with the word line shaped by an ideal source to the read level of a schematic stand-in of the pull-up and clamp, and bitlines at 20 mV from ideal sources, until the word-line driver and sense amplifier are drawn
+disturb: bitcell4t read pulse from the written state and from settled standby, interim bench with the word line raised from vneg to vread plus its tolerance by an ideal source at the read edge, and bitlines at 20 mV from ideal sources, until the word-line driver and sense amplifier are drawn
 
 * xa and xb start written (0 on q, 0 on qb), xc and xd from the standby operating point
 xa bla blba wl vdda 0 bitcell4t
@@ -6,12 +6,7 @@ xb blb blbb wl vdda 0 bitcell4t
 xc blc blbc wl vdda 0 bitcell4t
 xd bld blbd wl vdda 0 bitcell4t
 
-vdd vdd 0 {vdd}
 vdda vdda 0 {vdd}
-
-* Settle a copy of the read pull-up and clamp at the read level, unloaded
-xpullset level 0 vdd vdd sg13_lv_pmos w={pullup_w}u l={pullup_l}u
-xclampset level vdd 0 0 sg13_lv_nmos w={clamp_w}u l={clamp_l}u
 
 * Time the pulse from read_edge and wl_fall
 * A linear ramp over 1.25 times an edge spans that edge from 10% to 90%. Deck parameters stand
@@ -27,11 +22,13 @@ xclampset level vdd 0 0 sg13_lv_nmos w={clamp_w}u l={clamp_l}u
 .csparam check = 'down + 5n'
 .csparam run_end = 'down + 5.5n'
 
-* Shape the word line from vneg to the stand-in's read level and back
+* Raise the word line from vneg to the top of the read rail's tolerance and back
 * The source is stiff, so it feeds the access gates' channel charge at once and kicks the
 * storage nodes at least as hard as a driver would at the same edges.
-vramp ramp 0 pwl(0 0 'start' 0 'start + rise' 1 'fall_start' 1 'down' 0)
-bwl wl 0 v = {vneg} + (v(level) - ({vneg})) * v(ramp)
+.param low = {vneg}
+.param high = '{vread} + {vread_tolerance}'
+vwl wl 0 pwl(0 'low' 'start' 'low' 'start + rise' 'high' 'fall_start' 'high' 'down' 'low')
+.csparam read_level_v = high
 
 * Hold the checked cells' bitlines at 20 mV from just before the rise until the word line is down
 vbl bl 0 pwl(0 0 'start - 0.1n' 0 'start' 20m 'down' 20m 'down + 0.1n' 0)
@@ -61,7 +58,6 @@ meas tran peak_c max v(xc.q) from=0.5n
 meas tran peak_d max v(xd.qb) from=0.5n
 
 * time the word line's edges on its own swing from vneg to its highest level
-let read_level_v = v(level)[0]
 let low = {vneg}
 meas tran wl_high_v max v(wl) from=0.5n
 let edge10 = low + 0.1 * (wl_high_v - low)
@@ -118,7 +114,7 @@ print read_ua
 
 * take the closest approach of any checked cell's nodes from the rise on
 let window = time gt $&start
-let rest = {vdd} * (1 - window)
+let rest = v(vdda) * (1 - window)
 let apart = vector(4)
 let apart[0] = vecmin((v(xa.qb) - v(xa.q)) * window + rest)
 let apart[1] = vecmin((v(xb.q) - v(xb.qb)) * window + rest)

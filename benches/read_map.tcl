@@ -1,7 +1,8 @@
 #!/usr/bin/env tclsh
-# Read margin map of the search grid
+# Read window map of the search grid
 
-# The reads run at FS, 0 C and 1.08 V, where the clamped read level is lowest.
+# Each geometry runs the read_level bench twice, at FS, 85 C, 1.08 V, where the
+# read margin is least, and at SS, 0 C, 1.08 V, where the read current is least.
 # doc/feasibility_map.py draws the map from results/read_map.csv.
 
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] bonsize]
@@ -9,51 +10,126 @@ package require bonsize
 
 namespace eval read_map {
     variable columns {
-        access_w access_l latch_w latch_l pullup_w pullup_l clamp_w clamp_l read_mv read_level_v status
+        access_w access_l latch_w latch_l margin_top_v current_bottom_v window_low_v window_high_v status
     }
-    variable condition {fs 0 1.08}
+    variable marginCondition {fs 85 1.08}
+    variable currentCondition {ss 0 1.08}
     variable workers 6
 
-    # The snm bench uses neither vneg nor the word-line edges, so they take
-    # fixed values only to make a full parameter dict
-    variable unused {vneg -0.03 read_edge 2.0 write_rise 1.0 wl_fall 6.0}
+    # The read_level bench drives the word line from its own sources and uses
+    # none of these, so they take fixed values only to make a full parameter dict
+    variable unused {vneg -0.03 vread 0.40 read_edge 2.0 write_rise 1.0 wl_fall 6.0}
 }
 
-# Say why a run gave no read margin, or ok
-proc read_map::status {result} {
-    if {[dict get $result status] ne "ok"} {
-        set message [string trim [regsub -all {\s+} [dict get $result figures] " "]]
-        return "failed: [expr {$message eq "" ? "no message" : $message}]"
-    }
-    if {![dict exists $result figures read_mv]} {
-        return "failed: the snm run printed no read margin"
-    }
-    return ok
+# Name the run folder of a geometry at a condition
+proc read_map::folder {geometry condition} {
+    dict with geometry {}
+    return [format "access_%g_%g_latch_%g_%g_%s_%s_%s" $access_w $access_l $latch_w $latch_l {*}$condition]
 }
 
-# Give one CSV row of a geometry and read path
-proc read_map::row {result} {
+# Give the highest level that keeps the read margin. Read the levels from the
+# bottom of the map only up to the first one below the floor, since Highest
+# looks no further, and above it the butterfly and the N-curve can count the
+# equilibrium points of a nearly gone margin differently.
+proc read_map::top {levels folder} {
+    set floor $bonsize::vread::margin_mv
+    set margins {}
+    set index 0
+    foreach level $levels {
+        set margin [dict get [bonsize::margins::snm $folder level_$index] read_mv]
+        lappend margins [list $level $margin]
+        if {$margin < $floor} {
+            break
+        }
+        incr index
+    }
+    return [bonsize::vread::Highest $margins $floor]
+}
+
+# Give the lowest level that gives the read current. Hand the map no levels,
+# since this run serves the current alone.
+proc read_map::bottom {folder} {
+    set map [bonsize::vread::map $folder {}]
+    return [bonsize::vread::Lowest [dict get $map currents] $bonsize::vread::current_ua]
+}
+
+# Read one figure of a run, failing with the run's condition and error. A run
+# is its folder and the pool's result, ok with figures or error with a message.
+proc read_map::Figure {runs condition reader} {
+    lassign [dict get $runs $condition] folder result
+    lassign $result status message
+    if {$status eq "ok"} {
+        if {![catch {{*}$reader $folder} value]} {
+            return $value
+        }
+        set message $value
+    }
+    set message [string trim [regsub -all {\s+} $message " "]]
+    error "at [bonsize::vread::Place $condition], [expr {$message eq "" ? "no message" : $message}]"
+}
+
+# Give a geometry's record from its two runs, given as a dict of condition to run
+proc read_map::measure {geometry runs levels tolerance} {
+    variable marginCondition
+    variable currentCondition
+    set record [dict merge $geometry [dict create margin_top_v "" current_bottom_v "" \
+        window_low_v "" window_high_v "" status ok]]
+
+    # Read the top from the margin run and the bottom from the current run
+    if {[catch {
+        set top [Figure $runs $marginCondition [list read_map::top $levels]]
+        set bottom [Figure $runs $currentCondition read_map::bottom]
+    } message]} {
+        dict set record status "failed: $message"
+        return $record
+    }
+    dict set record margin_top_v $top
+    dict set record current_bottom_v $bottom
+
+    # Leave the tolerance and the settling inside both ends, as bonsize::vread::window does
+    if {$top ne "none" && $bottom ne "none"} {
+        dict set record window_low_v [expr {$bottom + $tolerance + $bonsize::vread::settling}]
+        dict set record window_high_v [expr {$top - $tolerance}]
+    }
+    return $record
+}
+
+# Tell whether a record has a window of vread
+proc read_map::found {record} {
+    set low [dict get $record window_low_v]
+    set high [dict get $record window_high_v]
+    return [expr {$low ne "" && $high ne "" && $low <= $high}]
+}
+
+# Give one CSV row of a record
+proc read_map::row {record} {
     variable columns
-    set status [status $result]
     set fields {}
     foreach column $columns {
-        switch -- $column {
-            status {
-                set value $status
-            }
-            read_mv - read_level_v {
-                set value ""
-                if {$status eq "ok" && [dict exists $result figures $column]} {
-                    set value [format %.6g [dict get $result figures $column]]
-                }
-            }
-            default {
-                set value [dict get $result sizes $column]
-            }
+        set value [dict get $record $column]
+        if {[string match *_v $column] && [string is double -strict $value]} {
+            set value [format %.4f $value]
         }
         lappend fields [bonsize::search::Field $value]
     }
     return [join $fields ,]
+}
+
+# Give the record with the widest window of vread, or none
+proc read_map::widest {records} {
+    set best none
+    set width ""
+    foreach record $records {
+        if {![found $record]} {
+            continue
+        }
+        set this [expr {[dict get $record window_high_v] - [dict get $record window_low_v]}]
+        if {$width eq "" || $this > $width} {
+            set best $record
+            set width $this
+        }
+    }
+    return $best
 }
 
 # Give the least and greatest of some values, or none
@@ -64,9 +140,56 @@ proc read_map::span {values format} {
     return "[format $format [tcl::mathfunc::min {*}$values]] to [format $format [tcl::mathfunc::max {*}$values]]"
 }
 
+# Say what window a record has, or why it has none
+proc read_map::Window {record} {
+    if {[found $record]} {
+        return [format "vread from %.4f V to %.4f V (%.1f mV wide)" [dict get $record window_low_v] \
+            [dict get $record window_high_v] [expr {1e3 * ([dict get $record window_high_v] - [dict get $record window_low_v])}]]
+    }
+    if {[dict get $record status] ne "ok"} {
+        return "no window, [dict get $record status]"
+    }
+    if {[dict get $record margin_top_v] eq "none"} {
+        return [format "no window, the read margin is below %g mV at every level of the map" $bonsize::vread::margin_mv]
+    }
+    if {[dict get $record current_bottom_v] eq "none"} {
+        return [format "no window, the read current is below %g uA at every level where the cell holds" $bonsize::vread::current_ua]
+    }
+    return [format "no window, the current needs %.4f V but the margin allows %.4f V" \
+        [dict get $record window_low_v] [dict get $record window_high_v]]
+}
+
+# Read each geometry whose two runs are done, while the pool goes on with the others
+proc read_map::Collect {levels tolerance results} {
+    variable Waiting
+    variable Records
+    set still {}
+    foreach entry $Waiting {
+        lassign $entry index geometry folders
+        set done 1
+        dict for {condition path} $folders {
+            if {![dict exists $results $path]} {
+                set done 0
+            }
+        }
+        if {!$done} {
+            lappend still $entry
+            continue
+        }
+        set runs [dict map {condition path} $folders {list $path [dict get $results $path]}]
+        dict set Records $index [measure $geometry $runs $levels $tolerance]
+        set count [dict size $Records]
+        if {$count % 20 == 0} {
+            puts "read map: $count geometries read"
+        }
+    }
+    set Waiting $still
+}
+
 proc read_map::main {argv} {
     variable columns
-    variable condition
+    variable marginCondition
+    variable currentCondition
     variable workers
     variable unused
     if {[llength $argv] != 0} {
@@ -75,84 +198,111 @@ proc read_map::main {argv} {
     }
     set grid [bonsize::search::grid [file join $bonsize::home design grid.tcl]]
     set geometries [bonsize::search::geometries $grid]
-    set drivers [bonsize::search::drivers $grid]
+    set levels [bonsize::vread::levels [dict get $grid vread_low] [dict get $grid vread_high] [dict get $grid vread_step]]
+    set tolerance [dict get $grid vread_tolerance]
+    set rail [dict filter $grid key vread_low vread_high vread_step vread_tolerance]
     set work [file join $bonsize::home build read_map]
     set output [file join $bonsize::home results read_map.csv]
 
-    # Give each geometry and read path one snm job
-    set jobs {}
+    # Give each geometry one read_level run at each condition
+    set conditions [list $marginCondition $currentCondition]
+    set decks {}
     foreach geometry $geometries {
-        foreach driver $drivers {
-            set sizes [dict merge $unused $geometry $driver]
-            lappend jobs [dict create id [format r%04d [llength $jobs]] bench snm condition $condition \
-                sizes $sizes options {}]
+        set sizes [dict merge $unused $rail $geometry]
+        foreach condition $conditions {
+            lappend decks [file join $work [folder $geometry $condition]] \
+                [bonsize::search::Deck read_level $sizes $condition -params pre_layout=0]
         }
     }
-    puts "read map: [llength $geometries] geometries by [llength $drivers] read paths,\
-        [llength $jobs] snm runs at [join $condition { }] on $workers workers in $work"
+    puts "read map: [llength $geometries] geometries, [expr {[llength $decks] / 2}] read_level runs at\
+        [join [lmap condition $conditions {bonsize::vread::Place $condition}] { and }] with [llength $levels]\
+        levels from [dict get $grid vread_low] V to [dict get $grid vread_high] V, on $workers workers in $work"
 
     # Run them all in a cleared folder, so that no run of an earlier grid is left beside them
+    variable Waiting {}
+    variable Records {}
+    foreach geometry $geometries {
+        set folders {}
+        foreach condition $conditions {
+            dict set folders $condition [file join $work [folder $geometry $condition]]
+        }
+        lappend Waiting [list [llength $Waiting] $geometry $folders]
+    }
     set started [clock milliseconds]
     file delete -force $work
     file mkdir $work
-    set results [bonsize::search::Simulate $jobs $work $workers]
+    set results [bonsize::ngspice::pool $decks $workers [list read_map::Collect $levels $tolerance]]
+    Collect $levels $tolerance $results
+    if {[llength $Waiting] > 0} {
+        error "read map: [llength $Waiting] geometries have no result from the pool"
+    }
+    set records [lmap index [lsort -integer [dict keys $Records]] {dict get $Records $index}]
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    puts [format "read map: %d runs run and %d geometries read in %.0f s" [dict size $results] [llength $records] $seconds]
 
-    # Write one row for each run, failed ones with their reason
-    set lines [list [join $columns ,]]
-    set failed 0
-    foreach result $results {
-        lappend lines [row $result]
-        if {[status $result] ne "ok"} {
-            incr failed
-        }
+    # Write one row for each geometry, failed ones with their reason
+    set lines [list "# Generated by benches/read_map.tcl. Rerun it rather than editing this file." [join $columns ,]]
+    foreach record $records {
+        lappend lines [row $record]
     }
     file mkdir [file dirname $output]
     set handle [open $output w]
     puts $handle [join $lines \n]
     close $handle
-    puts [format "read map: %d runs in %.0f s, written to %s" [llength $results] $seconds $output]
+    puts "read map: [llength $records] geometries written to $output"
 
-    # Sum up each clamp width
-    foreach width [dict get $grid clamp_w] {
-        set margins {}
-        set levels {}
-        set meeting 0
-        set runs 0
-        foreach result $results {
-            if {[dict get $result sizes clamp_w] != $width} {
-                continue
-            }
-            incr runs
-            if {[status $result] ne "ok"} {
-                continue
-            }
-            set margin [dict get $result figures read_mv]
-            lappend margins $margin
-            if {[dict exists $result figures read_level_v]} {
-                lappend levels [dict get $result figures read_level_v]
-            }
-            if {$margin >= [dict get $bonsize::search::limits read_mv]} {
-                incr meeting
-            }
+    # Sum up the windows
+    set read [lmap record $records {expr {[dict get $record window_low_v] ne "" ? $record : [continue]}}]
+    set opened [lmap record $records {expr {[found $record] ? $record : [continue]}}]
+    puts "read map: [llength $opened] of [llength $records] geometries have a window of vread"
+    set best [widest $records]
+    if {$best ne "none"} {
+        puts "read map: the widest is [bonsize::search::Name $best], [Window $best]"
+    }
+    puts "read map: over the [llength $read] geometries with both ends, the low end runs\
+        [span [lmap record $read {dict get $record window_low_v}] %.4f] V and the high end\
+        [span [lmap record $read {dict get $record window_high_v}] %.4f] V"
+
+    # Count the high ends that the top of the map cuts off
+    set last [lindex $levels end]
+    set capped [lmap record $read {expr {abs([dict get $record margin_top_v] - $last) < 1e-9 ? $record : [continue]}}]
+    if {[llength $capped] > 0} {
+        set shut [llength [lmap record $capped {expr {[found $record] ? [continue] : 1}}]]
+        puts "read map: [llength $capped] geometries keep [format %g $bonsize::vread::margin_mv] mV up to the top of the map at $last V,\
+            so their high end is at least the one written, and $shut of them have no window below it"
+    }
+    foreach column {margin_top_v current_bottom_v} text [list "keep [format %g $bonsize::vread::margin_mv] mV at no level of the map" \
+            "give [format %g $bonsize::vread::current_ua] uA at no level where the cell holds"] {
+        set count [llength [lmap record $records {expr {[dict get $record $column] eq "none" ? 1 : [continue]}}]]
+        if {$count > 0} {
+            puts "read map: $count geometries $text"
         }
-        puts "read map: clamp $width um, read margin [span $margins %.1f] mV, read level [span $levels %.3f] V,\
-            $meeting of $runs runs meet [dict get $bonsize::search::limits read_mv] mV"
     }
 
-    # List the runs without a read margin, which the CSV keeps with their status
-    if {$failed > 0} {
-        puts "read map: $failed of [llength $results] runs gave no read margin, listed with their reason in the status column"
-        foreach result $results {
-            if {[status $result] ne "ok"} {
-                puts "read map: [bonsize::search::Name [dict get $result sizes]], pull-up\
-                    [dict get $result sizes pullup_w]/[dict get $result sizes pullup_l] um, clamp\
-                    [dict get $result sizes clamp_w]/[dict get $result sizes clamp_l] um: [status $result]"
-            }
-        }
+    # Give the window of the chosen cell
+    if {[catch {bonsize::params::read [bonsize::params::path]} chosen]} {
+        puts "read map: no chosen cell to report ($chosen)"
     } else {
-        puts "read map: every run gave a read margin"
+        set mine [lmap record $records {
+            expr {[bonsize::search::Name $record] eq [bonsize::search::Name $chosen] ? $record : [continue]}
+        }]
+        if {[llength $mine] == 0} {
+            puts "read map: the chosen cell, [bonsize::search::Name $chosen], is not a geometry of the grid"
+        } else {
+            puts "read map: the chosen cell, [bonsize::search::Name $chosen], has [Window [lindex $mine 0]]"
+        }
     }
+
+    # List the geometries without figures, which the CSV keeps with their status
+    set failed [lmap record $records {expr {[dict get $record status] ne "ok" ? $record : [continue]}}]
+    foreach record $failed {
+        puts "read map: [bonsize::search::Name $record] [dict get $record status]"
+    }
+    if {[llength $failed] > 0} {
+        puts "read map: [llength $failed] of [llength $records] geometries failed, listed with their reason in the status column"
+        exit 1
+    }
+    puts "read map: every geometry gave both ends"
 }
 
 # Run the map only when called as a script, so that the tests can source the procs

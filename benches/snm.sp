@@ -1,15 +1,12 @@
-snm: bitcell4t read butterfly and N-curve, interim bench with a schematic stand-in of the word-line driver's read path and bitlines at 20 mV from ideal sources, until the word-line driver and sense amplifier are drawn
+snm: bitcell4t read butterfly and N-curve, interim bench with the word line at vread plus its tolerance and bitlines at 20 mV from ideal sources, until the word-line driver and sense amplifier are drawn
 
 * xf has q forced, xr has qb forced
 xf blf blbf wl vdda 0 bitcell4t
 xr blr blbr wl vdda 0 bitcell4t
-vdd vdd 0 {vdd}
 vdda vdda 0 {vdd}
 
-* Settle the word line where the read pull-up meets the clamp
-* The rest of the row is left off, since its 28 access gates moved the level by less than 0.1 mV.
-xpull wl 0 vdd vdd sg13_lv_pmos w={pullup_w}u l={pullup_l}u
-xclamp wl vdd 0 0 sg13_lv_nmos w={clamp_w}u l={clamp_l}u
+* Hold the word line at the top of the read rail's tolerance, where the read is weakest
+vwl wl 0 '{vread} + {vread_tolerance}'
 
 vblf blf 0 20m
 vblbf blbf 0 20m

@@ -20,10 +20,8 @@ lassign [bonsize::leakage::devices $sizes] access latch
 set cell [bonsize::balance::cell [dict get $access name] [dict get $latch name]]
 set conditions [bonsize::leakage::conditions]
 
-# Fill the schematic once
-set handle [open [file join $bonsize::home cells bitcell4t.spice] r]
-set schematic [bonsize::params::fill [read $handle] $sizes]
-close $handle
+# Fill the schematic once, with the devices as drawn, since make leakage tables them so
+set schematic [bonsize::search::Netlist $sizes {} $bonsize::search::drawn]
 
 # Load the tables
 puts "benchmark: loading [llength $conditions] tables from $tables"

@@ -5,6 +5,7 @@ namespace eval bonsize::cli {
   fill IN OUT [KEEP ...]   fill the parameter file into a netlist or deck; KEEP names placeholders left for signoff
   check CELL ...           check design/sizes.tcl against the cells' drawable ranges
   snm [FOLDER]             print the read margins of an snm run (FOLDER defaults to $SIGNOFF_DIR)
+  read_current [FOLDER]    print the read current of a read_current run (the same default)
   characterise [OPTIONS]   write leakage tables of the access and latch devices
   solve [OPTIONS]          solve the standby state of the cell from the tables
   knee [OPTIONS]           print the access device's knee at each condition
@@ -13,12 +14,12 @@ namespace eval bonsize::cli {
   agree                    compare the solver with the extracted cell (a signoff bench)
   sigma4 hold|disturb [OPTIONS]  write the four-sigma points of hold and hold_access, or of read disturb
   bench NAME               run hold_mismatch, hold_access or disturb_mismatch (a signoff bench)
-  search --limit N [OPTIONS]  search sizes, vneg and read path, writing results and design/sizes.tcl
+  search --limit N [OPTIONS]  search sizes, vneg and vread, writing results and design/sizes.tcl
   screen JOB               pass 1 of the search for one job file (run by search)
   help                     this text
 
 Options (each condition option may repeat; the default is all 45 conditions):
-  --corner C --temp T --vdd V    pick conditions
+  --corner C --temp T --vdd V    pick conditions, off the 45 too for characterise, solve, knee, drift and standby
   --tables DIR                   leakage tables (build/leakage)
   --device TYPE:W:L              characterise this device (repeat; default: design/sizes.tcl)
   --workers N                    ngspice runs at a time (default: the number of cores)
@@ -67,6 +68,12 @@ proc bonsize::cli::main {arguments} {
         }
         snm {
             set figures [bonsize::margins::snm [Folder $arguments]]
+            dict for {name value} $figures {
+                puts [format "%s = %.6g" $name $value]
+            }
+        }
+        read_current {
+            set figures [bonsize::margins::current [Folder $arguments]]
             dict for {name value} $figures {
                 puts [format "%s = %.6g" $name $value]
             }
@@ -246,32 +253,123 @@ proc bonsize::cli::Options {arguments allowed} {
     return $options
 }
 
-# Give the {corner temp vdd} conditions that the options pick
+# Give the {corner temp vdd} conditions that the options pick. Each condition
+# option picks its own values, standard or not, and an option left out takes
+# the standard values of its axis.
 proc bonsize::cli::Conditions {options} {
-    set picked {}
-    foreach condition [bonsize::leakage::conditions] {
-        lassign $condition corner temp vdd
-        set keep 1
-        foreach {name value} [list --corner $corner --temp $temp --vdd $vdd] {
-            if {[dict exists $options $name]} {
-                set match 0
-                foreach wanted [dict get $options $name] {
-                    if {$wanted eq $value || ([string is double -strict $wanted] && [string is double -strict $value]
-                            && $wanted == $value)} {
-                        set match 1
-                    }
-                }
-                set keep [expr {$keep && $match}]
+    set standard [bonsize::leakage::conditions]
+    foreach name {--corner --temp --vdd} index {0 1 2} {
+        # Take the axis's standard values
+        set known {}
+        foreach condition $standard {
+            set value [lindex $condition $index]
+            if {$value ni $known} {
+                lappend known $value
             }
         }
-        if {$keep} {
-            lappend picked $condition
+        if {![dict exists $options $name]} {
+            set axis($name) $known
+            continue
+        }
+
+        # Check and spell each pick
+        set values {}
+        foreach value [dict get $options $name] {
+            switch -- $name {
+                --corner {set value [Corner $options $value $known]}
+                --temp {set value [Temperature $value $known]}
+                --vdd {set value [Supply $value $known]}
+            }
+            if {$value ni $values} {
+                lappend values $value
+            }
+        }
+
+        # Order the picks as standard
+        if {$name eq "--corner"} {
+            set axis($name) [concat [lmap value $known {expr {$value in $values ? $value : [continue]}}] \
+                [lmap value $values {expr {$value ni $known ? $value : [continue]}}]]
+        } else {
+            set axis($name) [lsort -real $values]
         }
     }
-    if {[llength $picked] == 0} {
-        error "bonsize: no condition matches [dict filter $options key --corner --temp --vdd]"
+
+    # Build the product
+    set picked {}
+    foreach corner $axis(--corner) {
+        foreach temp $axis(--temp) {
+            foreach vdd $axis(--vdd) {
+                lappend picked [list $corner $temp $vdd]
+            }
+        }
     }
     return $picked
+}
+
+# Check a picked corner against the kit's cornerMOSlv.lib. A standard corner
+# passes without reading the kit, so that solving from tables needs no kit.
+proc bonsize::cli::Corner {options corner known} {
+    if {$corner in $known} {
+        return $corner
+    }
+    set kit [expr {[dict exists $options --kit] ? [lindex [dict get $options --kit] end] : $bonsize::ngspice::kit}]
+    set saved $bonsize::ngspice::kit
+    set bonsize::ngspice::kit $kit
+    try {
+        set sections [bonsize::ngspice::corners]
+    } finally {
+        set bonsize::ngspice::kit $saved
+    }
+    if {$corner ni $sections} {
+        error "bonsize: corner '$corner' is not a section of cornerMOSlv.lib of $kit ([join $sections {, }])"
+    }
+    return $corner
+}
+
+# Check a picked temperature against -40 C to 125 C, ends included, the range
+# over which SG13G2 Process Specification, Section 1.2, extracts the models'
+# temperature coefficients
+proc bonsize::cli::Temperature {temp known} {
+    set coolest -40
+    set hottest 125
+    if {![bonsize::params::IsNumber $temp]} {
+        error "bonsize: temperature '$temp' is not a number"
+    }
+    if {!($temp >= $coolest && $temp <= $hottest)} {
+        error "bonsize: temperature $temp C lies outside the kit models' range of $coolest C to $hottest C"
+    }
+    return [Spell $temp $known]
+}
+
+# Check a picked supply against the thin-oxide limit (SG13G2 Process
+# Specification, Section 2.1)
+proc bonsize::cli::Supply {vdd known} {
+    set limit $bonsize::leakage::deviceLimit
+    if {![bonsize::params::IsNumber $vdd]} {
+        error "bonsize: supply '$vdd' is not a number"
+    }
+    if {!($vdd > 0)} {
+        error "bonsize: supply $vdd V is not positive"
+    }
+    if {$vdd > $limit} {
+        error "bonsize: supply $vdd V is above the $limit V thin-oxide limit"
+    }
+    return [Spell $vdd $known]
+}
+
+# Spell a number as the standard value it equals, or else in its shortest
+# form, so that characterise and solve name the same table however it is typed
+proc bonsize::cli::Spell {value known} {
+    foreach standard $known {
+        if {$standard == $value} {
+            return $standard
+        }
+    }
+    set value [expr {double($value)}]
+    if {$value == round($value)} {
+        return [expr {round($value)}]
+    }
+    return $value
 }
 
 proc bonsize::cli::Tables {options} {

@@ -104,6 +104,14 @@ proc bonsize::leakage::gates {type vdd} {
     return $points
 }
 
+# Give the supply that the gate grid runs to. A supply off the grid takes the
+# next grid point above it, so that the gates keep the same 20 mV points at
+# every supply.
+proc bonsize::leakage::Reach {vdd} {
+    variable step
+    return [Volt [expr {ceil($vdd / $step - 1e-6) * $step}]]
+}
+
 # Give the drain points for one source level, dense beside the source
 proc bonsize::leakage::drains {vdd source} {
     variable step
@@ -179,7 +187,7 @@ proc bonsize::leakage::deck {type devices corner temp vdd {header {}}} {
     }
 
     # Sweep the gate at each source level and drain point
-    set gates [gates $type $vdd]
+    set gates [gates $type [Reach $vdd]]
     lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "set appendwrite" "option numdgt=10"
     foreach source [sources $type $vdd] {
         lappend lines "alter vs dc = $source"
@@ -241,7 +249,7 @@ proc bonsize::leakage::parse {path type devices corner temp vdd} {
 
 # Give the table rows in the order the deck swept the grid
 proc bonsize::leakage::Walk {path type vdd data heads places} {
-    set gates [gates $type $vdd]
+    set gates [gates $type [Reach $vdd]]
     set rows {}
     set index 0
     foreach source [sources $type $vdd] {

@@ -17,11 +17,10 @@ namespace eval bonsize::margins {
     variable currentFloor 1e-12
 }
 
-# Read a wrdata file into columns; every row must hold the same count of numbers
-proc bonsize::margins::sweep {path columns} {
-    variable minimumPoints
+# Read the rows of numbers of a wrdata file, each of the same count
+proc bonsize::margins::Rows {path columns} {
     if {![file readable $path]} {
-        error "$path: no sweep file"
+        error "$path: no such output file"
     }
     set handle [open $path r]
     set text [read $handle]
@@ -45,6 +44,13 @@ proc bonsize::margins::sweep {path columns} {
         }
         lappend rows $fields
     }
+    return $rows
+}
+
+# Read a wrdata file into columns; every row must hold the same count of numbers
+proc bonsize::margins::sweep {path columns} {
+    variable minimumPoints
+    set rows [Rows $path $columns]
     if {[llength $rows] < $minimumPoints} {
         error "$path: [llength $rows] points, fewer than $minimumPoints"
     }
@@ -270,14 +276,16 @@ proc bonsize::margins::ncurve {points} {
         current [expr {min($rise, $fall)}]]
 }
 
-# Read both forcing sweeps from a run folder and give the read figures
-proc bonsize::margins::snm {folder} {
+# Read both forcing sweeps from a run folder and give the read figures. The
+# sweeps are PREFIX_forward.dat and PREFIX_backward.dat.
+proc bonsize::margins::snm {folder {prefix snm}} {
     set forward {}
     set ncurve {}
-    foreach row [sweep [file join $folder snm_forward.dat] 4] {
+    set path [file join $folder ${prefix}_forward.dat]
+    foreach row [sweep $path 4] {
         lassign $row q qb q2 current
         if {$q != $q2} {
-            error "[file join $folder snm_forward.dat]: the two columns of forced voltage differ at $q V"
+            error "$path: the two columns of forced voltage differ at $q V"
         }
         lappend forward [list $q $qb]
 
@@ -285,7 +293,7 @@ proc bonsize::margins::snm {folder} {
         lappend ncurve [list $q [expr {-$current}]]
     }
     set backward {}
-    foreach row [sweep [file join $folder snm_backward.dat] 2] {
+    foreach row [sweep [file join $folder ${prefix}_backward.dat] 2] {
         lappend backward $row
     }
 
@@ -314,4 +322,27 @@ proc bonsize::margins::snm {folder} {
         points_apart_mv [expr {$apart * 1e3}] \
         views_agree $agree \
         svnm_over_read $ratio]
+}
+
+# Read the read-current operating point of a run folder, where each vector of
+# wrdata follows a column of its plot's scale. Give no current for a cell
+# that has lost its state, since its bitline current then reads no stored 1.
+proc bonsize::margins::current {folder} {
+    set path [file join $folder read_current.dat]
+    set rows [Rows $path 16]
+    if {[llength $rows] != 1} {
+        error "$path: [llength $rows] rows, expected one operating point"
+    }
+    set values [lmap {scale value} [lindex $rows 0] {set value}]
+    lassign $values supply level stored0(xa) stored1(xa) current(xa) stored0(xb) stored1(xb) current(xb)
+    set middle [expr {$supply / 2.0}]
+    foreach cell {xa xb} {
+        if {$stored1($cell) <= $middle || $stored0($cell) >= $middle} {
+            error [format "%s: %s has lost its state, with the stored-0 node at %.3f V and the stored-1 node at %.3f V,\
+                so it gives no read current" $path $cell $stored0($cell) $stored1($cell)]
+        }
+    }
+    return [dict create \
+        read_ua [expr {1e6 * min($current(xa), $current(xb))}] \
+        read_level_v $level]
 }

@@ -10,10 +10,8 @@ namespace eval bonsize::params {
         access_l   um
         latch_w    um
         latch_l    um
-        pullup_w   um
-        pullup_l   um
-        clamp_w    um
-        clamp_l    um
+        vread      V
+        vread_tolerance V
         read_edge  ns
         write_rise ns
         wl_fall    ns
@@ -23,6 +21,9 @@ namespace eval bonsize::params {
     # so vneg stays at or above 1.65 V - 1.32 V (SG13G2 Process Specification, Section 2.1).
     variable vnegFloor -0.33
     variable vnegCeiling 0.0
+
+    # The read rail lies between ground and the lowest supply of the cell rows
+    variable vreadCeiling 1.08
 }
 
 # Record the sizes a drawing script can draw; ranges reads the same declaration from the file
@@ -57,8 +58,8 @@ proc bonsize::params::read {path} {
     close $handle
 
     # Evaluate the file where only 'param' exists
-    if {[catch {Evaluate $text param [list bonsize::params::Collect $path]} found]} {
-        error "$path: garbled parameter file ($found)"
+    if {[catch {Evaluate $text param [list bonsize::params::Collect $path]} found options]} {
+        error "$path: [Where $options] is garbled ($found)"
     }
 
     # Check every key is there
@@ -71,7 +72,8 @@ proc bonsize::params::read {path} {
 }
 
 # Evaluate a file in a safe interpreter where only one command exists, which
-# calls a collector with the name of the dict it fills and the command's words
+# calls a collector with the name of the dict it fills and the command's words.
+# A failing command raises an error whose code names its first line.
 proc bonsize::params::Evaluate {text command collector} {
     set safe [interp create -safe]
     set found {}
@@ -82,12 +84,45 @@ proc bonsize::params::Evaluate {text command collector} {
         }
     }
     $safe eval {rename rename {}}
-    set failed [catch {$safe eval $text} message]
+
+    # Run one complete command at a time to know its line
+    set failed 0
+    set pending ""
+    set first 1
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {$pending eq ""} {
+            set first $number
+        }
+        append pending $line \n
+        if {![info complete $pending]} {
+            continue
+        }
+        set failed [catch {$safe eval $pending} message]
+        set pending ""
+        if {$failed} {
+            break
+        }
+    }
     interp delete $safe
+    if {!$failed && $pending ne ""} {
+        set failed 1
+        set message "missing close-brace"
+    }
     if {$failed} {
-        error $message
+        return -code error -errorcode [list BONSIZE LINE $first] $message
     }
     return $found
+}
+
+# Name the line that an Evaluate error came from
+proc bonsize::params::Where {options} {
+    set code [dict get $options -errorcode]
+    if {[lrange $code 0 1] eq {BONSIZE LINE}} {
+        return "line [lindex $code 2]"
+    }
+    return "the file"
 }
 
 proc bonsize::params::Collect {path varName args} {
@@ -124,7 +159,7 @@ proc bonsize::params::write {path sizes header} {
         if {![dict exists $sizes $key]} {
             error "cannot write $path: missing key $key"
         }
-        lappend lines [format "param %-10s %9s %s" $key [dict get $sizes $key] $unit]
+        lappend lines [format "param %-15s %9s %s" $key [dict get $sizes $key] $unit]
     }
     file mkdir [file dirname $path]
     set handle [open $path w]
@@ -180,6 +215,8 @@ proc bonsize::params::check {sizes cell {cells {}}} {
     variable keys
     variable vnegFloor
     variable vnegCeiling
+    variable vreadCeiling
+
     # Refuse values that are not numbers
     dict for {key value} $sizes {
         if {![IsNumber $value]} {
@@ -200,6 +237,18 @@ proc bonsize::params::check {sizes cell {cells {}}} {
     }
     if {$vneg > $vnegCeiling} {
         error "vneg $vneg V is above 0 V"
+    }
+
+    # Keep the read rail and its tolerance between ground and the lowest supply
+    if {[dict exists $sizes vread]} {
+        set vread [dict get $sizes vread]
+        set tolerance [dict get $sizes vread_tolerance]
+        if {$tolerance < 0} {
+            error "vread_tolerance $tolerance V is negative"
+        }
+        if {$vread - $tolerance <= 0 || $vread + $tolerance >= $vreadCeiling} {
+            error "vread $vread V with its tolerance of $tolerance V leaves the range 0 V to $vreadCeiling V"
+        }
     }
     dict for {key range} [ranges $cell $cells] {
         if {![dict exists $sizes $key]} {

@@ -3,9 +3,14 @@
 namespace eval bonsize::search {
     namespace export grid count screen run
 
-    # Keys of a grid file, each with its unit: the vneg walk, the sizes and edges of
-    # the parameter file, and how many candidates go on to passes 2 and 3
-    variable keys [list vneg_low V vneg_step V {*}[lrange $bonsize::params::keys 2 end] survivors {} confirm {}]
+    # Keys of a grid file, each with its unit: the vneg walk, the sizes, the map of
+    # read levels and the rail's tolerance, the edges, and how many candidates go on
+    # to passes 2 and 3
+    variable keys {
+        vneg_low V vneg_step V access_w um access_l um latch_w um latch_l um
+        vread_low V vread_high V vread_step V vread_tolerance V
+        read_edge ns write_rise ns wl_fall ns survivors {} confirm {}
+    }
 
     # Limits of the specification and of the project's rows
     variable limits {
@@ -15,6 +20,7 @@ namespace eval bonsize::search {
         write_ns 1.0
         kept_v 0.1
         device_v 1.65
+        read_ua 1.0
     }
 
     # Search the four-sigma point within this many solves
@@ -48,13 +54,16 @@ proc bonsize::search::grid {path} {
     close $handle
 
     # Evaluate the file where only 'grid' exists
-    if {[catch {bonsize::params::Evaluate $text grid bonsize::search::Collect} found]} {
-        error "$path: garbled grid file ($found)"
+    if {[catch {bonsize::params::Evaluate $text grid bonsize::search::Collect} found options]} {
+        error "$path: [bonsize::params::Where $options] is garbled ($found)"
     }
     foreach {key unit} $keys {
         if {![dict exists $found $key]} {
             error "$path: missing key $key"
         }
+    }
+    if {[catch {bonsize::vread::levels [dict get $found vread_low] [dict get $found vread_high] [dict get $found vread_step]} message]} {
+        error "$path: $message"
     }
 
     # Check the sizes against what bitcell4t can draw
@@ -117,6 +126,9 @@ proc bonsize::search::Collect {varName key args} {
             error "$key is '$values', not a whole number"
         }
     }
+    if {[string match vread_* $key] && [llength $values] != 1} {
+        error "$key is '$values', not one level in V"
+    }
     dict set found $key $values
 }
 
@@ -140,11 +152,6 @@ proc bonsize::search::geometries {grid} {
     return [Product $grid {access_w access_l latch_w latch_l}]
 }
 
-# Give every read path of the grid
-proc bonsize::search::drivers {grid} {
-    return [Product $grid {pullup_w pullup_l clamp_w clamp_l}]
-}
-
 # Give every choice of edges of the grid
 proc bonsize::search::edges {grid} {
     return [Product $grid {read_edge write_rise wl_fall}]
@@ -166,11 +173,17 @@ proc bonsize::search::Product {grid keys} {
 }
 
 # Count the grid's candidates, with vneg on the 1 mV grid from 0 V down to
-# its lowest level. The coarse walk and the bisections decide every level.
+# its lowest level and vread at each level of the map. The coarse walk and the
+# bisections decide every level of vneg, and the map every level of vread.
 proc bonsize::search::count {grid} {
     variable fine
     set levels [expr {int(floor(-[dict get $grid vneg_low] / $fine + 1e-6)) + 1}]
-    return [expr {[llength [geometries $grid]] * $levels * [llength [drivers $grid]] * [llength [edges $grid]]}]
+    return [expr {[llength [geometries $grid]] * $levels * [llength [Reads $grid]] * [llength [edges $grid]]}]
+}
+
+# Give the levels of the read map of the grid
+proc bonsize::search::Reads {grid} {
+    return [bonsize::vread::levels [dict get $grid vread_low] [dict get $grid vread_high] [dict get $grid vread_step]]
 }
 
 # Give the grid's count of candidates, failing where it passes the limit
@@ -823,12 +836,14 @@ proc bonsize::search::Simulate {jobs work workers} {
     set found {}
     dict for {folder job} $byFolder {
         lassign [dict get $results $folder] status figures
-        if {$status eq "ok" && [dict get $job bench] eq "snm"} {
-            if {[catch {bonsize::margins::snm $folder} margins]} {
+        set bench [dict get $job bench]
+        if {$status eq "ok" && $bench in {snm read_current}} {
+            set reader [expr {$bench eq "snm" ? "snm" : "current"}]
+            if {[catch {bonsize::margins::$reader $folder} more]} {
                 set status error
-                set figures $margins
+                set figures $more
             } else {
-                set figures [dict merge $figures $margins]
+                set figures [dict merge $figures $more]
             }
         }
         lappend found [dict merge $job [dict create status $status figures $figures folder $folder]]
@@ -879,78 +894,82 @@ proc bonsize::search::Check {candidateName row figure at limit sense} {
 }
 
 # Conditions of the simulated passes, where pass 1 and the study found each row tightest.
-# The clamped read level rises with the supply, so the read margin is also taken at 85 C and 1.32 V.
+# The read rail is flat, so read disturb is also taken where the read margin is least.
 namespace eval bonsize::search {
-    variable readConditions {{fs 0 1.08} {sf 85 1.08} {ff 85 1.08} {ss 85 1.08} {tt 27 1.2} {ff 85 1.32} {fs 85 1.32}}
     variable writeConditions {{ss 85 1.08} {sf 85 1.08} {sf 0 1.08} {ss 0 1.32}}
-    variable disturbConditions {{sf 0 1.32} {ss 0 1.32} {ff 85 1.08}}
+    variable disturbConditions {{sf 0 1.32} {ss 0 1.32} {ff 85 1.08} {fs 85 1.08}}
     variable drawn {pre_layout=0}
+}
+
+# Give the map of read levels and the rail's tolerance of the grid as bench sizes
+proc bonsize::search::Rail {grid} {
+    return [dict filter $grid key vread_low vread_high vread_step vread_tolerance]
 }
 
 # Simulate the survivors of pass 1 on their schematics (pass 2)
 proc bonsize::search::simulate {survivors grid work workers} {
-    variable readConditions
     variable writeConditions
     variable disturbConditions
     variable limits
     variable drawn
+    set rail [Rail $grid]
+    set tolerance [dict get $grid vread_tolerance]
+    set levels [Reads $grid]
 
-    # Run hold at the four-sigma point and read with every read path
+    # Run hold at the four-sigma point and map the read level at every condition
     set jobs {}
     foreach survivor $survivors {
         set id [dict get $survivor id]
-        set sizes [dict merge $survivor [lindex [drivers $grid] 0] [lindex [edges $grid] 0]]
+        set sizes [dict merge $survivor [dict create vread [dict get $grid vread_low] vread_tolerance $tolerance] \
+            [lindex [edges $grid] 0]]
         set shifts [bonsize::mismatch::shifts {access0 access1 latch0 latch1} [Sigmas $survivor] [dict get $survivor point4]]
-        lappend jobs [dict create id $id driver "" edge "" bench hold condition [dict get $survivor hold_at] \
+        lappend jobs [dict create id $id edge "" level "" bench hold condition [dict get $survivor hold_at] \
             sizes [Sizes $sizes] options [list -shifts $shifts -params $drawn]]
-        foreach driver [drivers $grid] {
-            foreach condition $readConditions {
-                lappend jobs [dict create id $id driver $driver edge "" bench snm condition $condition \
-                    sizes [Sizes [dict merge $sizes $driver]] options {}]
-            }
+        foreach condition [bonsize::leakage::conditions] {
+            lappend jobs [dict create id $id edge "" level "" bench read_level condition $condition \
+                sizes [dict merge [Sizes $sizes] $rail] options [list -params $drawn]]
         }
     }
-    puts "search: pass 2 runs [llength $jobs] hold and read simulations"
+    puts "search: pass 2 runs [llength $jobs] hold and read-level simulations"
     set first [Simulate $jobs [file join $work pass2] $workers]
 
-    # Keep the two read paths with the highest read level that meet the read row
-    set paths {}
+    # Find each survivor's window of vread from its maps
+    set windows {}
     foreach survivor $survivors {
         set id [dict get $survivor id]
-        set options {}
-        foreach driver [drivers $grid] {
-            set runs [lmap result $first {expr {[dict get $result id] eq $id && [dict get $result driver] eq $driver ? $result : [continue]}}]
-            lassign [Worst $runs read_mv -least] read readAt
-            lassign [Worst $runs read_level_v -least] level levelAt
-            lappend options [list $driver $read $readAt $level]
-        }
-        set meeting [lmap option $options {expr {[lindex $option 1] ne "missing" && [lindex $option 1] >= [dict get $limits read_mv] ? $option : [continue]}}]
-        if {[llength $meeting] > 0} {
-            set options [lsort -real -decreasing -index 3 $meeting]
+        dict set windows $id [Window [lmap result $first {
+            expr {[dict get $result id] eq $id && [dict get $result bench] eq "read_level" ? $result : [continue]}
+        }] $levels $tolerance]
+        set window [dict get $windows $id]
+        if {[dict get $window found]} {
+            puts [format "search: %s has vread from %.4f V (%s) to %.4f V (%s)" [Name $survivor] [dict get $window low] \
+                [join [dict get $window low_at]] [dict get $window high] [join [dict get $window high_at]]]
         } else {
-            set options [lsort -command bonsize::search::ByRead $options]
+            puts "search: [Name $survivor] has no window of vread: [dict get $window reason]"
         }
-        dict set paths $id [lrange $options 0 1]
     }
 
-    # Run writes and read disturb under both models
+    # Run writes, and read disturb at the ends and the middle of each window under both models
     set jobs {}
     foreach survivor $survivors {
         set id [dict get $survivor id]
+        set window [dict get $windows $id]
         foreach edge [edges $grid] {
-            set sizes [dict merge $survivor [lindex [drivers $grid] 0] $edge]
+            set sizes [dict merge $survivor [dict create vread [dict get $grid vread_low] vread_tolerance $tolerance] $edge]
             foreach condition $writeConditions {
                 foreach rfmode {0 1} {
-                    lappend jobs [dict create id $id driver "" edge $edge bench write condition $condition \
+                    lappend jobs [dict create id $id edge $edge level "" bench write condition $condition \
                         sizes [Sizes $sizes] options [list -rfmode $rfmode]]
                 }
             }
-            foreach option [dict get $paths $id] {
-                set driver [lindex $option 0]
+            if {![dict get $window found]} {
+                continue
+            }
+            foreach level [Tried $window] {
                 foreach condition $disturbConditions {
                     foreach rfmode {0 1} {
-                        lappend jobs [dict create id $id driver $driver edge $edge bench disturb condition $condition \
-                            sizes [Sizes [dict merge $sizes $driver]] options [list -rfmode $rfmode]]
+                        lappend jobs [dict create id $id edge $edge level $level bench disturb condition $condition \
+                            sizes [Sizes [dict merge $sizes [dict create vread $level]]] options [list -rfmode $rfmode]]
                     }
                 }
             }
@@ -959,38 +978,143 @@ proc bonsize::search::simulate {survivors grid work workers} {
     puts "search: pass 2 runs [llength $jobs] write and read-disturb simulations"
     set second [Simulate $jobs [file join $work pass2] $workers]
 
-    # Judge every candidate of read path and edges
+    # Judge every candidate of edges at the middle of its window
     set candidates {}
     foreach survivor $survivors {
         set id [dict get $survivor id]
         set holds [lmap result $first {expr {[dict get $result id] eq $id && [dict get $result bench] eq "hold" ? $result : [continue]}}]
-        foreach option [dict get $paths $id] {
-            lassign $option driver read readAt level
-            foreach edge [edges $grid] {
-                set candidate [dict merge $survivor $driver $edge]
-                Check candidate hold4_sim_v {*}[Worst $holds stored0_v] [dict get $limits hold_v] max
-                Check candidate read_mv $read $readAt [dict get $limits read_mv] min
-                dict set candidate read_level_v $level
-                set mine [lmap result $second {expr {[dict get $result id] eq $id && [dict get $result edge] eq $edge
-                    && ([dict get $result bench] eq "write" || [dict get $result driver] eq $driver) ? $result : [continue]}}]
-                Judge2 candidate $mine
-                lappend candidates $candidate
+        set maps [lmap result $first {expr {[dict get $result id] eq $id && [dict get $result bench] eq "read_level" ? $result : [continue]}}]
+        foreach edge [edges $grid] {
+            set candidate [dict merge $survivor $edge [dict create vread_tolerance $tolerance]]
+            Check candidate hold4_sim_v {*}[Worst $holds stored0_v] [dict get $limits hold_v] max
+            set mine [lmap result $second {expr {[dict get $result id] eq $id && [dict get $result edge] eq $edge ? $result : [continue]}}]
+            set window [Disturbed [dict get $windows $id] [lmap result $mine {
+                expr {[dict get $result bench] eq "disturb" ? $result : [continue]}
+            }]]
+            foreach key {low high low_at high_at} {
+                dict set candidate vread_$key [expr {[dict exists $window $key] ? [dict get $window $key] : ""}]
             }
+            if {![dict get $window found]} {
+                # Keep a level to confirm and write, between the ends where both are known
+                if {[dict exists $window low] && [dict exists $window high]} {
+                    set level [expr {floor(500.0 * ([dict get $window low] + [dict get $window high])) / 1000.0}]
+                } else {
+                    set level [lindex $levels [expr {[llength $levels] / 2}]]
+                }
+                dict set candidate vread [expr {max($level, $tolerance + $bonsize::vread::settling + 0.001)}]
+                dict set candidate note "no window of vread: [dict get $window reason]"
+                dict set candidate misses vread_window 1.0
+                Judge2 candidate [lmap result $mine {expr {[dict get $result bench] eq "write" ? $result : [continue]}}]
+                lappend candidates $candidate
+                continue
+            }
+            set vread [dict get $window vread]
+            dict set candidate vread $vread
+            Read candidate $maps $levels $vread $tolerance
+
+            # Judge read disturb at the lowest level tried at or above the chosen one
+            set at [lindex [lsort -real [lmap level [Tried [dict get $windows $id]] {
+                expr {$level >= $vread - 1e-9 ? $level : [continue]}
+            }]] 0]
+            Judge2 candidate [lmap result $mine {
+                expr {[dict get $result bench] eq "write" || [dict get $result level] == $at ? $result : [continue]}
+            }]
+            lappend candidates $candidate
         }
     }
     return [lsort -command bonsize::search::Rank $candidates]
 }
 
-proc bonsize::search::ByRead {a b} {
-    set ra [lindex $a 1]
-    set rb [lindex $b 1]
-    if {$ra eq "missing"} {
-        return [expr {$rb eq "missing" ? 0 : 1}]
+# Give the window of vread of one survivor from its read_level runs, or the reason for none
+proc bonsize::search::Window {runs levels tolerance} {
+    set maps {}
+    foreach result $runs {
+        set condition [dict get $result condition]
+        if {[dict get $result status] ne "ok"} {
+            return [dict create found 0 reason "the read-level run at [join $condition] failed:\
+                [string trim [regsub -all {\s+} [dict get $result figures] " "]]"]
+        }
+        if {[catch {Map [dict get $result folder] $levels} map]} {
+            return [dict create found 0 reason "the read-level run at [join $condition] gave no map: $map"]
+        }
+        dict set maps $condition $map
     }
-    if {$rb eq "missing"} {
-        return -1
+    return [bonsize::vread::window $maps $tolerance]
+}
+
+# Read a read_level run's map once, since each takes most of a second and every edge set reads it
+proc bonsize::search::Map {folder levels} {
+    variable Maps
+    set key [list $folder $levels]
+    if {![info exists Maps($key)]} {
+        set Maps($key) [bonsize::vread::map $folder $levels]
     }
-    return [expr {$ra > $rb ? -1 : ($ra < $rb ? 1 : 0)}]
+    return $Maps($key)
+}
+
+# Give the levels of vread at which read disturb is tried: the ends and the middle of the window
+proc bonsize::search::Tried {window} {
+    set low [expr {ceil(1000.0 * [dict get $window low]) / 1000.0}]
+    set high [expr {floor(1000.0 * [dict get $window high]) / 1000.0}]
+    return [lsort -real -unique [list $low [dict get $window vread] $high]]
+}
+
+# Lower a window's high end to the highest level tried where read disturb keeps
+# the data at every condition under both models, and take its middle again
+proc bonsize::search::Disturbed {window runs} {
+    variable limits
+    if {![dict get $window found]} {
+        return $window
+    }
+    set kept {}
+    set failed {}
+    foreach level [Tried $window] {
+        set mine [lmap result $runs {expr {[dict get $result level] == $level ? $result : [continue]}}]
+        if {[llength $mine] == 0} {
+            return [dict merge $window [dict create found 0 reason [format "no read-disturb run at vread %.4f V" $level]]]
+        }
+        lassign [Worst $mine kept_v -least] worst at
+        if {$worst ne "missing" && $worst >= [dict get $limits kept_v]} {
+            lappend kept $level
+        } elseif {[llength $failed] == 0} {
+            set failed [list $level $at]
+        }
+    }
+    if {[llength $kept] == 0} {
+        return [dict merge $window [dict create found 0 reason [format "read disturb loses the data at %s with vread\
+            at %.4f V, the low end of the window" [join [lindex $failed 1]] [lindex $failed 0]]]]
+    }
+    set top [tcl::mathfunc::max {*}$kept]
+    if {$top < [lindex [Tried $window] end] - 1e-9} {
+        dict set window high $top
+        dict set window high_at [list disturb {*}[lindex $failed 1]]
+        dict set window vread [expr {floor(500.0 * ([dict get $window low] + $top)) / 1000.0}]
+    }
+    return $window
+}
+
+# Record the read margin at vread plus the tolerance and the read current at
+# vread less the tolerance and the settling, interpolated from the maps
+proc bonsize::search::Read {candidateName maps levels vread tolerance} {
+    variable limits
+    upvar 1 $candidateName candidate
+    set margin ""
+    set current ""
+    foreach result $maps {
+        set map [Map [dict get $result folder] $levels]
+        set value [bonsize::vread::margin $map [expr {$vread + $tolerance}]]
+        if {$margin eq "" || $value < $margin} {
+            set margin $value
+            set marginAt [dict get $result condition]
+        }
+        set value [bonsize::vread::current $map [expr {$vread - $tolerance - $bonsize::vread::settling}]]
+        if {$current eq "" || $value < $current} {
+            set current $value
+            set currentAt [dict get $result condition]
+        }
+    }
+    Check candidate read_mv $margin $marginAt [dict get $limits read_mv] min
+    Check candidate read_ua $current $currentAt [dict get $limits read_ua] min
 }
 
 # Judge the transient figures of one candidate under both models
@@ -1003,10 +1127,14 @@ proc bonsize::search::Judge2 {candidateName results} {
         set reads [lmap result $runs {expr {[dict get $result bench] eq "disturb" ? $result : [continue]}}]
         Check candidate w0_ns$suffix {*}[Worst $writes w0_ns] [dict get $limits write_ns] max
         Check candidate w1_ns$suffix {*}[Worst $writes w1_ns] [dict get $limits write_ns] max
-        Check candidate kept_v$suffix {*}[Worst $reads kept_v -least] [dict get $limits kept_v] min
         Check candidate device_v$suffix {*}[Worst $runs device_v] [dict get $limits device_v] max
-        lassign [Worst $reads wl_rise_ns -least] rise
-        dict set candidate wl_rise_ns$suffix $rise
+
+        # Leave read disturb out where no window of vread was found to read at
+        if {[llength $reads] > 0} {
+            Check candidate kept_v$suffix {*}[Worst $reads kept_v -least] [dict get $limits kept_v] min
+            lassign [Worst $reads wl_rise_ns -least] rise
+            dict set candidate wl_rise_ns$suffix $rise
+        }
     }
 }
 
@@ -1028,6 +1156,8 @@ proc bonsize::search::confirm {candidates tables work workers samples} {
             foreach bench {snm write disturb} {
                 lappend jobs [dict create id $id bench $bench kind nominal condition $condition sizes $sizes options {}]
             }
+            lappend jobs [dict create id $id bench read_current kind nominal condition $condition sizes $sizes \
+                options [list -params $drawn]]
             if {$temp != 27 && $vdd != 1.2} {
                 foreach bench {write disturb} {
                     lappend jobs [dict create id $id bench $bench kind nqs condition $condition sizes $sizes options {-rfmode 1}]
@@ -1055,6 +1185,7 @@ proc bonsize::search::confirm {candidates tables work workers samples} {
         set hold [lmap result $nominal {expr {[dict get $result bench] eq "hold" ? $result : [continue]}}]
         Check candidate hold_v {*}[Worst $hold stored0_v] [dict get $limits hold_v] max
         Check candidate read_mv {*}[Worst [Bench $nominal snm] read_mv -least] [dict get $limits read_mv] min
+        Check candidate read_ua {*}[Worst [Bench $nominal read_current] read_ua -least] [dict get $limits read_ua] min
         Check candidate w0_ns {*}[Worst [Bench $nominal write] w0_ns] [dict get $limits write_ns] max
         Check candidate w1_ns {*}[Worst [Bench $nominal write] w1_ns] [dict get $limits write_ns] max
         Check candidate kept_v {*}[Worst [Bench $nominal disturb] kept_v -least] [dict get $limits kept_v] min
@@ -1064,8 +1195,6 @@ proc bonsize::search::confirm {candidates tables work workers samples} {
         Check candidate w1_ns_nqs {*}[Worst [Bench $nqs write] w1_ns] [dict get $limits write_ns] max
         Check candidate kept_v_nqs {*}[Worst [Bench $nqs disturb] kept_v -least] [dict get $limits kept_v] min
         Check candidate device_v_nqs {*}[Worst $nqs device_v] [dict get $limits device_v] max
-        lassign [Worst [Bench $nominal snm] read_level_v -least] level
-        dict set candidate read_level_v $level
         lassign [Worst [Bench $nominal disturb] wl_rise_ns -least] rise
         dict set candidate wl_rise_ns $rise
         dict set candidate solver_apart_mv [Apart $tables $candidate $hold]
@@ -1182,9 +1311,10 @@ proc bonsize::search::Apart {tables candidate holds} {
 namespace eval bonsize::search {
     variable columns {
         pass id rank verdict decided misses
-        access_w access_l latch_w latch_l vneg pullup_w pullup_l clamp_w clamp_l read_edge write_rise wl_fall
+        access_w access_l latch_w latch_l vneg vread vread_tolerance read_edge write_rise wl_fall
         hold_v hold_at ratio_1.08 ratio_1.2 ratio_1.32 idda_pa tolerance_mv hold4_v access_v access4_v
-        hold4_sim_v read_mv read_mv_at read_level_v w0_ns w1_ns w0_ns_nqs w1_ns_nqs kept_v kept_v_nqs
+        hold4_sim_v vread_low vread_low_at vread_high vread_high_at read_mv read_mv_at read_ua read_ua_at
+        w0_ns w1_ns w0_ns_nqs w1_ns_nqs kept_v kept_v_nqs
         device_v device_v_nqs wl_rise_ns solver_apart_mv solver4_apart_mv
         hold_samples_failing hold_samples_mean hold_samples_sd hold_samples_mean4sd
         disturb4_sigma4 disturb4_sigma4_nqs disturb_samples_failing disturb_samples_mean disturb_samples_sd
@@ -1214,12 +1344,12 @@ proc bonsize::search::Row {pass record} {
             tolerance_mv {
                 set value [expr {[dict exists $record tolerance_v] && [dict get $record tolerance_v] ne "" ? 1e3 * [dict get $record tolerance_v] : ""}]
             }
-            hold_at - read_mv_at {
+            hold_at - read_mv_at - read_ua_at - vread_low_at - vread_high_at {
                 set value [expr {[dict exists $record $column] ? [join [dict get $record $column] " "] : ""}]
             }
             default {
                 set value [expr {[dict exists $record $column] ? [dict get $record $column] : ""}]
-                if {$pass == 1 && $column in {pullup_w pullup_l clamp_w clamp_l read_edge write_rise wl_fall}} {
+                if {$pass == 1 && $column in {vread vread_tolerance read_edge write_rise wl_fall}} {
                     set value any
                 }
             }
@@ -1348,7 +1478,7 @@ proc bonsize::search::run {args} {
     # Hold the grid to the count limit
     set grid [grid ${-grid}]
     set total [Limit $grid ${-limit}]
-    puts "search: [llength [geometries $grid]] geometries, [llength [drivers $grid]] read paths,\
+    puts "search: [llength [geometries $grid]] geometries, [llength [Reads $grid]] levels of vread,\
         [llength [edges $grid]] edge sets, up to $total candidates (limit ${-limit})"
 
     # Characterise and screen every geometry with the solver
@@ -1411,7 +1541,7 @@ proc bonsize::search::run {args} {
     }
 
     # Report the share decided without simulation
-    set perLevel [expr {[llength [drivers $grid]] * [llength [edges $grid]]}]
+    set perLevel [expr {[llength [Reads $grid]] * [llength [edges $grid]]}]
     set candidates $total
     set simulatedCount [expr {[llength $survivors] * $perLevel}]
     set share [expr {1.0 - double($simulatedCount) / $candidates}]
@@ -1443,7 +1573,7 @@ proc bonsize::search::Verdict {record onward} {
 
 # Write the chosen point into the parameter file
 proc bonsize::search::Write {path winner command} {
-    set header [list "bitcell4t sizes, word-line level and read path" \
+    set header [list "bitcell4t sizes, word-line levels and read rail" \
         "Generated by the search of bonsize; rerun it rather than editing this file:" \
         "  $command" \
         [format "Candidate %s, rank 1 of pass 3; misses: %s" [dict get $winner id] \

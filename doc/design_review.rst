@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows the findings of the plan's design review (Design review of the architecture, findings 1 to 10), the cases of the second review of the plan, and the findings of the plan's two later reviews, Review of the word-line level change (findings 11 to 15) and Review of the read clamp and the separate edges (findings 16 to 20). For each it gives the failing case, its severity, the fix or the reason there is none, and the test or run that covers it. A covering part that is not built yet is named, and ``signoff/pending`` holds it under the key given. The two later reviews did not grade their findings, so the severity of findings 11 to 20 is the project's own reading of each failing case.
+This table follows the findings of the plan's design review (Design review of the architecture, findings 1 to 10), the cases of the second review of the plan, and the findings of the plan's three later reviews, Review of the word-line level change (findings 11 to 15), Review of the read clamp and the separate edges (findings 16 to 20) and Review of the read rail and the ranking by area (findings 21 to 24). For each it gives the failing case, its severity, the fix or the reason there is none, and the test or run that covers it. A covering part that is not built yet is named, and ``signoff/pending`` holds it under the key given. The later reviews did not grade their findings, so the severity of findings 11 to 24 is the project's own reading of each failing case.
 
 The search run that wrote ``design/sizes.tcl`` (study, Search) and the clean-clone CI run of the chosen cell cover parts of findings 2, 6, 9, 10, 11, 12, 13, 15, 17 and 20 and of the second review's case 5. Findings 14, 16 and 19 are covered by the project rows ``hold_mismatch``, ``hold_access`` and ``disturb_mismatch`` on the extracted cell. Each row says what covers it and what stays open.
 
@@ -103,7 +103,7 @@ Second review
 Review of the word-line level change
 ------------------------------------
 
-This review and the next apply to a plan that lowers the word line's high level in reads. The read benches now raise the word line through a schematic stand-in of the driver's pull-up and clamp, with bitlines at 20 mV, and the search runs its schematics with both models. The driver itself and the project rows on ``rfmode=1`` are not built, so several rows below stay open.
+This review and the next apply to a plan that lowers the word line's high level in reads. The read benches first raised the word line through a schematic stand-in of the driver's pull-up and clamp, and since the plan took the read level from the rail ``vread`` (finding 24) they raise it from an ideal source to ``vread`` plus its tolerance, with bitlines at 20 mV. The search runs its schematics with both models. The driver itself and the project rows on ``rfmode=1`` are not built, so several rows below stay open.
 
 .. list-table::
    :header-rows: 1
@@ -127,8 +127,8 @@ This review and the next apply to a plan that lowers the word line's high level 
    * - 13
      - A row of 32 access gates of about 1.5 um2 each draws about 0.3 pC within a 0.4 ns edge. From a separate ``vwl`` rail with 1 pF to 3 pF the level would droop by 100 mV to 300 mV and stop a write at the lowered level, and a bench with an ideal ``vwl`` source cannot show it.
      - high
-     - No separate rail. The read level is the ratio of the driver's pull-up to a clamp nMOS, charged from ``vdd``, and it sits lowest at FS, where the read margin is smallest.
-     - The ``snm`` bench raises the word line through the pull-up and clamp from ``vdd``, and the ``disturb`` bench shapes it to the level of the same pull-up and clamp at the parameter file's edges (study, Read disturb under mismatch). The chosen read path settles at 0.223 V at FS, 0 C and 1.08 V. The ``wl_level`` row on the extracted driver, loaded by its row, stays open under ``cells:wldriver``.
+     - At first no separate rail, with the read level set by the driver's pull-up against a clamp nMOS. That level followed ``vdd`` and starved the read current at cold (finding 24), so the plan now takes it from ``vread``, a supply pin in this release, through the driver's pass device. A read draws 0.11 pC to 0.24 pC from ``vread``, and only in reads, which a low-impedance pin supplies.
+     - The read benches take the word line from an ideal source at ``vread`` plus its tolerance, and ``read_current`` at ``vread`` less 20 mV (study, Read level). The droop of the real rail through the pass device and the ``wl_level`` row on the extracted driver, loaded by its row, stay open under ``cells:wldriver``.
    * - 14
      - A cell whose stored-0 node reaches 0.6 V at the mean plus three standard deviations leaves a bit above 0.6 V in about 29% of 256-bit macros. A cell that loses its state in 1% of samples passes a 40-sample check two times in three, while 92% of its macros lose a bit.
      - high
@@ -167,15 +167,50 @@ The reviewer checked each finding on the leading probe cell, with a 0.22/0.40 um
    * - 18
      - A row of 32 access gates behind a schematic pull-up and clamp rose in 1.7 ns at FF, 0 C and 1.32 V and in 3.3 ns at SS, 85 C and 1.08 V. The edge was 7.1 times the delay of a ten-inverter chain at FS, 85 C and 1.32 V and 4.9 times at SS, so a fixed ``saen`` delay that covers FS puts the access at SS near 5.9 ns against the 5 ns row. The estimate adds a front end of 0.7 ns and a back end of 0.6 ns to the edge.
      - high
-     - ``saen`` starts from a replica of the read path, and the read pull-up is bias-limited so that the read edge spreads by no more than about 1.3 times. ``dclk`` ends after ``saen`` and the latch time, and the plan states an access budget with the real read edge at SS.
-     - Open. The ``access`` row at SS with the slowest read edge that ``wl_edge`` allows stands under ``sram4t:spec:access``, the replica path under ``cells:pulsegen``, the bias-limited pull-up under ``cells:wldriver``, and ``sense_offset`` at FS, 0 C and 85 C with the real ``saen`` path under ``cells:senseamp``. The ``disturb`` bench prints the read current, and the chosen read path leaves only 0.037 uA at SS, 0 C and 1.08 V (study, Read current), which stays open under ``bonsize:read_current``.
+     - ``saen`` starts from a replica of the read path, and the read pull-up is bias-limited so that the read edge spreads by no more than about 1.3 times. The later plan replaces the pull-up by a pass device from ``vread`` whose gate bias holds its overdrive nearly constant (finding 21). ``dclk`` ends after ``saen`` and the latch time, and the plan states an access budget with the real read edge at SS.
+     - Open. The ``access`` row at SS with the slowest read edge that ``wl_edge`` allows stands under ``sram4t:spec:access``, the replica path under ``cells:pulsegen``, the biased pass device under ``cells:wldriver``, and ``sense_offset`` at FS, 0 C and 85 C with the real ``saen`` path under ``cells:senseamp``. The clamp's read path left only 0.037 uA at SS, 0 C and 1.08 V. With the word line at ``vread`` the read current is the project row ``read_current`` (study, Read level).
    * - 19
      - No loss in 40 samples is consistent with a loss in up to 7% of reads (95%, one-sided). A cell that fails one read in a thousand passes 40 samples 96% of the time, while 23% of its macros hold a failing bit. The interim benches kept 0.4 ns edges, at which the plan's own probe lost 12 of 40 samples, so the search would have chosen sizes at an edge already ruled out.
      - high
-     - ``disturb_mismatch`` is stated at the four-sigma point, from the written state and from settled standby, at the fastest read edge that ``wl_edge`` allows, with 40 samples as a second check. Until the driver exists, the interim benches use 2 ns read edges through a schematic of the pull-up and clamp.
+     - ``disturb_mismatch`` is stated at the four-sigma point, from the written state and from settled standby, at the fastest read edge that ``wl_edge`` allows, with 40 samples as a second check. Until the driver exists, the interim benches use 2 ns read edges from an ideal source to ``vread`` plus its tolerance.
      - The project row ``disturb_mismatch`` on the extracted cell at FF, 85 C and 1.08 V, where nominal reads come closest, with the word line shaped at the parameter file's 2.0 ns read edge. Its four-sigma point comes from a search of the shaped read on the schematic, and every node ends 0.540 V on its own side there and in all 40 samples (study, Read disturb under mismatch). The planted fault ``fast_read_edge`` sets the edge back to 0.4 ns and is not caught, since the chosen cell keeps its data even then, and it stays open under ``sram4t:faults:fast_read_edge``. The ``_nqs`` twin stays open under ``bonsize:nqs``, and the edge of the real driver under ``cells:wldriver``.
    * - 20
      - With ``rfmode=1`` a write at SF, 85 C and 1.08 V took 0.52 ns instead of 0.18 ns, and a 0.70/5.0 um access device would take 0.9 ns to 1.5 ns, so it could miss the 1 ns write rows while CI passed on the default model. A run with ``rfmode=1`` costs 1.85 to 2.2 times as much.
      - high
      - The ``_nqs`` twins of ``write0``, ``write1``, ``read_disturb``, ``disturb_mismatch`` and ``device_voltage`` are project rows at 1.08 V and 1.32 V and at 0 C and 85 C of every corner. They run in the search's second and third passes and in CI, and the CI table counts them.
      - The search's second and third passes run both models, and 2 of the 48 candidates of pass 2 failed on ``rfmode=1`` alone. The ``_nqs`` rows in CI stay open under ``bonsize:nqs``, and their CI time under ``bonsize:ci_budget``.
+
+Review of the read rail and the ranking by area
+-----------------------------------------------
+
+The reviewer ran the first search's cell, with a 1.5/2.0 um access device, a 0.15/0.40 um latch and ``vneg`` at -39 mV, on a row of 16 cells. The plan now takes the read level from the supply rail ``vread`` with a tolerance of 10 mV, through an nMOS pass device in the driver's isolated p-well, and holds the read current to a project row. Findings 21 and 23 need the word-line driver and the replica column, and neither is drawn yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - A 2.0/0.13 um pass device with its gate at ``vdd`` raised the row in 2.34 ns at SS, 85 C, 1.08 V and in 0.39 ns at SF, 0 C, 1.32 V. An 8.0/0.13 um device that settles in time at SS rose in 0.21 ns at FF, 85 C, 1.32 V, where the cell's nodes ended 0.12 V apart with no mismatch. Width scales every edge alike.
+     - high
+     - The pass device's gate is driven from a bias that holds its overdrive nearly constant, and wherever the edges still spread, the read rows run at the driver's real edge at each condition and the search screens read disturb at the fastest edge that the driver gives.
+     - Open. The driver and ``wl_edge`` stand under ``cells:wldriver``. Until then the ``disturb`` bench and the ``disturb_mismatch`` row raise the word line from an ideal source over the parameter file's 2.0 ns read edge.
+   * - 22
+     - The pass device reached 90% of its swing within 2.0 ns at SS, 85 C, 1.08 V, but 98% only after 4.4 ns to 6.8 ns at every 1.08 V condition. With ``vread`` at 0.38 V the line at 90% is 0.338 V, where the cell gives 0.59 uA at SS, 0 C, 1.08 V, below the sense budget's 1.0 uA.
+     - high
+     - ``read_current`` is stated at ``vread`` less 20 mV, 10 mV of the rail's tolerance and 10 mV that the line may still lack when ``saen`` fires, and ``wl_edge`` requires the line within 10 mV of ``vread`` before ``saen`` fires.
+     - The project row ``read_current`` on the extracted cell at all 45 conditions, from the operating point of the ``read_current`` bench with the word line at ``vread`` less 20 mV (study, Read level). The tests ``benches-read-current-transient`` and ``benches-read-current-sweep`` compare its figure with the transient ``read_ua`` of ``disturb`` and with a DC sweep of the word line. The settling half of the case stands under ``cells:wldriver``.
+   * - 23
+     - A strongly skewed inverter on ``vdd`` switched at 0.42 V at SS, 0 C, 1.32 V, above a low ``vread``, and at 64% of the swing at FF, 85 C, 1.08 V, so ``saen`` would either never fire or fire while the access gates still draw channel charge.
+     - high
+     - ``saen`` starts from a replica column whose dummy cells store 1 and drive a copy of the sense amplifier's input stage, and the pulse generator gives ``saen`` its fixed width.
+     - Open. The replica column and the ``saen_replica`` row stand under ``cells:pulsegen`` and ``cells:senseamp``.
+   * - 24
+     - At 0.38 V the cell gives 1.28 uA at SS, 0 C, 1.08 V, and at 0.42 V its read margin at FS, 85 C, 1.08 V is 83 mV. The current sets the low end at cold SS and the margin the high end at hot FS, so 40 mV of tolerance and settling fill the window of a rail that is flat over temperature.
+     - high
+     - The tolerance is 10 mV, the read-current floor is 1.0 uA, and the search finds a window of ``vread`` for each geometry and takes its middle.
+     - The search's window of ``vread`` in ``results/search.csv`` (study, Search), and on the extracted cell ``benches/read_window.tcl`` at all 45 conditions (study, Read level). The rows ``read_snm``, ``read_disturb`` and ``disturb_mismatch`` run at ``vread`` plus its tolerance and ``read_current`` at ``vread`` less 20 mV.

@@ -383,7 +383,7 @@ The first probe's four-sigma points, 0.58 V for hold and 0.73 V with the column 
 Standby
 ~~~~~~~
 
-The standby current of one bit of the chosen cell at TT and 27 C, and the ratio of that current at -39 mV to the current at 0 V. The extracted figures come from the ``solver`` bench of the clean-clone CI run, which solves the extracted devices' tables and runs ngspice's operating point of the extracted cell. Pass 1 of the search gave the same figures as the extracted tables to the last digit, since both hold the devices with ``pre_layout=0``. The schematic tables are those of ``make leakage`` (``bin/bonsize standby --corner tt --temp 27``), with the kit's default ``pre_layout=1``.
+The standby current of one bit of the chosen cell at TT and 27 C, and the ratio of that current at -39 mV to the current at 0 V. The extracted figures come from the ``solver`` bench of the clean-clone CI run, which solves the extracted devices' tables and runs ngspice's operating point of the extracted cell. Pass 1 of the search gave the same figures as the extracted tables to the last digit, since both hold the devices with ``pre_layout=0``. The schematic tables are those of ``make leakage`` (``bin/bonsize standby --corner tt --temp 27``) before it took ``pre_layout=0``, with the kit's default ``pre_layout=1``. With ``pre_layout=0`` it now gives the extracted figures (Standby estimate).
 
 .. list-table::
    :header-rows: 1
@@ -652,7 +652,7 @@ The clamp holds the read level between 0.22 V and 0.51 V, near or below the thre
 Leakage tables
 --------------
 
-``make leakage`` writes the tables of the chosen access and latch devices at the 45 cell conditions into ``build/leakage/``, which is the command ``bin/bonsize characterise --tables build/leakage``. It characterises the devices with ``pre_layout=0``, as the search and the extracted cell take them. The Knee, Drift, Standby estimate and Solver speed sections below used the first cell's tables from before that change, with the kit's default ``pre_layout=1``. The README gives the grid. Three findings on the way shaped it, each from one-off runs at TT, 27 C, 1.2 V and SF, 0 C, 1.32 V that are not kept in the repository.
+``make leakage`` writes the tables of the chosen access and latch devices at the 45 cell conditions into ``build/leakage/``, which is the command ``bin/bonsize characterise --tables build/leakage``. It characterises the devices with ``pre_layout=0``, as the search and the extracted cell take them, and the Knee, Drift, Standby estimate and Solver speed sections below use those tables of the chosen cell. The README gives the grid. Three findings on the way shaped it, each from one-off runs at TT, 27 C, 1.2 V and SF, 0 C, 1.32 V that are not kept in the repository.
 
 .. list-table::
    :header-rows: 1
@@ -670,9 +670,9 @@ Leakage tables
      - With drain points only out to 1 mV from the source, the stored-0 node at TT, 27 C, 1.2 V came out at 11 mV against 4.8 mV in ngspice, and the array current a factor of ten low
      - The grid adds points at 2 mV, 5 mV and 10 mV from each source, and the solver takes the array current from the latch devices' drain and gate currents, since the on pMOS's source current keeps its sign but is linear within a microvolt of ``vdda``
 
-``make leakage`` took 75 s for the chosen cell's devices in the clean-clone CI run on 8 cores. One table holds about 42,000 points and loads in about 0.7 s (Solver speed).
+``make leakage`` took 75 s for the chosen cell's devices in the clean-clone CI run on 8 cores. One table holds about 45,000 points and loads in about 0.5 s (Solver speed).
 
-The tables that ``make`` builds hold the schematic devices, which take the kit's default ``pre_layout=1``. The extracted cell's devices take ``pre_layout=0`` and their drawn diffusion areas. For the first cell the solver's stored-0 node at SF, 0 C, 1.32 V was 590.6 mV from the first and 555.0 mV from the second, the same 36 mV as between its schematic and its extracted cell (Extracted cell). The search therefore characterises its devices with ``pre_layout=0``, in ``build/search/leakage``.
+The tables that ``make`` built at first held the schematic devices with the kit's default ``pre_layout=1``, while the extracted cell's devices take ``pre_layout=0`` and their drawn diffusion areas. For the first cell the solver's stored-0 node at SF, 0 C, 1.32 V was 590.6 mV from the first and 555.0 mV from the second, the same 36 mV as between its schematic and its extracted cell (Extracted cell). The search and ``make leakage`` therefore characterise their devices with ``pre_layout=0``.
 
 Solver against the extracted cell
 ---------------------------------
@@ -777,7 +777,7 @@ Far below the knee both storage nodes drift up towards ``vdd``, a few millivolts
 Knee
 ----
 
-For the first cell's 0.30/2.50 um access device, ``bin/bonsize knee --vdd 1.2`` on the tables of ``make leakage`` gave the word-line level below which the access device's drain current at ``vdd`` stops falling.
+For the chosen cell's 1.5/2.0 um access device, ``bin/bonsize knee --vdd 1.2`` on the tables of ``make leakage`` gives the word-line level below which the access device's drain current at ``vdd`` stops falling.
 
 .. list-table::
    :header-rows: 1
@@ -787,32 +787,32 @@ For the first cell's 0.30/2.50 um access device, ``bin/bonsize knee --vdd 1.2`` 
      - 27 C
      - 85 C
    * - TT
-     - -0.168 V
-     - -0.214 V
-     - -0.310 V
+     - -0.185 V
+     - -0.230 V
+     - -0.329 V
    * - SS
-     - -0.144 V
-     - -0.190 V
-     - -0.292 V
+     - -0.173 V
+     - -0.221 V
+     - -0.324 V
    * - FF
-     - -0.190 V
-     - -0.233 V
-     - -0.325 V
+     - -0.191 V
+     - -0.235 V
+     - -0.328 V
    * - SF
-     - -0.157 V
-     - -0.203 V
-     - -0.302 V
-   * - FS
      - -0.180 V
-     - -0.224 V
-     - -0.318 V
+     - -0.226 V
+     - -0.327 V
+   * - FS
+     - -0.188 V
+     - -0.233 V
+     - -0.329 V
 
-The 4-kb negative word-line paper (Section II-A) gives -0.4 V for its 0.18 um process at 1.8 V. On this kit the knee lies between -0.14 V and -0.33 V, always above the -0.33 V floor, so the floor does not limit ``vneg``. The first cell's -25 mV and the chosen cell's -39 mV are far above every knee of the first cell's access device, and CI's estimates stage prints the chosen device's knees on every run.
+The 4-kb negative word-line paper (Section II-A) gives -0.4 V for its 0.18 um process at 1.8 V, and the command prints that figure beside each of ours for comparison only. On this kit the knee lies between -0.173 V and -0.329 V, and the paper's level would lie below the kit's -0.33 V floor. Every knee stays above the floor, but at 85 C only by 1 mV to 6 mV, so the knee, not the floor, is the deepest useful word-line level at every condition. The chosen -39 mV lies 134 mV above the shallowest knee, at SS and 0 C, so the floor does not limit ``vneg``. CI's estimates stage prints the 27 C column on every run.
 
 Drift
 -----
 
-For the first cell, ``bin/bonsize drift --corner tt --temp 27 --vdd 1.2 --vdd 1.32 --levels 0,-0.025,-0.05,-0.075,-0.1,-0.125,-0.15,-0.2,-0.25,-0.3,-0.33`` gives the stored-0 voltage against ``vneg``.
+For the chosen cell, ``bin/bonsize drift --corner tt --temp 27 --vdd 1.2 --vdd 1.32 --levels 0,-0.025,-0.05,-0.075,-0.1,-0.125,-0.15,-0.2,-0.25,-0.3,-0.33`` gives the stored-0 voltage against ``vneg``.
 
 .. list-table::
    :header-rows: 1
@@ -821,42 +821,53 @@ For the first cell, ``bin/bonsize drift --corner tt --temp 27 --vdd 1.2 --vdd 1.
      - 1.2 V
      - 1.32 V
    * - 0
-     - 2.1 mV
-     - 2.8 mV
+     - 0.8 mV
+     - 0.9 mV
    * - -0.025
-     - 4.9 mV
-     - 6.3 mV
+     - 1.4 mV
+     - 1.9 mV
    * - -0.05
-     - 12.7 mV
-     - 16.4 mV
+     - 3.4 mV
+     - 4.4 mV
    * - -0.075
-     - 38.7 mV
-     - 58.0 mV
+     - 7.4 mV
+     - 10.0 mV
    * - -0.1
-     - 300 mV
-     - 386 mV
+     - 18.2 mV
+     - 29.5 mV
    * - -0.125
-     - 734 mV
-     - 809 mV
+     - 61.4 mV
+     - 126 mV
    * - -0.15
-     - 1038 mV
-     - 1082 mV
-   * - -0.2 and -0.25
-     - lost
-     - lost
+     - 266 mV
+     - 352 mV
+   * - -0.2
+     - 790 mV
+     - 811 mV
+   * - -0.25
+     - 903 mV
+     - 911 mV
    * - -0.3
-     - lost
-     - 1171 mV
+     - 885 mV
+     - 893 mV
    * - -0.33
-     - lost
-     - 1148 mV
+     - 861 mV
+     - 871 mV
 
-The paper (Section II-C) reports the stored-0 node settling at 1.23 V, 68% of its 1.8 V supply. Here the node passes 68% of ``vdd`` near -0.13 V at TT, and the hold row's 0.6 V is reached near -0.12 V. At SF, 0 C, 1.32 V the same 0.6 V is reached near -25.5 mV (Word-line level), which is what pins ``vneg``.
+The paper (Section II-C) reports the stored-0 node settling at 1.23 V, 68% of its 1.8 V supply, and the command prints that figure beside each of ours for comparison only. At TT and 27 C the state holds at every level of the table, down to the floor. The node rises steeply below -0.1 V, peaks near -0.26 V at 905 mV, 75% of ``vdd``, at 1.2 V and at 913 mV, 69%, at 1.32 V, and falls a little towards the floor. The same command with levels from -0.15 V to -0.3 V in 5 mV steps places the crossings. The hold row's 0.6 V is reached between -0.175 V and -0.180 V at 1.2 V and between -0.170 V and -0.175 V at 1.32 V. The node passes 68% of ``vdd`` between -0.205 V and -0.210 V at 1.2 V, and between -0.230 V and -0.235 V at 1.32 V, where it drops back below 68% between -0.290 V and -0.295 V.
+
+Hold is tightest at SF, 0 C, 1.32 V. There, ``bin/bonsize drift --corner sf --temp 0 --vdd 1.32`` with levels from 0 V to -0.2 V in 5 mV steps puts the node at 0.6 V near -91 mV and at 68% of ``vdd``, 0.898 V, near -111 mV, interpolating between the steps. The state holds at 1.182 V at -145 mV and is lost from -150 mV. At the chosen -39 mV the node sits at 81 mV (``bin/bonsize solve --corner sf --temp 0 --vdd 1.32``), so nominal hold leaves about 52 mV of ``vneg`` to the 0.6 V limit and no longer pins ``vneg``. The chosen cell's window ends at -23 mV on the standby ratio and at -55 mV on ``hold_access`` at four sigma (Search, Chosen cell against the probes).
 
 Standby estimate
 ----------------
 
-At TT and 27 C, the first cell's ``vdda`` current and the ratio of the current at -25 mV to that at 0 V, from three sources. The chosen cell's figures are in the search's section (Search, Standby). The schematic tables are those of ``make leakage`` (``bin/bonsize standby --corner tt --temp 27``), and the extracted tables and operating points come from the ``solver`` bench of the clean-clone CI run.
+At TT and 27 C, the chosen cell's ``vdda`` current and the ratio of the current at -39 mV to that at 0 V, from three sources. The schematic tables are those of ``make leakage`` (``bin/bonsize standby --corner tt --temp 27``). The extracted tables and the extracted operating point come from the ``solver`` bench, which characterises the four devices as Magic extracted them and runs ngspice's hold operating point of the extracted cell. You run it after ``make`` with these commands, and each prints ``idda_solver_pa`` and ``ratio_solver`` from the tables and ``idda_op_pa`` and ``ratio_op`` from the operating point.
+
+::
+
+    signoff sim signoff/sram4t.toml solver --corner tt --at vdd=1.08
+    signoff sim signoff/sram4t.toml solver --corner tt --at vdd=1.2
+    signoff sim signoff/sram4t.toml solver --corner tt --at vdd=1.32
 
 .. list-table::
    :header-rows: 1
@@ -866,24 +877,24 @@ At TT and 27 C, the first cell's ``vdda`` current and the ratio of the current a
      - Extracted tables
      - Extracted operating point
    * - 1.08 V
-     - 32.9 pA, 0.471
-     - 32.6 pA, 0.469
-     - 32.6 pA, 0.469
+     - 109.3 pA, 0.299
+     - 109.3 pA, 0.299
+     - 109.3 pA, 0.299
    * - 1.2 V
-     - 34.4 pA, 0.476
-     - 34.0 pA, 0.472
-     - 34.0 pA, 0.472
+     - 115.3 pA, 0.301
+     - 115.3 pA, 0.301
+     - 115.3 pA, 0.301
    * - 1.32 V
-     - 36.2 pA, 0.481
-     - 35.5 pA, 0.477
-     - 35.5 pA, 0.476
+     - 121.7 pA, 0.304
+     - 121.7 pA, 0.304
+     - 121.7 pA, 0.304
 
-These are one cell's figures. The ``standby`` row takes the macro's ``vdda`` current, with both data states and the bitlines' leakage, and waits for the macro.
+The three sources agree to the digits shown, and the operating point lies within 0.02 pA and 0.0001 of the extracted tables at every supply. ``make leakage`` characterises the schematic's devices with ``pre_layout=0``, as Magic's netlist sets it, so only the drawn diffusion areas separate its tables from the extracted ones, and they make no visible difference here. These are one cell's figures. The ``standby`` row takes the macro's ``vdda`` current, with both data states and the bitlines' leakage, and waits for the macro.
 
 Solver speed
 ------------
 
-``tclsh benches/solver_benchmark.tcl`` solved the first cell at the 45 conditions from the tables of ``make leakage`` and then runs the same 45 hold operating points of the schematic in ngspice, one at a time, on one core each. One run on the 8-core machine with nothing else running gave these figures.
+``tclsh benches/solver_benchmark.tcl`` solves the chosen cell at the 45 conditions from the tables of ``make leakage`` and then runs the same 45 hold operating points of the schematic in ngspice, one at a time, on one core each. Its schematic takes ``pre_layout=0`` on every device, as the tables do. One run with ``nice tclsh benches/solver_benchmark.tcl`` on the 8-core machine gave these figures. The run shared the machine with a search using eight workers, so the times are upper bounds.
 
 .. list-table::
    :header-rows: 1
@@ -892,16 +903,18 @@ Solver speed
      - Time
      - For each condition
    * - Loading the 45 tables
-     - 31.1 s
-     - 690 ms
+     - 22.9 s
+     - 508 ms
    * - Solving
-     - 1.00 s
-     - 22 ms
+     - 0.72 s
+     - 15.9 ms
    * - ngspice operating points
-     - 5.96 s
-     - 132 ms
+     - 4.20 s
+     - 93.3 ms
 
-ngspice takes 6.0 times as long as the solver, and 0.2 times as long as the solver with its loading. The search loads each condition's tables once for all its candidates, so the solving time is what scales with the grid. The largest stored-0 difference in the same run was 2.48 mV at FF, 85 C, 1.32 V.
+ngspice takes 5.9 times as long as the solver, and 0.2 times as long as the solver with its loading. The search loads each condition's tables once for all its candidates, so the solving time is what scales with the grid. The largest stored-0 difference in the same run was 1.40 mV at SF, 0 C, 1.08 V.
+
+An earlier run gave the schematic the kit's default ``pre_layout=1`` against tables of ``pre_layout=0``, and its largest difference was 19.94 mV at SF, 0 C, 1.32 V, where the stored-0 node sat at 101.2 mV with ``pre_layout=1`` and at 81.1 mV with ``pre_layout=0``, against the solver's 81.3 mV. The benchmark now compares like with like.
 
 CI time
 -------

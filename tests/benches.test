@@ -4,7 +4,7 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set sizes [bonsize::params::read [file join $root design sizes.tcl]]
 set supply 1.2
-set benches {snm disturb write}
+set benches {snm read_current disturb write}
 set folders {}
 
 # Read a whole file
@@ -199,7 +199,7 @@ test benches-form {each deck says it is interim and runs on one thread} -body {
         list $bench [string match "*interim bench*" [lindex [split $text \n] 0]] \
             [regexp -line {^\.options num_threads=1$} $text]
     }
-} -result {{snm 1 1} {disturb 1 1} {write 1 1}}
+} -result {{snm 1 1} {read_current 1 1} {disturb 1 1} {write 1 1}}
 
 test benches-missing-key {make's fill of the disturb bench fails on a parameter file without wl_fall} -body {
     exec env BONSIZE_SIZES=[case benches sizes_no_fall.tcl] [info nameofexecutable] [file join $root bin bonsize] \
@@ -210,18 +210,18 @@ test benches-unfilled-key {the disturb bench needs read_edge from the parameter 
     bonsize::params::fill [slurp [file join $root benches disturb.sp]] [dict remove $sizes read_edge] vdd
 } -returnCodes error -result {placeholder {read_edge} has no value in the parameter file}
 
-# Read margin with the word line at the stand-in's level
+# Read margin with the word line at the top of the read rail's tolerance
 
-test benches-snm {the read bench gives a level between the rails and a margin from its sweeps} -body {
+test benches-snm {the read bench holds the word line at vread plus its tolerance and gives a margin from its sweeps} -body {
     set folder [lindex [plain snm] 0]
     set level [figure snm read_level_v]
     set margins [bonsize::margins::snm $folder]
     puts [format "benches: snm read_level_v %.4f V, read_mv %.1f" $level [dict get $margins read_mv]]
-    list [expr {$level > 0.2 * $supply && $level < 0.9 * $supply}] \
+    list [expr {abs($level - [dict get $sizes vread] - [dict get $sizes vread_tolerance]) < 1e-6}] \
         [expr {[dict get $margins read_mv] > 0}] [dict get $margins views_agree]
 } -result {1 1 1}
 
-# Read disturb through the stand-in
+# Read disturb with the word line raised to the read rail
 
 test benches-disturb-kept {a read at TT keeps every node on its own side and kicks the stored-0 nodes below vdd} -body {
     list [expr {[figure disturb kept_v] > 0.1}] \
@@ -229,13 +229,12 @@ test benches-disturb-kept {a read at TT keeps every node on its own side and kic
         [expr {[figure disturb standby0_v] >= 0 && [figure disturb standby0_v] < 0.3}]
 } -result {1 1 1}
 
-test benches-disturb-level {the word line rises no higher than the settled read level} -body {
+test benches-disturb-level {the word line rises to the level of the read bench and no higher} -body {
     set level [figure disturb read_level_v]
     set high [figure disturb wl_high_v]
     puts [format "benches: disturb read_level_v %.4f V, wl_high_v %.4f V" $level $high]
-    list [expr {abs($level - [figure snm read_level_v]) < 1e-3}] [expr {$high <= $level + 1e-3}] \
-        [expr {$high > 0.5 * $level}]
-} -result {1 1 1}
+    list [expr {abs($level - [figure snm read_level_v]) < 1e-6}] [expr {abs($high - $level) < 1e-3}]
+} -result {1 1}
 
 test benches-disturb-edges {the word-line edges lie near read_edge and wl_fall at TT} -body {
     set rise [figure disturb wl_rise_ns]
@@ -318,19 +317,63 @@ test benches-disturb-closest {closest_v agrees with the waveforms and follows th
         [expr {$value(disturb_drag_d) < $value(disturb_plain) - 0.01}]
 } -result {1 1 xa 1 xd 1 1}
 
-test benches-disturb-read-current {read_ua is positive and lies within 5% of an operating point at the read level} -body {
-    set level [figure disturb read_level_v]
-    set cell [bonsize::params::fill [slurp [file join $::root cells bitcell4t.spice]] $::sizes]
-    set deck [join [list "* bitcell4t read current at a fixed word-line level" [bonsize::ngspice::header tt 27] \
-        ".param vdd=$::supply" $cell "xa bla blba wl vdda 0 bitcell4t" "vdda vdda 0 $::supply" "vwl wl 0 $level" \
-        "vbla bla 0 20m" "vblba blba 0 20m" ".nodeset v(xa.q)=0 v(xa.qb)=$::supply" ".options num_threads=1" \
-        ".control" "op" "let op_ua = 1e6 * i(vblba)" "print op_ua" ".endc" ".end"] \n]
-    lassign [simulate read_current $deck] folder figures
-    set transient [figure disturb read_ua]
-    set steady [dict get $figures op_ua]
-    puts [format "benches: disturb read_ua %.4f uA, operating point %.4f uA" $transient $steady]
-    list [expr {$transient > 0}] [expr {abs($transient - $steady) < 0.05 * $steady}]
+# Read current at the low end of the read rail
+
+# Give the read_current bench's figures from its post-processor, as signoff runs it
+proc readCurrent {} {
+    variable ReadCurrent
+    if {![info exists ReadCurrent]} {
+        set folder [lindex [plain read_current] 0]
+        set ReadCurrent [bonsize::margins::current $folder]
+    }
+    return $ReadCurrent
+}
+
+test benches-read-current {the read current is taken at vread less its tolerance and 10 mV, and is positive} -body {
+    set figures [readCurrent]
+    puts [format "benches: read_current read_ua %.4f uA at %.4f V" [dict get $figures read_ua] [dict get $figures read_level_v]]
+    list [expr {abs([dict get $figures read_level_v] - ([dict get $sizes vread] - [dict get $sizes vread_tolerance] - 0.010)) < 1e-6}] \
+        [expr {[dict get $figures read_ua] > 0}]
 } -result {1 1}
+
+# Raise the disturb bench's word line to the read-current level, so that both read one bias
+test benches-read-current-transient {the transient read_ua of disturb at the same level lies within 5% of the operating point} -body {
+    set level [dict get [readCurrent] read_level_v]
+    set lowered [dict replace $::sizes vread [expr {$level - [dict get $::sizes vread_tolerance]}]]
+    set cell [bonsize::params::fill [slurp [file join $::root cells bitcell4t.spice]] $lowered]
+    set text [bonsize::params::fill [slurp [file join $::root benches disturb.sp]] $lowered vdd]
+    set lines [split $text \n]
+    set deck [join [list [lindex $lines 0] [bonsize::ngspice::header tt 27] ".param vdd=$::supply" $cell \
+        {*}[lrange $lines 1 end]] \n]
+    lassign [simulate disturb_low $deck] folder figures
+    set transient [dict get $figures read_ua]
+    set steady [dict get [readCurrent] read_ua]
+    puts [format "benches: disturb read_ua %.4f uA at %.4f V, operating point %.4f uA at %.4f V" $transient \
+        [dict get $figures read_level_v] $steady $level]
+    list [expr {abs([dict get $figures read_level_v] - $level) < 1e-6}] [expr {abs($transient - $steady) < 0.05 * $steady}]
+} -result {1 1}
+
+# Sweep the word line of one cell and read the current at the level from the sweep
+test benches-read-current-sweep {a DC sweep of the word line gives the read current within 1% at the same level} -body {
+    set level [dict get [readCurrent] read_level_v]
+    set cell [bonsize::params::fill [slurp [file join $::root cells bitcell4t.spice]] $::sizes]
+    set deck [join [list "* bitcell4t read current against the word line" [bonsize::ngspice::header tt 27] \
+        ".param vdd=$::supply" $cell "xb blb blbb wl vdda 0 bitcell4t" "vdda vdda 0 $::supply" "vwl wl 0 0" \
+        "vblb blb 0 20m" "vblbb blbb 0 20m" ".nodeset v(xb.q)=$::supply v(xb.qb)=0" ".options num_threads=1" \
+        ".control" "dc vwl 0 0.6 5m" "wrdata sweep.dat i(vblb) v(xb.q) v(xb.qb)" ".endc" ".end"] \n]
+    lassign [simulate read_sweep $deck] folder figures
+    set points {}
+    foreach row [bonsize::margins::sweep [file join $folder sweep.dat] 6] {
+        lassign $row wl current - stored1 - stored0
+        if {$stored1 > $::supply / 2 && $stored0 < $::supply / 2} {
+            lappend points [list $wl [expr {1e6 * $current}]]
+        }
+    }
+    set swept [bonsize::margins::Interpolate $points $level]
+    set steady [dict get [readCurrent] read_ua]
+    puts [format "benches: swept read current %.4f uA, operating point %.4f uA at %.4f V" $swept $steady $level]
+    expr {abs($swept - $steady) < 0.01 * $steady}
+} -result 1
 
 # Writes with the budgeted edges
 

@@ -454,8 +454,8 @@ test cli-characterise-nokit {the command line refuses a kit that is not installe
     unset env(BONSIZE_SIZES)
 } -result [list 1 "kit nokit has no ngspice set-up under $env(PDK_ROOT)" 0]
 
-test cli-characterise-corner {the command line refuses a corner outside the cell conditions} -body {
+test cli-characterise-corner {the command line refuses a corner that the kit does not have} -body {
     bonsize characterise --device nmos:0.3:2.5 --corner xx --temp 27 --vdd 1.2 --tables [file join [temporaryDirectory] cli_xx]
-} -result {1 {bonsize: no condition matches --corner xx --temp 27 --vdd 1.2}}
+} -result {1 {bonsize: corner 'xx' is not a section of cornerMOSlv.lib of ihp-sg13g2 (tt, ss, ff, sf, fs)}}
 
 finish

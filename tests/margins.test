@@ -283,7 +283,7 @@ test sweep-garbled {a letter O in a number fails} -body {
 
 test sweep-missing {a missing sweep file fails} -body {
     bonsize::margins::sweep [case sweep_none.dat] 2
-} -returnCodes error -match glob -result {*sweep_none.dat: no sweep file}
+} -returnCodes error -match glob -result {*sweep_none.dat: no such output file}
 
 test sweep-not-rising {a forced voltage that repeats fails} -body {
     bonsize::margins::sweep [case sweep_falling.dat] 2
@@ -383,10 +383,45 @@ test snm-five-fault {the doubled-width fault's five crossings give a margin unde
 
 test snm-no-backward {a folder without the backward sweep fails} -body {
     bonsize::margins::snm [case snm_nobackward]
-} -returnCodes error -match glob -result {*snm_backward.dat: no sweep file}
+} -returnCodes error -match glob -result {*snm_backward.dat: no such output file}
 
 test snm-no-folder {a missing folder fails} -body {
     bonsize::margins::snm [case snm_none]
-} -returnCodes error -match glob -result {*snm_forward.dat: no sweep file}
+} -returnCodes error -match glob -result {*snm_forward.dat: no such output file}
+
+# Read current from a saved operating point
+
+test current-a-lower {the lesser current is taken when xa reads less} -body {
+    set figures [bonsize::margins::current [case read_current a_lower]]
+    list [format %.4f [dict get $figures read_ua]] [format %.3f [dict get $figures read_level_v]]
+} -result {1.2100 0.380}
+
+test current-b-lower {the lesser current is taken when xb reads less} -body {
+    format %.4f [dict get [bonsize::margins::current [case read_current b_lower]] read_ua]
+} -result 1.2100
+
+test current-collapsed {a cell whose stored-1 node has collapsed gives no current} -body {
+    bonsize::margins::current [case read_current collapsed]
+} -returnCodes error -match glob -result {*read_current.dat: xb has lost its state, with the stored-0 node at 0.110 V and the stored-1 node at 0.110 V, so it gives no read current}
+
+test current-stored0-high {a stored-0 node above mid-supply gives no current} -body {
+    bonsize::margins::current [case read_current stored0_high]
+} -returnCodes error -match glob -result {*xa has lost its state, with the stored-0 node at 0.550 V*}
+
+test current-missing {a run without its output fails} -body {
+    bonsize::margins::current [case read_current missing]
+} -returnCodes error -match glob -result {*missing/read_current.dat: no such output file}
+
+test current-garbled {a letter O in a current fails} -body {
+    bonsize::margins::current [case read_current garbled]
+} -returnCodes error -match glob -result {*read_current.dat line 1: '1.21000000e-O6' is not a number}
+
+test current-short {a row without its last vector fails} -body {
+    bonsize::margins::current [case read_current short]
+} -returnCodes error -match glob -result {*read_current.dat line 1: expected 16 numbers, found 14}
+
+test current-two-rows {two rows are not one operating point} -body {
+    bonsize::margins::current [case read_current two_rows]
+} -returnCodes error -match glob -result {*read_current.dat: 2 rows, expected one operating point}
 
 finish

@@ -42,36 +42,36 @@ test params-missing-key {a file without latch_l fails} -body {
 
 test params-brace {an unbalanced brace fails} -body {
     bonsize::params::read [case sizes_brace.tcl]
-} -returnCodes error -match glob -result {*sizes_brace.tcl: garbled parameter file (missing close-brace)}
+} -returnCodes error -match glob -result {*sizes_brace.tcl: line 4 is garbled (missing close-brace)}
 
 test params-not-param {a line that is not a param line fails} -body {
     bonsize::params::read [case sizes_command.tcl]
-} -returnCodes error -match glob -result {*sizes_command.tcl: garbled parameter file (invalid command name "set")}
+} -returnCodes error -match glob -result {*sizes_command.tcl: line 4 is garbled (invalid command name "set")}
 
 test params-fields {a param line without its unit fails} -body {
     bonsize::params::read [case sizes_fields.tcl]
-} -returnCodes error -match glob -result {*garbled parameter file (expected 'param NAME VALUE UNIT', got 'param access_w 0.30')}
+} -returnCodes error -match glob -result {*sizes_fields.tcl: line 4 is garbled (expected 'param NAME VALUE UNIT', got 'param access_w 0.30')}
 
 test params-unknown-key {an unknown key fails} -body {
     bonsize::params::read [case sizes_unknown.tcl]
-} -returnCodes error -match glob -result {*garbled parameter file (unknown key driver_w)}
+} -returnCodes error -match glob -result {*sizes_unknown.tcl: line 8 is garbled (unknown key driver_w)}
 
 test params-twice {a key given twice fails} -body {
     bonsize::params::read [case sizes_twice.tcl]
-} -returnCodes error -match glob -result {*garbled parameter file (key access_l given twice)}
+} -returnCodes error -match glob -result {*sizes_twice.tcl: line 8 is garbled (key access_l given twice)}
 
 test params-not-number {a word for a width fails} -body {
     bonsize::params::read [case sizes_word.tcl]
-} -returnCodes error -match glob -result {*garbled parameter file (access_w is 'wide', not a number)}
+} -returnCodes error -match glob -result {*sizes_word.tcl: line 4 is garbled (access_w is 'wide', not a number)}
 
 # Tcl takes NaN for a double, and NaN passes every comparison in check
 test params-nan {NaN for vneg fails} -body {
     bonsize::params::read [case sizes_nan.tcl]
-} -returnCodes error -match glob -result {*garbled parameter file (vneg is 'NaN', not a number)}
+} -returnCodes error -match glob -result {*sizes_nan.tcl: line 3 is garbled (vneg is 'NaN', not a number)}
 
 test params-unit {vneg in mV fails} -body {
     bonsize::params::read [case sizes_unit.tcl]
-} -returnCodes error -match glob -result {*garbled parameter file (vneg is in 'mV', expected V)}
+} -returnCodes error -match glob -result {*sizes_unit.tcl: line 3 is garbled (vneg is in 'mV', expected V)}
 
 # Check the word-line level
 
@@ -99,9 +99,40 @@ test check-edge-zero {a fall time of 0 ns fails} -body {
     bonsize::params::check [sizes wl_fall 0] stubcell $stubs
 } -returnCodes error -result {wl_fall is 0 ns, not positive}
 
-test check-clamp-negative {a clamp width just below 0 um fails} -body {
-    bonsize::params::check [sizes clamp_w -0.001] stubcell $stubs
-} -returnCodes error -result {clamp_w is -0.001 um, not positive}
+test check-latch-negative {a latch width just below 0 um fails} -body {
+    bonsize::params::check [sizes latch_w -0.001] stubcell $stubs
+} -returnCodes error -result {latch_w is -0.001 um, not positive}
+
+# Check the read rail
+
+test params-vread-missing {a file without vread fails naming the file} -body {
+    bonsize::params::read [case sizes_no_vread.tcl]
+} -returnCodes error -match glob -result {*sizes_no_vread.tcl: missing key vread}
+
+test params-vread-garbled {a garbled vread fails naming the file and line} -body {
+    bonsize::params::read [case sizes_vread_garbled.tcl]
+} -returnCodes error -match glob -result {*sizes_vread_garbled.tcl: line 8 is garbled (vread is '0.4O', not a number)}
+
+test params-vread-unit {vread in mV fails naming the line} -body {
+    bonsize::params::read [case sizes_vread_unit.tcl]
+} -returnCodes error -match glob -result {*sizes_vread_unit.tcl: line 8 is garbled (vread is in 'mV', expected V)}
+
+test check-vread-low {vread just below its tolerance above ground fails} -body {
+    bonsize::params::check [dict merge $good {vread 0.0099 vread_tolerance 0.010}] stubcell $stubs
+} -returnCodes error -result {vread 0.0099 V with its tolerance of 0.010 V leaves the range 0 V to 1.08 V}
+
+test check-vread-high {vread just above the lowest supply less its tolerance fails} -body {
+    bonsize::params::check [dict merge $good {vread 1.0701 vread_tolerance 0.010}] stubcell $stubs
+} -returnCodes error -result {vread 1.0701 V with its tolerance of 0.010 V leaves the range 0 V to 1.08 V}
+
+test check-vread-inside {vread inside both ends passes} -body {
+    list [dict get [bonsize::params::check [dict merge $good {vread 0.0101 vread_tolerance 0.010}] stubcell $stubs] vread] \
+        [dict get [bonsize::params::check [dict merge $good {vread 1.0699 vread_tolerance 0.010}] stubcell $stubs] vread]
+} -result {0.0101 1.0699}
+
+test check-vread-tolerance {a negative tolerance fails} -body {
+    bonsize::params::check [dict merge $good {vread_tolerance -0.001}] stubcell $stubs
+} -returnCodes error -result {vread_tolerance -0.001 V is negative}
 
 test check-edge-small {a read edge just above 0 ns passes} -body {
     dict get [bonsize::params::check [sizes read_edge 0.001] stubcell $stubs] read_edge

@@ -26,16 +26,18 @@ test grid-missing-file {a missing grid file fails} -body {
 } -returnCodes error -match glob -result {*grid_none.tcl: no such grid file}
 
 foreach {name file message} {
-    garbled grid_garbled.tcl {*garbled grid file (missing close-brace)}
+    garbled grid_garbled.tcl {*grid_garbled.tcl: line 5 is garbled (missing close-brace)}
     missing grid_missing.tcl {*missing key wl_fall}
     unknown grid_unknown.tcl {*unknown key rise_edge)}
-    twice grid_twice.tcl {*key clamp_l given twice)}
-    negative grid_negative.tcl {*clamp_w has '-0.5', not a positive number)}
+    twice grid_twice.tcl {*line 18 is garbled (key vread_tolerance given twice)}
+    negative grid_negative.tcl {*vread_step has '-0.05', not a positive number)}
     fraction grid_fraction.tcl {*survivors is '1.5', not a whole number)}
     floor grid_floor.tcl {*vneg_low -0.331 V is below the -0.33 V floor that the 1.65 V gate limit sets at 1.32 V)}
     range grid_range.tcl {*access_w 3.05 um is outside the range 0.15 to 3.0 um that bitcell4t can draw}
     long grid_long.tcl {*latch_l 0.81 um is outside the range 0.13 to 0.8 um that bitcell4t can draw}
     double grid_wide.tcl {*access_w reaches 1.55 um, but bitcell4t draws at most 3.0 um, less than twice that}
+    two_levels grid_vread_two.tcl {*line 9 is garbled (vread_low is '0.35 0.40', not one level in V)}
+    backward_map grid_vread_backward.tcl {*grid_vread_backward.tcl: no levels from 0.35 V to 0.30 V in steps of 0.05 V}
 } {
     test grid-$name "a grid file that is $name fails" -body {
         bonsize::search::grid [case search $file]
@@ -48,17 +50,17 @@ test grid-at-floor {vneg_low at the -0.33 V floor reads} -body {
 
 # Count limit
 
-test count-small {the small grid counts geometries by levels by read paths by edges} -body {
+test count-small {the small grid counts geometries by levels of vneg by levels of vread by edges} -body {
     bonsize::search::count $small
-} -result [expr {2 * 51 * 2 * 1}]
+} -result [expr {2 * 51 * 3 * 1}]
 
 test limit-reached {a limit equal to the count passes} -body {
-    bonsize::search::Limit $small 204
-} -result 204
+    bonsize::search::Limit $small 306
+} -result 306
 
 test limit-passed {a limit one short of the count fails} -body {
-    bonsize::search::Limit $small 203
-} -returnCodes error -result {search: the grid holds up to 204 candidates, over the limit of 203}
+    bonsize::search::Limit $small 305
+} -returnCodes error -result {search: the grid holds up to 306 candidates, over the limit of 305}
 
 test limit-garbled {a limit that is not a whole number fails} -body {
     bonsize::search::Limit $small 2e2
@@ -200,8 +202,8 @@ test meets-standby {a ratio just past 0.5 at one supply misses standby} -body {
 
 # Decks of the simulated passes
 
-set sizes [dict create vneg -0.03 access_w 1.0 access_l 3.0 latch_w 0.22 latch_l 0.40 pullup_w 2.0 pullup_l 0.8 \
-    clamp_w 0.5 clamp_l 0.8 read_edge 2.0 write_rise 1.0 wl_fall 6.0]
+set sizes [dict create vneg -0.03 access_w 1.0 access_l 3.0 latch_w 0.22 latch_l 0.40 vread 0.40 vread_tolerance 0.010 \
+    read_edge 2.0 write_rise 1.0 wl_fall 6.0]
 
 test netlist-shifts {shifts go in series with the gates, weakening for a positive value} -body {
     set text [bonsize::search::Netlist $sizes {access0 0.01 access1 -0.02 latch0 0.03 latch1 -0.04}]
@@ -224,10 +226,10 @@ test deck-sample {a seed takes the kit's mismatch section} -body {
     list [lindex $lines 1] [lsearch -exact $lines {.option seed=7}]
 } -result {{.lib cornerMOSlv.lib mos_ss_mismatch} 4}
 
-test deck-nqs {rfmode=1 goes on every device, the bench's own too} -body {
+test deck-nqs {rfmode=1 goes on every device of the cell} -body {
     set text [bonsize::search::Deck snm $sizes {fs 0 1.08} -rfmode 1]
     set devices [regexp -all -line -inline {^x\S*\s.*sg13_lv_[np]mos.*$} $text]
-    list [expr {[llength $devices] > 4}] [llength [lmap line $devices {expr {[string match *rfmode=1* $line] ? [continue] : $line}}]]
+    list [expr {[llength $devices] == 4}] [llength [lmap line $devices {expr {[string match *rfmode=1* $line] ? [continue] : $line}}]]
 } -result {1 0}
 
 # Results and the parameter file
@@ -243,12 +245,12 @@ test results-roundtrip {results read back with their figures} -setup {
 } -body {
     bonsize::search::results $path [list [candidate s00001]] {} [list [candidate c00001]]
     set records [bonsize::search::records $path]
-    list [llength $records] [dict get [lindex $records 0] pass] [dict get [lindex $records 0] pullup_w] \
-        [dict get [lindex $records 1] pullup_w] [dict get [lindex $records 1] misses] [dict get [lindex $records 1] note] \
+    list [llength $records] [dict get [lindex $records 0] pass] [dict get [lindex $records 0] vread] \
+        [dict get [lindex $records 1] vread] [dict get [lindex $records 1] misses] [dict get [lindex $records 1] note] \
         [dict get [lindex $records 1] idda_pa] [dict get [lindex $records 1] ratio_1.32]
 } -cleanup {
     file delete $path
-} -result {2 1 any 2 device_v:0.02 {a, "quoted" note} 85 0.43}
+} -result {2 1 any 0.4 device_v:0.02 {a, "quoted" note} 85 0.43}
 
 test results-missing {a missing results file fails} -body {
     bonsize::search::records [file join [temporaryDirectory] none.csv]
@@ -277,7 +279,7 @@ test sizes-written {the chosen point reads back and bitcell4t can draw it} -setu
     list $head [dict get $read access_w] [dict get $read wl_fall] [dict get $read vneg]
 } -cleanup {
     file delete $path
-} -result {{{# bitcell4t sizes, word-line level and read path} {# Generated by the search of bonsize; rerun it rather than editing this file:} {#   tclsh bin/bonsize search --limit 300000}} 1.0 6.0 -0.03}
+} -result {{{# bitcell4t sizes, word-line levels and read rail} {# Generated by the search of bonsize; rerun it rather than editing this file:} {#   tclsh bin/bonsize search --limit 300000}} 1.0 6.0 -0.03}
 
 # Verdict labels
 

@@ -251,13 +251,24 @@ test sigma-closer-empty {no read fails} -body {
 
 # Fill the decks
 
-test sigma-compose {named instances take the copies and the deck's own devices lose their mismatch} -body {
+test sigma-compose {named instances take the copies and the other cells stay nominal} -body {
     set deck [bonsize::sigma::Compose disturb $sizes "* header" cells.spice {xa q xd qb} 1]
     set lines [split $deck \n]
     list [lindex $lines 1] [lindex $lines 2] \
-        [lsearch -inline -glob $lines {xa *}] [lsearch -inline -glob $lines {xb *}] [lsearch -inline -glob $lines {xd *}] \
-        [string match "* mm_ok=0" [lsearch -inline -glob $lines {xpullset *}]]
-} -result {{* header} {.include cells.spice} {xa bla blba wl vdda 0 bitcell4t_sigma4_q} {xb blb blbb wl vdda 0 bitcell4t} {xd bld blbd wl vdda 0 bitcell4t_sigma4_qb} 1}
+        [lsearch -inline -glob $lines {xa *}] [lsearch -inline -glob $lines {xb *}] [lsearch -inline -glob $lines {xd *}]
+} -result {{* header} {.include cells.spice} {xa bla blba wl vdda 0 bitcell4t_sigma4_q} {xb blb blbb wl vdda 0 bitcell4t} {xd bld blbd wl vdda 0 bitcell4t_sigma4_qb}}
+
+# Read a deck with a device of its own from a home of test benches
+test sigma-compose-own-device {a deck's own device loses its mismatch at the four-sigma point} -setup {
+    set home $bonsize::home
+    set bonsize::home [case sigma home]
+} -body {
+    set deck [bonsize::sigma::Compose own_device $sizes "* header" cells.spice {xa q} 1]
+    set lines [split $deck \n]
+    list [lsearch -inline -glob $lines {xa *}] [lsearch -inline -glob $lines {xload *}]
+} -cleanup {
+    set bonsize::home $home
+} -result {{xa bla blba wl vdda 0 bitcell4t_sigma4_q} {xload wl 0 0 0 sg13_lv_nmos w=1.0u l=0.13u mm_ok=0}}
 
 test sigma-compose-absent {an instance the deck lacks fails} -body {
     bonsize::sigma::Compose hold $sizes "* header" cells.spice {xa q xc q}

@@ -6,10 +6,10 @@ grid access_w   {0.6 1.0}
 grid access_l   {3.0}
 grid latch_w    {0.22}
 grid latch_l    {0.40}
-grid pullup_w   {2.0}
-grid pullup_l   {0.8}
-grid clamp_w    {0.3 0.5}
-grid clamp_l    {0.8}
+grid vread_low  0.35
+grid vread_high 0.45
+grid vread_step 0.05
+grid vread_tolerance 0.010
 grid read_edge  {2.0}
 grid write_rise {1.0}
 grid survivors  {1}

@@ -2,7 +2,25 @@
 
 bonsize sizes and builds a low-standby SRAM on IHP SG13G2. The memory uses the loadless four-transistor cell, with a cross-coupled pair of `sg13_lv_pmos` loads and two `sg13_lv_nmos` access devices, and holds its word lines slightly below ground in standby. The negative level cuts the access devices' leakage towards the grounded bitlines, while the same leakage still has to hold each stored-0 node against the off pMOS above it.
 
-bonsize is a Tcl package that runs from `tclsh` and from Magic's console. It reads and writes the parameter file `design/sizes.tcl`, which the hand-drawn Magic leaf cells and their schematics both take their sizes from, characterises the kit's thin-oxide devices in ngspice, solves the cell's standby state from those tables, measures the cell's static margins from the benches' sweeps, and searches the sizes, `vneg` and the word-line driver's read path against the specification. The first block is `sram4t_16x16`, a 16-word by 16-bit macro. This release builds its cell, `bitcell4t`, and signs it off on its own.
+bonsize is a Tcl package that runs from `tclsh` and from Magic's console. It reads and writes the parameter file `design/sizes.tcl`, which the hand-drawn Magic leaf cells and their schematics both take their sizes from, characterises the kit's thin-oxide devices in ngspice, solves the cell's standby state from those tables, measures the cell's static margins from the benches' sweeps, and searches the sizes, `vneg` and the read rail `vread` against the specification. The first block is `sram4t_16x16`, a 16-word by 16-bit macro. This release builds its cell, `bitcell4t`, and signs it off on its own.
+
+## The macro
+
+`sram4t_16x16` will have the ports below. It is not built yet, and the table fixes the names that every view will use.
+
+| Port | Direction | Function |
+|---|---|---|
+| `clk` | input | Inputs are captured and an access starts on the rising edge |
+| `men` | input | Memory enable, active high. With `men` low the macro stays in standby |
+| `wen` | input | Write enable, active high |
+| `addr0` to `addr3` | input | Word address |
+| `din0` to `din15` | input | Write data |
+| `dout0` to `dout15` | output | Read data, held until the next read |
+| `vdd` | supply | Periphery supply, 1.08 V to 1.32 V |
+| `vdda` | supply | Array supply, the sources of the cells' pMOS loads |
+| `vss` | supply | Ground and substrate |
+| `vneg` | supply | Negative word-line rail at the level that the search chooses |
+| `vread` | supply | Word-line read rail, a fixed level near 0.4 V that the search chooses, independent of `vdd` |
 
 ## Setting up
 
@@ -41,7 +59,7 @@ The last line must be `SIGNOFF PASS`. While items stand in `signoff/pending`, th
 | Port | Function |
 |---|---|
 | `bl`, `blb` | Bitline pair, grounded in standby and held at 20 mV or less by the sense amplifier during a read |
-| `wl` | Word line, at `vneg` in standby, at a read level set by the driver's pull-up against its clamp during a read, and at `vdd` during a write |
+| `wl` | Word line, at `vneg` in standby, at `vread` during a read and at `vdd` during a write |
 | `vdda` | Array supply, the sources and n-well of the pMOS loads |
 | `vss` | Ground and substrate |
 
@@ -69,13 +87,13 @@ The read path and the edges belong to the word-line driver, which is not drawn y
 | `vneg` | V | Word-line level in standby |
 | `access_w`, `access_l` | um | Access nMOS |
 | `latch_w`, `latch_l` | um | Latch pMOS |
-| `pullup_w`, `pullup_l` | um | The word-line driver's read pull-up pMOS |
-| `clamp_w`, `clamp_l` | um | The word-line driver's read clamp nMOS |
+| `vread` | V | Word-line level in a read, the read rail |
+| `vread_tolerance` | V | The read rail's tolerance on each side, within which every read row is met |
 | `read_edge` | ns | Word-line rise of a read |
 | `write_rise` | ns | Word-line rise of a write |
 | `wl_fall` | ns | Word-line fall after either |
 
-bonsize refuses a file with a missing, unknown or repeated key, a value that is not a number, a wrong unit, a size or edge that is not positive, or any other command, and it refuses `vneg` below -0.33 V, the level at which a deselected access device at 1.32 V would see more than the 1.65 V gate limit. Each drawing script in `cells/` declares the sizes it can draw with `bonsize::drawable`, and bonsize refuses sizes outside that range.
+bonsize refuses a file with a missing, unknown or repeated key, a value that is not a number, a wrong unit, a size or edge that is not positive, or any other command, and it names the file and the line. It refuses `vneg` below -0.33 V, the level at which a deselected access device at 1.32 V would see more than the 1.65 V gate limit, and a `vread` whose tolerance reaches ground or the lowest supply of 1.08 V. Each drawing script in `cells/` declares the sizes it can draw with `bonsize::drawable`, and bonsize refuses sizes outside that range.
 
     bin/bonsize check bitcell4t
     bin/bonsize fill cells/bitcell4t.spice build/netlist/bitcell4t.spice
@@ -105,7 +123,10 @@ The cell's standby state is set by picoampere currents, so bonsize finds it from
 
 Both grids step by 20 mV, and the drain grid adds points 1 uV, 10 uV, 100 uV, 1 mV, 2 mV, 5 mV and 10 mV on each side of the source. A bias point with all four terminals at one voltage holds exactly 0 A. The run fails on any ngspice convergence failure, and on any point whose four currents do not add up to zero.
 
-By default the devices are the access and latch devices of `design/sizes.tcl`, named `nmos_W_L` and `pmos_W_L`. You can give others with `--device TYPE:W:L`, and pick conditions with `--corner`, `--temp` and `--vdd`.
+By default the devices are the access and latch devices of `design/sizes.tcl`, named `nmos_W_L` and `pmos_W_L`. You can give others with `--device TYPE:W:L`, and pick conditions with `--corner`, `--temp` and `--vdd`. Each option picks its own values and an option left out takes its standard ones, so `characterise`, `solve`, `knee`, `drift` and `standby` also run off the 45 conditions, at any corner of `cornerMOSlv.lib`, any temperature from -40 C to 125 C and any supply up to 1.65 V.
+
+    bin/bonsize characterise --corner sf --temp 12 --vdd 1.15
+    bin/bonsize solve --corner sf --temp 12 --vdd 1.15
 
 `bonsize solve` walks the stored-0 node upward from the written state at 0 V, solving the stored-1 node at each step, and bisects the first point where the node's net current changes sign. It prints both node voltages and the bit's current from `vdda`, or says that the state is lost. The state counts as lost once the stored-1 node has no balance above the stored-0 node, or lies within a tenth of `vdd` of it. Its options are below.
 
@@ -121,14 +142,15 @@ By default the devices are the access and latch devices of `design/sizes.tcl`, n
 
 ## Benches
 
-The cell benches are ngspice decks in `benches/`, filled from `design/sizes.tcl` by `make`. Until the word-line driver, the write driver and the sense amplifier are drawn, the read benches take the read level from a schematic stand-in of the driver's read path, a `sg13_lv_pmos` pull-up from `vdd` against a `sg13_lv_nmos` clamp to `vss` with the sizes of the parameter file, and hold the bitlines at 20 mV from ideal sources. The `snm` bench raises the word line through the stand-in itself. The `disturb` bench shapes it with an ideal source from `vneg` to the stand-in's level and back, at the parameter file's `read_edge` and `wl_fall` from 10% to 90%, because the stand-in's own edges follow its current into the row and not the plan. The write bench drives the word line and bitlines from ideal sources. Each stand-in bench says so in its title line.
+The cell benches are ngspice decks in `benches/`, filled from `design/sizes.tcl` by `make`. Until the word-line driver, the write driver and the sense amplifier are drawn, the benches drive the word line and the bitlines from ideal sources, and each says so in its title line. The read benches hold the bitlines at 20 mV. The `snm` and `disturb` benches read with the word line at `vread` plus its tolerance, where a read is weakest and disturbs most, and the `read_current` bench at `vread` less its tolerance and less the 10 mV that the word line may still lack when the sense amplifier fires. The `disturb` bench raises the word line from `vneg` over the parameter file's `read_edge` and lowers it over `wl_fall`, each from 10% to 90%. The read benches hold no device of their own, so every device in them is a cell's.
 
 | Bench | Figures | Method |
 |---|---|---|
 | `hold` | `stored0_v`, `sweep_apart_mv` | Word line at `vneg`, bitlines grounded. The written state is followed by a DC sweep of the word line from 0 V to `vneg`, starting from a nodeset at the written state |
-| `snm` | `read_mv`, `svnm_mv`, `sinm_ua`, `read_level_v` | Word line at the stand-in's settled read level, bitlines at 20 mV. Two forcing sweeps give the butterfly and the N-curve, which `bin/bonsize snm` reads |
+| `snm` | `read_mv`, `svnm_mv`, `sinm_ua`, `read_level_v` | Word line at `vread` plus its tolerance, bitlines at 20 mV. Two forcing sweeps give the butterfly and the N-curve, which `bin/bonsize snm` reads |
+| `read_current` | `read_ua`, `read_level_v` | Word line at `vread` less its tolerance and 10 mV, bitlines at 20 mV. The operating point of two cells from their written states, one of each data state, gives each one's current into its stored-1 bitline, and `bin/bonsize read_current` prints the lesser. A cell whose stored-1 node has fallen below `vdd/2`, or whose stored-0 node has risen above it, gives no figure |
 | `write` | `w0_ns`, `w1_ns`, `dip_v`, `device_v` | The word line rises over `write_rise`, holds `vdd` until 1 ns after its 50% point and falls over `wl_fall`, while the bitlines hold the new data until it is down. The figure is the time from the word line's 50% rise until the storage nodes cross, printed only if the new state still holds 5 ns after the pulse |
-| `disturb` | `kept_v`, `closest_v`, `read_ua`, `peak0_v`, `device_v`, `read_level_v`, `wl_rise_ns`, `wl_fall_ns` | A read pulse that holds the stand-in's level for 3 ns, two cells starting from the written state and two from the settled standby point. The figure is the smallest distance of any storage node from `vdd/2`, on its own side, 5 ns after the pulse. `closest_v` is the closest approach of any cell's two nodes from the rise on, and `read_ua` the read current into a written cell's stored-1 bitline at the end of the level |
+| `disturb` | `kept_v`, `closest_v`, `read_ua`, `peak0_v`, `device_v`, `read_level_v`, `wl_rise_ns`, `wl_fall_ns` | A read pulse that holds `vread` plus its tolerance for 3 ns, two cells starting from the written state and two from the settled standby point. The figure is the smallest distance of any storage node from `vdd/2`, on its own side, 5 ns after the pulse. `closest_v` is the closest approach of any cell's two nodes from the rise on, and `read_ua` the read current into a written cell's stored-1 bitline at the end of the level |
 | `hold_access` | `stored0_v` | Word line at `vneg`. The stored-0 side's bitline sits at 20 mV for the read share of the cycle and at `vdd` for the write share, the stored-1 side's at 20 mV and at ground, on the 10 ns cycle stretched 200 times with its shares kept. The run lasts 3 ms from settled standby, and the figure is the highest stored-0 voltage of the last 100 cycles once the node has settled, nominally and at the four-sigma point |
 
 `device_v` is the largest voltage between any two terminals of the checked cells' devices over the transient, leaving out the first 0.5 ns. The kit's thin-oxide devices are rated for 1.65 V (SG13G2 Process Specification, Sections 2.1 to 2.3). The benches print the figure, and it is not a row yet (`bonsize:device_voltage` in `signoff/pending`).
@@ -137,11 +159,12 @@ The benches `hold_mismatch`, `hold_access` and `disturb_mismatch` are commands, 
 
 The bench `solver` is a command, `bin/bonsize agree`, that signoff runs at each condition. It characterises the four devices as Magic extracted them, with the model lines that signoff gives, runs the hold operating points of the extracted cell in both data states, and solves the same states from its tables. It prints the difference of each node, and the bit's `vdda` current and standby ratio from both.
 
-Besides the specification's rows, the project holds the cell to rows of its own. The first five run at every corner and condition, the last three at the tightest condition of their four-sigma points.
+Besides the specification's rows, the project holds the cell to rows of its own. The first six run at every corner and condition, the last three at the tightest condition of their four-sigma points.
 
 | Row | Figure | Limit |
 |---|---|---|
 | `read_disturb` | `disturb.kept_v` | at least 0.1 V |
+| `read_current` | `read_current.read_ua` | at least 1.0 uA |
 | `solver_agree` | `solver.stored0_apart_mv`, the solver's stored-0 voltage against the extracted cell's, worse of the two data states | at most 50 mV |
 | `hold_sweep_agree` | `hold.sweep_apart_mv`, the stored-0 voltage of the operating point against that of the word-line sweep | at most 5 mV |
 | `read_views_agree` | `snm.points_apart_mv`, the equilibrium points of the butterfly against the zeros of the N-curve | at most 5 mV |
@@ -171,17 +194,19 @@ The macro benches `standby`, `access` and `pattern` come with the macro. The pat
 
 ## Search
 
-`bonsize search` chooses the cell's sizes, `vneg` and the read path, and writes them into `design/sizes.tcl`. The grid is `design/grid.tcl`, one line per key, `grid KEY VALUES`, with the keys of the parameter file as lists of values, `vneg_low` and `vneg_step` for the coarse walk of `vneg` from 0 V, and `survivors` and `confirm` for the number of geometries that go on to the second and third passes. The search refuses a grid outside the cell's drawable ranges, one whose largest access width the cell cannot draw twice over, and a `vneg_low` below -0.33 V.
+`bonsize search` chooses the cell's sizes, `vneg` and `vread`, and writes them into `design/sizes.tcl`. The grid is `design/grid.tcl`, one line per key, `grid KEY VALUES`. The sizes and edges of the parameter file are lists of values. `vneg_low` and `vneg_step` set the coarse walk of `vneg` from 0 V, `vread_low`, `vread_high` and `vread_step` the map of word-line levels from which each geometry's window of `vread` is found, and `vread_tolerance` the rail's tolerance. `survivors` and `confirm` give the number of geometries that go on to the second and third passes. The search refuses a grid outside the cell's drawable ranges, one whose largest access width the cell cannot draw twice over, a `vneg_low` below -0.33 V and a map of read levels with no level in it.
 
-    tclsh bin/bonsize search --limit 1500000 --workers 8
+    tclsh bin/bonsize search --limit 4200000 --workers 8
 
-The count limit is required. The search refuses to start if the grid holds more candidates than the limit, and it counts every `vneg` level in 1 mV steps from 0 V to `vneg_low` for each geometry, read path and edge set.
+The count limit is required. The search refuses to start if the grid holds more candidates than the limit. It counts every `vneg` level in 1 mV steps from 0 V to `vneg_low` and every level of the read map, for each geometry and edge set.
 
 | Pass | Method | Judged on |
 |---|---|---|
 | 1 | Solver only, on tables of the grid's devices as Magic draws them (`pre_layout=0`). A coarse walk of `vneg` and bisection of each edge to 1 mV | Hold at 45 conditions, the standby ratio at TT, 27 C and all three supplies, and hold and `hold_access` at the most likely failing mismatch point four sigma from nominal |
-| 2 | Schematic runs of the survivors at the tightest conditions of pass 1, with the default model and with `rfmode=1` | Read margin through the stand-in, hold at the four-sigma point from series gate sources, both writes, read disturb and `device_v` |
-| 3 | Schematic runs of the best few at all 45 conditions | Every row of pass 2, hold and read disturb at the four-sigma point of hold and in 40 fixed-seed mismatch samples at their tightest conditions, and the solver's node voltages against ngspice |
+| 2 | Schematic runs of the survivors. The `read_level` bench maps the read margin and the read current against the word-line level at all 45 conditions. Writes and read disturb run at the tightest conditions of pass 1 with the default model and with `rfmode=1` | The window of `vread`, hold at the four-sigma point from series gate sources, both writes, read disturb at the ends and the middle of the window, and `device_v` |
+| 3 | Schematic runs of the best few at all 45 conditions | Every row of pass 2, `read_current`, hold and read disturb at the four-sigma point of hold and in 40 fixed-seed mismatch samples at their tightest conditions, and the solver's node voltages against ngspice |
+
+The window of `vread` holds the levels at which the read margin at the level plus its tolerance stays at or above 80 mV, and the read current at the level less its tolerance and less 10 mV of settling stays at or above 1.0 uA, at all 45 conditions. Its low end is set by the read current, least at cold slow corners, and its high end by the read margin, least at hot fast-n corners. Read disturb at the top of the window lowers the high end where it loses the data. The search takes the middle of the window, rounded down to 1 mV, and a geometry with no window fails with the reason printed and kept in the results' `note` column.
 
 `hold_access` is hold with the stored-0 side's bitline at 20 mV for 20% of the cycle and at `vdd` for 15%, the column in use by reads and writes of other words. Candidates are ranked by the number of rows they miss, then by how far, then by the width of the `vneg` window that meets hold and standby, then by the standby current, and then by the shorter fall.
 
@@ -196,7 +221,7 @@ The count limit is required. The search refuses to start if the grid holds more 
 
 A search in which no candidate meets every row still finishes. It writes the candidate that misses the fewest rows by the least, and prints each row and condition it misses.
 
-`benches/read_map.tcl` runs the read margin of every geometry and read path of the grid at FS, 0 C and 1.08 V into `results/read_map.csv`, and `doc/feasibility_map.py` draws `doc/feasibility_map.png` from both results files (study, Search).
+`benches/read_map.tcl` finds the window of `vread` of every geometry of the grid from the read margin at FS, 85 C and 1.08 V and the read current at SS, 0 C and 1.08 V, and writes `results/read_map.csv`. `doc/feasibility_map.py` draws `doc/feasibility_map.png` from both results files (study, Search). `benches/read_window.tcl` finds the window of the extracted cell at all 45 conditions (study, Read level).
 
 ## Repository
 
@@ -204,7 +229,7 @@ A search in which no candidate meets every row still finishes. It writes the can
 |---|---|
 | `bonsize/` | The Tcl package |
 | `bin/bonsize` | Command-line entry |
-| `design/sizes.tcl` | The chosen sizes, `vneg`, read path and edges, written by `bonsize search` |
+| `design/sizes.tcl` | The chosen sizes, `vneg`, `vread` and edges, written by `bonsize search` |
 | `design/grid.tcl` | The search grid |
 | `results/` | The search's candidates and the read map |
 | `cells/` | Leaf cell drawings (`CELL.tcl`) and schematics (`CELL.spice`) |
