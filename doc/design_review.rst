@@ -45,7 +45,7 @@ First review
    * - 6
      - A long access gate couples its channel charge onto the stored-0 node on the word line's rising edge and loses the data in one read.
      - high
-     - The ``disturb`` bench and the project's ``read_disturb`` row. The read edge is 2 ns through a stand-in of the driver's read path, and the search simulates read disturb and the device voltage in its second and third passes.
+     - The ``disturb`` bench and the project's ``read_disturb`` row. The read edge is 2 ns from an ideal source up to ``vread`` plus its tolerance, and the search simulates read disturb and the device voltage in its second and third passes.
      - The ``read_disturb`` row on the extracted cell at every corner and condition, and the search's third pass, in which the chosen cell kept 0.540 V at the four-sigma point with both models (study, Search). The driver's edge is pending under ``cells:wldriver`` and the device-voltage row under ``bonsize:device_voltage``.
    * - 7
      - Nine pattern runs of the extracted macro do not fit the CI budget.
@@ -138,7 +138,7 @@ This review and the next apply to a plan that lowers the word line's high level 
      - At the old rate of 2.1 s of wall time for each bench run on 2 cores, the 40 to 380 runs that the new rows add take the 2-core CI total from 59 minutes to 60 to 72 minutes, past the 60-minute limit.
      - medium
      - The CI table uses the rate of the first CI run, 220 cell runs in 21 s on 8 cores, about 0.8 core-seconds each. That puts about 800 cell and driver runs at about 10 minutes on 2 cores. Every issue that adds a stage reports its time on 8 cores and its estimate for 2.
-     - ``.ci/run`` prints the time of each of its stages at the end of every run. With the four-sigma points, the mismatch rows and two planted faults, the whole run took 7 min 58 s on 8 cores and 14 min 17 s pinned to 2 (study, CI time). The ``_nqs`` twins, the driver and the macro are not built, so the rest of the 2-core column stays open under ``bonsize:ci_budget``.
+     - ``.ci/run`` prints the time of each of its stages at the end of every run. With the four-sigma points, the mismatch rows and two planted faults, the whole run took 7 min 58 s on 8 cores and 14 min 17 s pinned to 2, and 6 min 19 s on 8 cores with the read rail and ``read_current`` (study, CI time). The ``_nqs`` twins, the driver and the macro are not built, so the rest of the 2-core column stays open under ``bonsize:ci_budget``.
 
 Review of the read clamp and the separate edges
 -----------------------------------------------
@@ -173,7 +173,7 @@ The reviewer checked each finding on the leading probe cell, with a 0.22/0.40 um
      - No loss in 40 samples is consistent with a loss in up to 7% of reads (95%, one-sided). A cell that fails one read in a thousand passes 40 samples 96% of the time, while 23% of its macros hold a failing bit. The interim benches kept 0.4 ns edges, at which the plan's own probe lost 12 of 40 samples, so the search would have chosen sizes at an edge already ruled out.
      - high
      - ``disturb_mismatch`` is stated at the four-sigma point, from the written state and from settled standby, at the fastest read edge that ``wl_edge`` allows, with 40 samples as a second check. Until the driver exists, the interim benches use 2 ns read edges from an ideal source to ``vread`` plus its tolerance.
-     - The project row ``disturb_mismatch`` on the extracted cell at FF, 85 C and 1.08 V, where nominal reads come closest, with the word line shaped at the parameter file's 2.0 ns read edge. Its four-sigma point comes from a search of the shaped read on the schematic, and every node ends 0.540 V on its own side there and in all 40 samples (study, Read disturb under mismatch). The planted fault ``fast_read_edge`` sets the edge back to 0.4 ns and is not caught, since the chosen cell keeps its data even then, and it stays open under ``sram4t:faults:fast_read_edge``. The ``_nqs`` twin stays open under ``bonsize:nqs``, and the edge of the real driver under ``cells:wldriver``.
+     - The project row ``disturb_mismatch`` on the extracted cell at FS, 85 C and 1.08 V, where nominal reads at ``vread`` plus its tolerance come closest, with the word line raised at the parameter file's 2.0 ns read edge. Its four-sigma point comes from a search of the same read on the schematic, and every node ends 0.540 V on its own side there and in all 40 samples (study, Read disturb under mismatch). The planted fault ``fast_read_edge`` sets the edge back to 0.4 ns and is not caught, since the chosen cell keeps its data even then, with its nodes 0.525 V apart at the four-sigma point, and it stays open under ``sram4t:faults:fast_read_edge``. The ``_nqs`` twin stays open under ``bonsize:nqs``, and the edge of the real driver under ``cells:wldriver``.
    * - 20
      - With ``rfmode=1`` a write at SF, 85 C and 1.08 V took 0.52 ns instead of 0.18 ns, and a 0.70/5.0 um access device would take 0.9 ns to 1.5 ns, so it could miss the 1 ns write rows while CI passed on the default model. A run with ``rfmode=1`` costs 1.85 to 2.2 times as much.
      - high

@@ -1,7 +1,7 @@
 Study
 =====
 
-This study records how the sizes in ``design/sizes.tcl`` were chosen and what the chosen cell gives on its schematic and after extraction. The sizes come from ``bonsize search`` (Search). The hand sweep before it chose a first cell, with a 0.30/2.50 um access device, a 0.15/0.13 um latch pMOS and ``vneg`` at -25 mV, which met every row nominally but not under mismatch. Its sections stay as the record of why the search and its read path exist, and each section gives the cell its figures belong to.
+This study records how the sizes in ``design/sizes.tcl`` were chosen and what the chosen cell gives on its schematic and after extraction. The sizes come from ``bonsize search`` (Search). The hand sweep before it chose a first cell, with a 0.30/2.50 um access device, a 0.15/0.13 um latch pMOS and ``vneg`` at -25 mV, which met every row nominally but not under mismatch. Its sections stay as the record of why the search and its read rail exist, and each section gives the cell its figures belong to.
 
 Hand sweep
 ----------
@@ -177,16 +177,16 @@ In 31 of the 40 samples the larger of the two stored-0 nodes lies above 0.6 V, a
 Search
 ------
 
-``bonsize search`` chose the sizes in ``design/sizes.tcl``. The README (Search) describes its three passes and options. This section gives the grid, the run that wrote the file, what each pass found and why the chosen cell ranked first. Every figure here comes from that run and its ``results/search.csv`` unless a section names another run.
+``bonsize search`` chose the sizes and ``vread`` in ``design/sizes.tcl``. The README (Search) describes its three passes and options. This section gives the grid, the run that wrote the file, what each pass found and why the chosen cell ranked first. Every figure here comes from that run and its ``results/search.csv`` unless a section names another run.
 
 ::
 
-    tclsh bin/bonsize search --limit 1500000 --workers 8
+    tclsh bin/bonsize search --limit 4200000 --workers 8
 
 Grid
 ~~~~
 
-The grid in ``design/grid.tcl`` holds 162 geometries, 8 read paths and 3 edge sets.
+The grid in ``design/grid.tcl`` holds 162 geometries, a map of 26 read levels and 3 edge sets.
 
 .. list-table::
    :header-rows: 1
@@ -201,10 +201,8 @@ The grid in ``design/grid.tcl`` holds 162 geometries, 8 read paths and 3 edge se
      - 0.15, 0.22, 0.30
    * - Latch L (um)
      - 0.13, 0.25, 0.40
-   * - Read pull-up W/L (um)
-     - 6.0/0.8, 8.0/0.8
-   * - Read clamp W/L (um)
-     - 1.6/0.8, 2.0/0.8, 2.4/0.8, 3.2/0.8
+   * - Map of read levels
+     - 0.30 V to 0.55 V in 10 mV steps, with a tolerance on ``vread`` of 10 mV
    * - Read edge, write rise (ns)
      - 2.0, 1.0
    * - Word-line fall (ns)
@@ -212,12 +210,12 @@ The grid in ``design/grid.tcl`` holds 162 geometries, 8 read paths and 3 edge se
    * - ``vneg``
      - 0 V to -0.33 V, coarse in 10 mV steps, then 1 mV steps at each edge of the window
 
-Counting every ``vneg`` level in 1 mV steps, the grid holds 1,286,928 candidates. The probe of the plan's review used a pull-up of 2.0/0.8 um against a clamp of 0.5/0.8 um. The grid keeps that ratio of 4 at four times the width (8.0/2.0 um) and spreads the clamp around it, because the probe's read path did not bring the word line of a loaded 16-cell row to its settled level within the 3 ns read pulse of the ``disturb`` bench. The grid holds no folded access gates and no added storage-node capacitance, because ``bitcell4t`` draws neither yet. It stops at 4.0 um of access length, short of the 5.0 um that the cell can draw.
+Counting every ``vneg`` level in 1 mV steps and every level of the map, the grid holds 4,182,516 candidates. The grid holds no folded access gates and no added storage-node capacitance, because ``bitcell4t`` draws neither yet. It stops at 4.0 um of access length, short of the 5.0 um that the cell can draw.
 
 Run and benchmark
 ~~~~~~~~~~~~~~~~~
 
-The run that wrote ``results/search.csv`` started from an empty ``build/search`` on the 8-core machine, with eight workers, after the ``disturb`` bench took the shaped word line (Read disturb under mismatch). A few short sign-off and test simulations shared the machine. It took 2,386 s, 39 min 46 s of wall time, and 11,429 s of processor time, and it wrote ``design/sizes.tcl`` unchanged.
+The run that wrote ``results/search.csv`` started from an empty ``build/search`` on the 8-core machine, with eight workers, after the read benches moved onto ``vread``. Other work shared the machine for most of the run, a read map of the grid on six workers during characterisation and pass 1, and a test suite during pass 2. It took 3,899 s, 65 min of wall time, and it kept the geometry, the edges and ``vneg`` of ``design/sizes.tcl`` and set ``vread`` to 0.398 V.
 
 .. list-table::
    :header-rows: 1
@@ -226,28 +224,26 @@ The run that wrote ``results/search.csv`` started from an empty ``build/search``
      - Wall time
      - Work
    * - Characterise
-     - 814 s
+     - 662 s
      - 27 devices at 45 conditions, 90 ngspice runs
    * - Pass 1
-     - 1,283 s
+     - 968 s
      - 7,018 solved levels of 162 geometries
    * - Pass 2
-     - 141 s
-     - 936 simulations of 8 geometries
+     - 2,184 s
+     - 1,136 simulations of 8 geometries
    * - Pass 3
-     - 148 s
-     - 909 simulations of 3 candidates
+     - 84 s
+     - 1,044 simulations of 3 candidates
 
-The step times come from the files each step left in ``build/search``. Characterisation used only about two cores, because the search's own process writes the tables one at a time while the ngspice runs wait on it, and pass 1 ended on the two workers that held three of the 18 access devices each, against two for the others.
+The step times come from the files each step left in ``build/search``. The simulations of pass 2 took 387 s. The rest went on reading the 360 maps of read levels, about 1.2 s each, once to find each geometry's window (416 s) and again for each of its 3 edge sets (1,378 s). The search now keeps each map after its first reading, which would take pass 2 to about 800 s and the whole run to about 2,500 s. That change and the label ``top of the map`` for a window's high end that the map cuts off came after the run. Neither changes a figure or a choice, and the three candidates of pass 2 whose high end reads ``ff 0 1.08`` would read ``top of the map``.
 
-Of the 1,286,928 candidates the search simulated 192, the 8 survivors of pass 1 with each of the 8 read paths and 3 edge sets, so 99.99% were decided by the solver alone, against the aim of 95%. The file ``results/search.csv`` holds the 7,018 solved levels of pass 1, the 48 candidates of pass 2 and the 3 of pass 3, with their verdicts ``chosen``, ``confirmed``, ``simulated``, ``fails`` and ``ranked_out``.
-
-The run before it, with the stand-in's edges in the ``disturb`` bench and the earlier ``bonsize/margins.tcl``, took 2,772 s, of which 424 s for pass 2 and 359 s for pass 3, because each read then carried the 16-cell row. It chose the same cell, with the same 30 of 48 candidates of pass 2 meeting every row and the same misses for the other 18. Only the read-disturb figures differ between the two files.
+Of the 4,182,516 candidates the search simulated 624, the 8 survivors of pass 1 with each of the 26 levels of the map and 3 edge sets, so 99.99% were decided by the solver alone, against the aim of 95%. The file ``results/search.csv`` holds the 7,018 solved levels of pass 1, the 24 candidates of pass 2 and the 3 of pass 3, with their verdicts ``chosen``, ``confirmed``, ``simulated``, ``fails`` and ``ranked_out``.
 
 Pass 1
 ~~~~~~
 
-For each geometry the solver walks ``vneg`` down in 10 mV steps and bisects each edge of the window to 1 mV. A level passes when hold at all 45 conditions, the standby ratio at TT, 27 C and all three supplies, and hold and ``hold_access`` at the four-sigma point meet their limits. The four-sigma point is searched on the sphere of radius 4 in the four normalised threshold shifts, with sigma from the ``delvto`` spread of ``mos_CORNER_mismatch`` scaled by the gate area. Each geometry keeps the level in the middle of its window, and the width of that window is its tolerance.
+For each geometry the solver walks ``vneg`` down in 10 mV steps and bisects each edge of the window to 1 mV. A level passes when hold at all 45 conditions, the standby ratio at TT, 27 C and all three supplies, and hold and ``hold_access`` at the four-sigma point meet their limits. The four-sigma point is searched on the sphere of radius 4 in the four normalised threshold shifts, with sigma from the ``delvto`` spread of ``mos_CORNER_mismatch`` scaled by the gate area. Each geometry keeps the level in the middle of its window, and the width of that window is its tolerance. Pass 1 does not depend on the read level, and it found the same levels as the search before it.
 
 47 of the 162 geometries have a window. No geometry with an access width of 0.4 um or 0.6 um has one, and the counts rise with the access width, 6 at 0.8 um, 9 at 1.0 um, 13 at 1.2 um and 19 at 1.5 um. The latch length works the same way, with 1 geometry at 0.13 um, 13 at 0.25 um and 33 at 0.40 um. A long latch pMOS leaks less into the stored-0 node, so hold is met down to a deeper ``vneg``, where the standby ratio is lower. Of the 115 geometries without a window, the level that came closest misses ``hold_access`` in 83, ``hold_mismatch`` in 59, the standby ratio in 28 and nominal hold in 12 (a level can miss more than one row). ``hold_access`` is the row that decides, as the plan's review expected (finding 16).
 
@@ -261,17 +257,59 @@ Feasibility map
     tclsh benches/read_map.tcl
     python3 doc/feasibility_map.py
 
-Each panel is one latch size and one clamp width, with the access width across and the access length up. A field shows hold and ``hold_access`` at four sigma at the geometry's chosen ``vneg``, and the read margin at FS, 0 C and 1.08 V with that clamp and whichever of the two pull-ups gives the higher read level while keeping 80 mV. The read map ran all 1,296 read runs of the grid at that condition, and every one kept at least 80 mV, between 221 mV and 444 mV. The read level depended on the read path alone, from 0.117 V to 0.389 V. With the clamp, the read margin no longer limits the access width, and hold with the column in use sets the whole map. The read margin is tightest at 85 C and 1.32 V instead, where the clamped level is highest (Pass 3).
+Each row of panels is one latch size, with the access width across. The left panel shows, for each access length, hold and ``hold_access`` at four sigma at the geometry's chosen ``vneg``. The right panel shows the window of ``vread`` of each geometry that the read margin at FS, 85 C, 1.08 V and the read current at SS, 0 C, 1.08 V leave, the two conditions where the chosen cell's ends lie. The read map ran 324 runs of the ``read_level`` bench. 153 of the 162 geometries have a window at those two conditions. The 9 without one all have the 0.4/4.0 um access device, whose read current reaches 1.0 uA only above 0.5475 V. The map stops at 0.55 V, and 145 geometries keep 80 mV of read margin at its top, so their high ends are the top of the map rather than the margin. A wider latch pMOS or a longer access gate raises the margin's end, and a wider or shorter access gate lowers the current's end. The chosen cell's window, 0.3856 V to 0.4115 V, is among the narrowest, because its 0.15 um latch is the weakest against its 1.5/2.0 um access device. Hold with the column in use still sets the whole map.
 
 Pass 2
 ~~~~~~
 
-The 8 best geometries of pass 1 ran on their schematics with both models, at the conditions where pass 1 and the hand sweep found each row tightest, and the read margin also at FF and FS, 85 C, 1.32 V. The read margin ran with every read path, and the two read paths with the highest read level that met 80 mV went on with each of the 3 falls, 48 candidates in all. The read margin of the survivors was smallest at FF, 85 C, 1.32 V for most of them. 30 of them met every row. The other 18 missed the 1.65 V device limit, all with an access length of 3.0 um or 4.0 um, by up to 0.12 V (1.769 V for a 1.5/4.0 um access device with a 0.15/0.40 um latch). A longer access gate couples more channel charge onto the storage nodes at each edge. For the 2.0 um gates each 2 ns of slower fall lowered the device voltage by 20 mV to 30 mV, while the 1.5/4.0 um access device stayed at 1.769 V with every fall.
+The 8 best geometries of pass 1 ran on their schematics. The ``read_level`` bench mapped each one's read margin and read current against the word-line level at all 45 conditions, and every geometry had a window of ``vread``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Access W/L (um)
+     - Latch W/L (um)
+     - Window of ``vread``
+     - ``vread``
+   * - 1.5/2.0
+     - 0.15/0.40
+     - 0.3856 V to 0.4115 V
+     - 0.398 V
+   * - 1.2/2.0
+     - 0.15/0.40
+     - 0.4012 V to 0.4418 V
+     - 0.421 V
+   * - 1.5/3.0
+     - 0.15/0.40
+     - 0.3990 V to 0.4591 V
+     - 0.429 V
+   * - 1.5/2.0
+     - 0.22/0.40
+     - 0.3854 V to 0.4582 V
+     - 0.421 V
+   * - 1.5/2.0
+     - 0.30/0.40
+     - 0.3853 V to 0.5031 V
+     - 0.444 V
+   * - 1.5/3.0
+     - 0.22/0.40
+     - 0.3989 V to 0.5143 V
+     - 0.456 V
+   * - 1.5/4.0
+     - 0.15/0.40
+     - 0.4115 V to 0.4998 V
+     - 0.455 V
+   * - 1.5/4.0
+     - 0.22/0.40
+     - 0.4114 V to 0.5400 V, the top of the map
+     - 0.475 V
+
+Every low end comes from the read current at SS, 0 C, 1.08 V, and every high end that the map reaches from the read margin at FS, 85 C, 1.08 V. Read disturb kept every node at least 0.539 V from ``vdd/2`` at both ends and the middle of each window, at SF and SS, 0 C, 1.32 V and at FF and FS, 85 C, 1.08 V, under both models, so it lowered no high end. With each of the 3 falls that makes 24 candidates. 15 of them met every row. The other 9 missed the 1.65 V device limit, all with an access length of 3.0 um or 4.0 um, by up to 0.12 V (1.769 V for a 1.5/4.0 um access device with a 0.15/0.40 um latch). A longer access gate couples more channel charge onto the storage nodes at each edge.
 
 Pass 3
 ~~~~~~
 
-The 3 best candidates of pass 2 share one geometry. Two have the 8.0/0.8 um pull-up against the 2.4/0.8 um clamp, with falls of 4 ns and 6 ns, and one has the 6.0/0.8 um pull-up against the 2.0/0.8 um clamp with a 4 ns fall. All three met every row at all 45 conditions with both models. The ranking found them equal in misses, window and standby current, so it took the shorter fall and, between the two read paths, kept the order of pass 2, which puts the higher read level first. The chosen read path settles at 0.223 V at FS, 0 C, 1.08 V against 0.200 V, which leaves more read current for the access row, and keeps 173.5 mV of read margin against 269.5 mV. The 4 ns fall gives the higher device voltage, 1.614 V against 1.585 V with 6 ns, still within the limit. Pass 3 would confirm more different cells if it took the best candidate of each geometry.
+The 3 best candidates of pass 2 share one geometry and ``vread``, 0.398 V, and differ in their falls of 4, 6 and 8 ns. All three met every row at all 45 conditions with both models. The ranking found them equal in misses, window of ``vneg`` and standby current, so it took the shortest fall. The 4 ns fall gives the highest device voltage of the three, 1.614 V against 1.585 V with 6 ns and 1.563 V with 8 ns, still within the limit. Pass 3 would confirm more different cells if it took the best candidate of each geometry.
 
 .. list-table::
    :header-rows: 1
@@ -286,11 +324,16 @@ The 3 best candidates of pass 2 share one geometry. Two have the 8.0/0.8 um pull
      - 0.081 V
      -
      - SF, 0 C, 1.32 V
-   * - Read margin
+   * - Read margin at ``vread`` plus 10 mV
      - at least 80 mV
-     - 173.5 mV
+     - 107.0 mV
      -
-     - FF, 85 C, 1.32 V
+     - FS, 85 C, 1.08 V
+   * - Read current at ``vread`` less 20 mV
+     - at least 1.0 uA
+     - 1.237 uA
+     -
+     - SS, 0 C, 1.08 V
    * - Write 0 and write 1
      - at most 1 ns
      - 0.245 ns
@@ -299,8 +342,8 @@ The 3 best candidates of pass 2 share one geometry. Two have the 8.0/0.8 um pull
    * - Read disturb
      - at least 0.1 V
      - 0.540 V
-     - 0.539 V
-     - FF, 85 C, 1.08 V, and FS, 0 C, 1.08 V with ``rfmode=1``
+     - 0.540 V
+     - FF, 85 C, 1.08 V
    * - Device voltage
      - at most 1.65 V
      - 1.614 V
@@ -327,7 +370,7 @@ The 3 best candidates of pass 2 share one geometry. Two have the 8.0/0.8 um pull
      -
      - over the 45 conditions
 
-The results file keeps the worst condition of hold and the read margin only. The write, read disturb and device voltage conditions come from the run folders of pass 3. The read level of the chosen read path is lowest at FS, 0 C, 1.08 V, 0.223 V. The ``disturb`` bench rises over the 2 ns read edge, and read disturb kept its data at the four-sigma point of hold and in every sample. The sign-off row ``disturb_mismatch`` takes the four-sigma point of read disturb itself (Read disturb under mismatch), and the word-line driver's ``wl_edge`` row will bound the real edge.
+The results file keeps the worst condition of hold, the read margin and the read current. The write, read disturb and device voltage conditions come from the run folders of pass 3. The ``disturb`` bench rises over the 2 ns read edge to ``vread`` plus 10 mV, 0.408 V, and read disturb kept its data at the four-sigma point of hold and in every sample. The sign-off row ``disturb_mismatch`` takes the four-sigma point of read disturb itself (Read disturb under mismatch), and the word-line driver's ``wl_edge`` row will bound the real edge.
 
 Chosen cell against the probes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -433,7 +476,11 @@ Findings on the way
    * - At a read level of 0.088 V, the N-curve's 1 nA band swallowed a whole lobe of the curve. At read levels of 0.62 V to 0.87 V, and with the doubled-width fault at TT, 85 C, 1.32 V, the butterfly curves cross five times, and ``bin/bonsize snm`` refused them
      - ``bonsize/margins.tcl`` scales the N-curve's band with the curve's largest current, down to 1 pA, and takes the margin of five crossings from the lobe between each data state and its nearest unstable crossing. It fails with a message where the middle stable point sits beside a data state. The tests ``snm-low-read``, ``snm-five-crossings``, ``snm-five-uneven`` and ``snm-five-fault`` run on the saved sweeps of such cases
    * - The read current at the clamped level was not measured. The ``access`` row needs it at SS with the slowest read edge (plan's review, finding 18)
-     - The ``disturb`` bench now prints it (Read current). It is far too small at cold, slow corners, and the read path stays open under ``bonsize:read_current``
+     - The ``disturb`` bench printed it, and it was far too small at cold, slow corners (Read current). The read level now comes from ``vread``, the search chooses it by its window, and ``read_current`` is a row (Read level)
+   * - In a trial search the map of read levels of the chosen cell at SS, 0 C, 1.08 V failed at 0.53 V, where the butterfly found 3 equilibrium points and the N-curve 5, with 60 mV of margin left one level lower. The whole geometry then had no window
+     - A level whose two views disagree in this way is undecided, and the window counts it as a miss of the margin, so the margin's end lies below it. The tests ``highest-undecided`` and ``margin-before-undecided`` cover it. Any other failure of a level still fails the map
+   * - A window whose read disturb held at its top kept its high end only if that end was a whole millivolt, because read disturb is tried at the ends rounded inward to 1 mV
+     - The high end is lowered only where a tried level below the highest one tried is the last to keep the data (test ``disturbed-kept``)
 
 Extracted cell
 --------------
@@ -455,9 +502,14 @@ A whole ``signoff run signoff/sram4t.toml`` judges the rows on the netlist that 
      - SF, 0 C, 1.32 V
    * - ``read_snm``
      - at least 80 mV
-     - 173.5 mV
-     - 173.5 mV
-     - FF, 85 C, 1.32 V
+     - 107.0 mV
+     - 107.0 mV
+     - FS, 85 C, 1.08 V
+   * - ``read_current``
+     - at least 1.0 uA
+     - 1.237 uA
+     - 1.237 uA
+     - SS, 0 C, 1.08 V
    * - ``write0``
      - at most 1 ns
      - 0.245 ns
@@ -479,7 +531,7 @@ A whole ``signoff run signoff/sram4t.toml`` judges the rows on the netlist that 
      - 1.40 mV
      - SF, 0 C, 1.08 V
 
-The search simulates its schematics with the kit's ``pre_layout=0``, as Magic's netlist sets it, so hold and the read margin agree with the extracted cell to the microvolt. The wiring capacitance slows the writes by about 0.02 ns. The butterfly and the N-curve find the same equilibrium points within 0.11 mV and agree in sign at every condition, in the project's rows ``read_views_agree`` and ``read_views_sign``. The stretch row over 40 mismatch samples at TT gives at least 409 mV.
+The read rows are those of the read rail, with ``vread`` at 0.398 V. With the clamp the read margin was 173.5 mV at FF, 85 C, 1.32 V on both netlists. The search simulates its schematics with the kit's ``pre_layout=0``, as Magic's netlist sets it, so hold and the read margin agree with the extracted cell to the microvolt. The wiring capacitance slows the writes by about 0.02 ns. The butterfly and the N-curve find the same equilibrium points within 0.006 mV and agree in sign at every condition, in the project's rows ``read_views_agree`` and ``read_views_sign``. The stretch row over 40 mismatch samples at TT gives at least 293 mV at the read rail, against 409 mV with the clamp.
 
 ``pre_layout`` matters for hold. On the first cell the extracted stored-0 node sat 36 mV below the schematic's at SF, 0 C and 1.32 V, 0.555 V against 0.591 V. The schematic models add a longer pMOS gate overlap in place of wiring capacitance when ``pre_layout=1``, and the longer overlap carries more gate tunnelling current into the stored-0 node. In a one-off ngspice run of that operating point on the first cell's extracted netlist, not kept in the repository, returning the two pMOS alone to ``pre_layout=1`` moved the node from 0.555 V to 0.592 V, while removing the drawn drain and source areas made no difference. The search therefore characterises and simulates its devices with ``pre_layout=0``.
 
@@ -505,13 +557,13 @@ The cell benches print ``device_v``, the largest voltage between any two termina
      - SS, 0 C, 1.32 V
      - written-0 node dips to -0.286 V
    * - ``disturb``
-     - 1.477 V
-     - SF, 85 C, 1.32 V
-     - stored-0 node peaks at 0.247 V at SF, 0 C, 1.32 V
+     - 1.479 V
+     - SS, 0 C, 1.32 V
+     - stored-0 node peaks at 0.250 V at SF, 0 C, 1.32 V
 
 Both lie within the 1.65 V rating of the SG13G2 Process Specification (Sections 2.1 to 2.3), the write by 44 mV. The schematic gave 1.614 V at the same condition in the search's third pass, and 1.616 V with ``rfmode=1``. On the first cell the write bench's 0.4 ns fall pulled the written-0 node to -0.66 V, 1.98 V across the opposite pMOS, and the 4 ns fall of the chosen edges brings it to -0.29 V.
 
-The ``disturb`` figures are those of the bench as it now stands, with the word line shaped at the parameter file's edges (Read disturb under mismatch). The stand-in that raised the word line before, through the pull-up and clamp on a row of 16 cells, rose in 0.94 ns to 2.22 ns and fell in 5.0 ns to 8.0 ns at 1.32 V with the chosen read path, and gave 1.447 V at SS, 85 C, 1.32 V.
+The ``disturb`` figures come from the sign-off stage of the clean-clone CI run of the read rail, with the word line raised to ``vread`` plus its tolerance at the parameter file's edges (Read disturb under mismatch). The same bench shaped to the clamp's level gave 1.477 V at SF, 85 C, 1.32 V. The stand-in before it, through the pull-up and clamp on a row of 16 cells, rose in 0.94 ns to 2.22 ns and fell in 5.0 ns to 8.0 ns at 1.32 V with the first read path, and gave 1.447 V at SS, 85 C, 1.32 V.
 
 Hold and read disturb under mismatch
 ------------------------------------
@@ -540,7 +592,7 @@ Three project rows hold the extracted cell under mismatch and with its column in
      - every node at least 0.1 V on its own side of ``vdd/2``
      - 0.540 V
      - 0.540 V in all 40
-     - FF, 85 C, 1.08 V
+     - FS, 85 C, 1.08 V
 
 All three are met. Each row runs at the tightest condition that ``make sigma4`` finds, and its bench refuses to run anywhere else, so a change of sizes that moves the tightest condition fails the row until the configuration follows it.
 
@@ -612,16 +664,20 @@ The real cycle sits 0.3 mV to 0.8 mV below the stretched one and still drifts do
 Read disturb under mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The ``disturb`` bench now drives the word line from an ideal source, shaped from ``vneg`` to the read level of the stand-in's pull-up and clamp and back, with linear ramps that span ``read_edge`` and ``wl_fall`` from 10% to 90%. The stand-in that raised the word line before could not follow ``read_edge``, since its edges were set by the pull-up's current into the row. With the chosen read path it rose in 2.05 ns at FF, 85 C and 1.08 V with its gate ramp of 1.0 ns, and still in 1.79 ns with a ramp of 0.2 ns, so neither the plan's edge nor a fault in it reached the cell. The source is stiff and feeds the access gates' channel charge at once, so it kicks the storage nodes at least as hard as a driver with the same edges. The test ``benches-disturb-edges``, a known miss until now, passes. The rows ``read_disturb`` and ``disturb_mismatch`` both use the bench. The search ran again with the shaped bench and chose the same cell (Run and benchmark). On the schematic the chosen cell's nodes came 0.895 V close at the same condition through the stand-in and 0.817 V close with the shaped edges.
+The ``disturb`` bench drives the word line from an ideal source, from ``vneg`` up to ``vread`` plus its tolerance, 0.408 V, and back, with linear ramps that span ``read_edge`` and ``wl_fall`` from 10% to 90%. The source is stiff and feeds the access gates' channel charge at once, so it kicks the storage nodes at least as hard as a driver with the same edges. The rows ``read_disturb`` and ``disturb_mismatch`` both use the bench. Before the read rail the same source rose to the clamp's level, and before that a schematic stand-in of the pull-up and clamp raised the word line itself. The stand-in could not follow ``read_edge``, since its edges were set by the pull-up's current into the row. With the first read path it rose in 2.05 ns at FF, 85 C and 1.08 V with its gate ramp of 1.0 ns, and still in 1.79 ns with a ramp of 0.2 ns, so neither the plan's edge nor a fault in it reached the cell.
 
-``disturb_mismatch`` reads at FF, 85 C, 1.08 V, at the parameter file's 2.0 ns read edge, from the written state and from settled standby, once at the four-sigma point and once in each of the 40 fixed-seed samples. Every node ended 0.540 V on its own side of ``vdd/2``, and the stored-0 nodes were kicked to 0.16 V at most.
+``disturb_mismatch`` reads at FS, 85 C, 1.08 V, where ``make sigma4`` finds the nominal reads closest at the new level, 0.725 V apart on the schematic and 0.681 V at the four-sigma point. With the clamp it read at FF, 85 C, 1.08 V. It reads at the parameter file's 2.0 ns read edge, from the written state and from settled standby, once at the four-sigma point and once in each of the 40 fixed-seed samples. In the clean-clone CI run every node of the extracted cell ended 0.540 V on its own side of ``vdd/2``. The nodes came 0.705 V close at the four-sigma point and 0.715 V to 0.749 V close in the samples, and the stored-0 nodes were kicked to 0.173 V at most.
 
-The planted fault ``fast_read_edge`` sets ``read_edge`` back to 0.4 ns, the edge at which the plan's probe cell lost 12 of 40 samples. The chosen cell keeps its data. In a copy with the patch, ``bin/bonsize sigma4 disturb`` and ``signoff sim signoff/sram4t.toml disturb_mismatch --corner ff --samples 40 --at vdd=1.08`` gave these figures at FF, 85 C and 1.08 V. The nodes came 0.598 V close at the four-sigma point on the schematic, and 0.715 V close on the extracted cell, both there and in the closest of the 40 samples. The stored-0 nodes rose to 0.48 V at most, and every node still ended 0.540 V on its own side. The fault entry in the sign-off fails for the same reason. The clamp holds the read level at 0.36 V there, which leaves the access devices nearly off, so the fault stays in and open as ``sram4t:faults:fast_read_edge``. The same low level starves the read current (Read current).
+The planted fault ``fast_read_edge`` sets ``read_edge`` back to 0.4 ns, the edge at which the plan's probe cell lost 12 of 40 samples. The chosen cell keeps its data at the new level too. In the fault's copy of the same CI run, ``make sigma4`` found the nominal reads closest at FF, 85 C, 1.08 V, 0.548 V apart, and 0.525 V apart at the four-sigma point on the schematic. With the clamp the four-sigma point had come 0.598 V close. The higher read level lets the fast edge kick harder, but not near a loss. The row's bench stays at FS, 85 C, 1.08 V and refuses a four-sigma point found at another condition, so the fault entry ends in an error in all 40 runs and not in a miss. The fault stays in and open as ``sram4t:faults:fast_read_edge``.
 
 Read current
 ~~~~~~~~~~~~
 
-The ``disturb`` bench prints ``read_ua``, the current into the stored-1 bitline of the two written cells over the last 0.5 ns at the read level, the smaller of the two. The test ``benches-disturb-read-current`` holds it within 5% of an operating point at the same word-line level. One run of the extracted chosen cell at all 45 conditions gave these figures::
+The project row ``read_current`` runs the ``read_current`` bench at the 45 conditions. Its operating point holds the word line at ``vread`` less 20 mV, 0.378 V, and the bitlines at 20 mV, and ``bin/bonsize read_current`` prints the lesser of the two data states' currents into the stored-1 bitline. In the clean-clone CI run the extracted cell gave 1.237 uA at SS, 0 C, 1.08 V, its least, up to 4.894 uA at FF, 85 C, 1.32 V, and met the 1.0 uA floor at every condition (Read level).
+
+Two tests compare the figure with simulations written another way, on the schematic at TT, 27 C, 1.2 V. The ``disturb`` bench, with its word line set to the same 0.378 V, gave a transient ``read_ua`` of 2.8194 uA over the last 0.5 ns at the level, against 2.8194 uA from the operating point (``benches-read-current-transient``, within 5%). A DC sweep of one cell's word line from 0 V to 0.6 V in 5 mV steps, read at 0.378 V, gave 2.8166 uA (``benches-read-current-sweep``, within 1%). The test ``map-against-benches`` holds the search's map of read levels to the ``snm`` and ``read_current`` benches at the same levels.
+
+The first read path, the clamp, gave these figures in one run of the ``disturb`` bench on the extracted chosen cell at all 45 conditions::
 
     signoff sim signoff/sram4t.toml disturb
 
@@ -647,7 +703,97 @@ The ``disturb`` bench prints ``read_ua``, the current into the stored-1 bitline 
      - 0.477 V
      - 9.5 uA
 
-The clamp holds the read level between 0.22 V and 0.51 V, near or below the threshold of the 1.5/2.0 um access device, so the read current spreads 250 times over the 45 conditions and falls to 37 nA at SS, 0 C and 1.08 V. The plan's probe left 1.4 uA at its worst, and each access gate draws 2 uA to 3 uA of channel charge while the word line moves (plan, Read timing). The same low level is what keeps the cell's data at a 0.4 ns read edge (Read disturb under mismatch). The search chose the read path on margin, disturb and read level with no read-current row, so the read path has to be chosen again when the sense amplifier sets the current it needs (``bonsize:read_current``).
+The clamp held the read level between 0.22 V and 0.51 V, near or below the threshold of the 1.5/2.0 um access device, so the read current spread 250 times over the 45 conditions and fell to 37 nA at SS, 0 C and 1.08 V, against the 1.0 uA that the sense budget needs (plan, Read timing). That is why the read level now comes from ``vread`` (Read level).
+
+Read level
+----------
+
+The word line reads at the rail ``vread``, 0.398 V, which the search chose in the middle of the chosen cell's window (Search, Pass 2). The read rows run at ``vread`` plus its tolerance of 10 mV, 0.408 V, and ``read_current`` at ``vread`` less 20 mV, 0.378 V. The figures below come from one run of ``benches/read_window.tcl`` on the extracted ``bitcell4t`` that the sign-off built from the chosen sizes, which wrote ``results/read_window.csv``::
+
+    tclsh benches/read_window.tcl build/signoff/sram4t/netlists/bitcell4t.spice build/read_window
+
+The clamp's figures are those of the first read path, from one run of the ``disturb`` bench on the extracted cell at all 45 conditions (Read current).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Clamp's level
+     - Clamp's ``read_ua``
+     - ``read_ua`` at 0.378 V
+     - Read margin at 0.408 V
+   * - SS, 0 C, 1.08 V
+     - 0.240 V
+     - 0.037 uA
+     - 1.237 uA
+     - 293.7 mV
+   * - SS, 27 C, 1.08 V
+     - 0.262 V
+     - 0.150 uA
+     - 1.502 uA
+     - 267.2 mV
+   * - FS, 0 C, 1.08 V
+     - 0.223 V
+     - 0.166 uA
+     - 3.151 uA
+     - 180.8 mV
+   * - FS, 85 C, 1.08 V
+     -
+     -
+     - 3.894 uA
+     - 107.0 mV
+   * - SF, 85 C, 1.32 V
+     - 0.512 V
+     - 7.7 uA
+     - 2.721 uA
+     - 388.8 mV
+   * - FF, 85 C, 1.32 V
+     - 0.477 V
+     - 9.5 uA
+     - 4.894 uA
+     - 302.0 mV
+
+Over the 45 conditions the clamp's level ran from 0.22 V to 0.51 V and its read current spread 250 times. At the fixed rail the read current runs from 1.237 uA at SS, 0 C, 1.08 V to 4.894 uA at FF, 85 C, 1.32 V, four times, and the read margin from 107.0 mV at FS, 85 C, 1.08 V to 465.5 mV at SS, 0 C, 1.32 V.
+
+Each end of the window comes from one condition. The read margin at FS, 85 C, 1.08 V falls by about 2 mV for each millivolt of word line, and the read current at SS, 0 C, 1.08 V rises by about 1.7% for each millivolt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Word line
+     - Read margin at FS, 85 C, 1.08 V
+     - Read current at SS, 0 C, 1.08 V
+   * - 0.36 V
+     - 200 mV
+     - 0.904 uA
+   * - 0.37 V
+     - 181 mV
+     - 1.08 uA
+   * - 0.38 V
+     - 162 mV
+     - 1.28 uA
+   * - 0.39 V
+     - 142 mV
+     - 1.50 uA
+   * - 0.40 V
+     - 123 mV
+     - 1.74 uA
+   * - 0.41 V
+     - 103 mV
+     - 2.01 uA
+   * - 0.42 V
+     - 83 mV
+     - 2.29 uA
+   * - 0.43 V
+     - 63 mV
+     - 2.61 uA
+   * - 0.44 V
+     - 43 mV
+     - 2.94 uA
+
+The read current reaches 1.0 uA at 0.3656 V, so with 10 mV of tolerance and 10 mV of settling ``vread`` may go down to 0.3856 V. The read margin falls to 80 mV at 0.4215 V, so with 10 mV of tolerance ``vread`` may go up to 0.4115 V. The window is 25.9 mV wide and its middle 0.398 V, the same as on the schematic in the search, since extraction adds only capacitance and the operating points do not see it. The figures at 0.38 V, 0.40 V and 0.42 V repeat the plan's probe (plan, Read timing).
+
+At 0.408 V the ``disturb`` bench kept every node at least 0.540 V from ``vdd/2`` at all 45 conditions under both transistor models. The nodes came closest at FS, 85 C, 1.08 V, 0.744 V apart with the default model and 0.767 V with ``rfmode=1``, and the largest device voltage of a read was 1.479 V and 1.470 V. With the clamp the nodes came within 0.811 V at the four-sigma point at FF, 85 C, 1.08 V (Read disturb under mismatch). The higher level at hot corners reads harder, and read disturb is now closest at FS, 85 C, 1.08 V, where ``disturb_mismatch`` runs.
 
 Leakage tables
 --------------
@@ -919,37 +1065,45 @@ An earlier run gave the schematic the kit's default ``pre_layout=1`` against tab
 CI time
 -------
 
-Two runs of ``.ci/run`` on clean clones of the commit that reran the search, with an empty ``HOME``, the second pinned to two processors with ``taskset -c 0,1``, gave these stage times. Both ended ``SIGNOFF OPEN`` with every failing item on the pending list, and exit 0.
+One run of ``.ci/run`` on a clean clone of the commit that moved the read benches onto ``vread`` and added ``read_current``, with an empty ``HOME`` on the 8-core machine, gave the first column. The other two come from the runs on clean clones of the commit before it, which reran the search with the clamp, the second pinned to two processors with ``taskset -c 0,1``. Every run ended ``SIGNOFF OPEN`` with every failing item on the pending list, and exit 0. The read rail's commit was not run on two processors.
 
 .. list-table::
    :header-rows: 1
 
    * - Stage
-     - 8 cores
-     - 2 cores
+     - Read rail, 8 cores
+     - Clamp, 8 cores
+     - Clamp, 2 cores
    * - Build
+     - 1 s
      - 0 s
      - 0 s
    * - Leakage tables
+     - 63 s
      - 66 s
      - 92 s
    * - Four-sigma points
+     - 53 s
      - 74 s
      - 90 s
    * - Solver estimates
      - 7 s
+     - 7 s
      - 6 s
    * - Tests
+     - 66 s
      - 89 s
      - 71 s
    * - Sign-off
+     - 189 s
      - 242 s
      - 598 s
    * - Whole run
+     - 6 min 19 s
      - 7 min 58 s
      - 14 min 17 s
 
-The sign-off stage spent 68 s on 8 cores and 241 s on 2 on the rows, and 174 s and 356 s on the two planted faults, each of which rebuilds a copy with its leakage tables and four-sigma points.
+With the read rail the sign-off stage spent 50 s on the rows, of which the 45 ``read_current`` operating points take a few seconds, and 138 s on the two planted faults. The ``fast_read_edge`` copy ends early, because its ``disturb_mismatch`` runs stop at the bench's check of the condition (Read disturb under mismatch). Scaled by the clamp's two runs, the read rail's run would take about 12 minutes on two processors. With the clamp, the sign-off stage spent 68 s on 8 cores and 241 s on 2 on the rows, and 174 s and 356 s on the two planted faults, each of which rebuilds a copy with its leakage tables and four-sigma points.
 
 The mismatch rows added these runs to each CI run.
 

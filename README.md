@@ -70,13 +70,13 @@ The cell ties its own n-well and substrate on its top and bottom edges, so rows 
 | `vneg` | -39 mV, with hold and standby met from -23 mV to -55 mV |
 | Access nMOS W/L | 1.5 um / 2.0 um |
 | Latch pMOS W/L | 0.15 um / 0.40 um |
-| Read pull-up pMOS W/L | 8.0 um / 0.8 um |
-| Read clamp nMOS W/L | 2.4 um / 0.8 um |
+| `vread` | 0.398 V, with the read rows and `read_current` met from 0.3856 V to 0.4115 V |
+| `vread` tolerance | 10 mV |
 | Read edge | 2.0 ns |
 | Write rise | 1.0 ns |
 | Word-line fall | 4.0 ns |
 
-The read path and the edges belong to the word-line driver, which is not drawn yet. The benches use the read path through a schematic stand-in and the edges from ideal sources (Benches).
+`vread` is a supply pin, as `vneg` is. The edges belong to the word-line driver, which is not drawn yet, and the benches take them from ideal sources (Benches).
 
 ## Parameter file
 
@@ -171,7 +171,7 @@ Besides the specification's rows, the project holds the cell to rows of its own.
 | `read_views_sign` | `snm.views_agree`, 1 when the butterfly margin and the N-curve voltage margin agree in sign | at least 1 |
 | `hold_mismatch` | `hold_mismatch.stored0_v` at the four-sigma point and in 40 fixed-seed samples, at SF, 0 C, 1.32 V | at most 0.6 V |
 | `hold_access` | `hold_access.stored0_v`, nominally and at the four-sigma point, at SF, 0 C, 1.32 V | at most 0.6 V |
-| `disturb_mismatch` | `disturb_mismatch.kept_v` at the four-sigma point and in 40 fixed-seed samples, at FF, 85 C, 1.08 V | at least 0.1 V |
+| `disturb_mismatch` | `disturb_mismatch.kept_v` at the four-sigma point and in 40 fixed-seed samples, at FS, 85 C, 1.08 V | at least 0.1 V |
 
 The read edge of 2 ns and the slow fall are requirements on the word-line driver. A faster rise kicks the stored-0 node through the long access gate, and a fast fall pulls a written-0 node below ground far enough to overstress the opposite pMOS (study, Word-line edge and Search).
 
@@ -188,7 +188,7 @@ The read edge of 2 ns and the slow fall are requirements on the word-line driver
 
 The shifts are in volts, a positive one raising the threshold magnitude, and side 0 holds the stored-0 node. Exactly one condition of each row is the tightest, and the row's bench runs only there. `BONSIZE_SIGMA4` names another folder of shift files for tests.
 
-The planted fault `fast_read_edge` sets `read_edge` back to 0.4 ns and must fail `disturb_mismatch`. The chosen cell keeps its data at that edge, so the fault stands open in `signoff/pending` (study, Read disturb under mismatch).
+The planted fault `fast_read_edge` sets `read_edge` back to 0.4 ns and must fail `disturb_mismatch`. The chosen cell keeps its data at that edge, and the fault's copy moves the closest read to another condition, where the row's bench refuses to run, so the fault stands open in `signoff/pending` (study, Read disturb under mismatch).
 
 The macro benches `standby`, `access` and `pattern` come with the macro. The pattern bench will give each of the 16 words its own value, with every column differing from the others, write all 16 words before reading any, then repeat with the complements.
 
@@ -231,10 +231,10 @@ A search in which no candidate meets every row still finishes. It writes the can
 | `bin/bonsize` | Command-line entry |
 | `design/sizes.tcl` | The chosen sizes, `vneg`, `vread` and edges, written by `bonsize search` |
 | `design/grid.tcl` | The search grid |
-| `results/` | The search's candidates and the read map |
+| `results/` | The search's candidates, the read map of the grid and the read window of the extracted cell |
 | `cells/` | Leaf cell drawings (`CELL.tcl`) and schematics (`CELL.spice`) |
 | `layout/` | The Magic batch driver |
-| `benches/` | ngspice decks, the hand sweep, the read map, the solver benchmark and the real-cycle comparison of `hold_access` |
+| `benches/` | ngspice decks, the hand sweep, the read map, the read window, the solver benchmark and the real-cycle comparison of `hold_access` |
 | `signoff/` | Sign-off configuration, the locked limits and the open items |
 | `doc/` | Design review table, study, and the feasibility map with its script |
 | `tests/` | tcltest suite with its cases and planted faults |
