@@ -27,30 +27,18 @@ proc read_map::folder {geometry condition} {
     return [format "access_%g_%g_latch_%g_%g_%s_%s_%s" $access_w $access_l $latch_w $latch_l {*}$condition]
 }
 
-# Give the highest level that keeps the read margin. Read the levels from the
-# bottom of the map only up to the first one below the floor, since Highest
-# looks no further, and above it the butterfly and the N-curve can count the
-# equilibrium points of a nearly gone margin differently.
+# Give the highest level that keeps the read margin, reading no level above
+# the first one below the floor
 proc read_map::top {levels folder} {
-    set floor $bonsize::vread::margin_mv
-    set margins {}
-    set index 0
-    foreach level $levels {
-        set margin [dict get [bonsize::margins::snm $folder level_$index] read_mv]
-        lappend margins [list $level $margin]
-        if {$margin < $floor} {
-            break
-        }
-        incr index
-    }
-    return [bonsize::vread::Highest $margins $floor]
+    set floor [bonsize::vread::Floor read_mv]
+    return [bonsize::vread::Highest [bonsize::vread::margins $folder $levels $floor] $floor]
 }
 
 # Give the lowest level that gives the read current. Hand the map no levels,
 # since this run serves the current alone.
 proc read_map::bottom {folder} {
     set map [bonsize::vread::map $folder {}]
-    return [bonsize::vread::Lowest [dict get $map currents] $bonsize::vread::current_ua]
+    return [bonsize::vread::Lowest [dict get $map currents] [bonsize::vread::Floor read_ua]]
 }
 
 # Read one figure of a run, failing with the run's condition and error. A run
@@ -150,10 +138,10 @@ proc read_map::Window {record} {
         return "no window, [dict get $record status]"
     }
     if {[dict get $record margin_top_v] eq "none"} {
-        return [format "no window, the read margin is below %g mV at every level of the map" $bonsize::vread::margin_mv]
+        return [format "no window, the read margin is below %g mV at every level of the map" [bonsize::vread::Floor read_mv]]
     }
     if {[dict get $record current_bottom_v] eq "none"} {
-        return [format "no window, the read current is below %g uA at every level where the cell holds" $bonsize::vread::current_ua]
+        return [format "no window, the read current is below %g uA at every level where the cell holds" [bonsize::vread::Floor read_ua]]
     }
     return [format "no window, the current needs %.4f V but the margin allows %.4f V" \
         [dict get $record window_low_v] [dict get $record window_high_v]]
@@ -268,11 +256,11 @@ proc read_map::main {argv} {
     set capped [lmap record $read {expr {abs([dict get $record margin_top_v] - $last) < 1e-9 ? $record : [continue]}}]
     if {[llength $capped] > 0} {
         set shut [llength [lmap record $capped {expr {[found $record] ? [continue] : 1}}]]
-        puts "read map: [llength $capped] geometries keep [format %g $bonsize::vread::margin_mv] mV up to the top of the map at $last V,\
+        puts "read map: [llength $capped] geometries keep [format %g [bonsize::vread::Floor read_mv]] mV up to the top of the map at $last V,\
             so their high end is at least the one written, and $shut of them have no window below it"
     }
-    foreach column {margin_top_v current_bottom_v} text [list "keep [format %g $bonsize::vread::margin_mv] mV at no level of the map" \
-            "give [format %g $bonsize::vread::current_ua] uA at no level where the cell holds"] {
+    foreach column {margin_top_v current_bottom_v} text [list "keep [format %g [bonsize::vread::Floor read_mv]] mV at no level of the map" \
+            "give [format %g [bonsize::vread::Floor read_ua]] uA at no level where the cell holds"] {
         set count [llength [lmap record $records {expr {[dict get $record $column] eq "none" ? 1 : [continue]}}]]
         if {$count > 0} {
             puts "read map: $count geometries $text"

@@ -78,8 +78,8 @@ foreach condition [bonsize::leakage::conditions] {
     }
     dict set maps $condition $map
     set row [list {*}[split $condition] \
-        [bonsize::vread::Highest [dict get $map margins] $bonsize::vread::margin_mv] \
-        [bonsize::vread::Lowest [dict get $map currents] $bonsize::vread::current_ua] \
+        [bonsize::vread::Highest [dict get $map margins] [bonsize::vread::Floor read_mv]] \
+        [bonsize::vread::Lowest [dict get $map currents] [bonsize::vread::Floor read_ua]] \
         [format %.2f [bonsize::vread::margin $map [expr {$vread + $tolerance}]]] \
         [format %.4f [bonsize::vread::current $map [expr {$vread - $tolerance - $bonsize::vread::settling}]]]]
     foreach figure {kept_v closest_v device_v} {

@@ -240,15 +240,18 @@ proc bonsize::params::check {sizes cell {cells {}}} {
     }
 
     # Keep the read rail and its tolerance between ground and the lowest supply
-    if {[dict exists $sizes vread]} {
-        set vread [dict get $sizes vread]
-        set tolerance [dict get $sizes vread_tolerance]
-        if {$tolerance < 0} {
-            error "vread_tolerance $tolerance V is negative"
+    foreach key {vread vread_tolerance} {
+        if {![dict exists $sizes $key]} {
+            error "the sizes lack $key"
         }
-        if {$vread - $tolerance <= 0 || $vread + $tolerance >= $vreadCeiling} {
-            error "vread $vread V with its tolerance of $tolerance V leaves the range 0 V to $vreadCeiling V"
-        }
+    }
+    set vread [dict get $sizes vread]
+    set tolerance [dict get $sizes vread_tolerance]
+    if {$tolerance < 0} {
+        error "vread_tolerance $tolerance V is negative"
+    }
+    if {$vread - $tolerance <= 0 || $vread + $tolerance >= $vreadCeiling} {
+        error "vread $vread V with its tolerance of $tolerance V leaves the range 0 V to $vreadCeiling V"
     }
     dict for {key range} [ranges $cell $cells] {
         if {![dict exists $sizes $key]} {

@@ -997,7 +997,7 @@ proc bonsize::search::simulate {survivors grid work workers} {
             if {![dict get $window found]} {
                 # Keep a level to confirm and write, between the ends where both are known
                 if {[dict exists $window low] && [dict exists $window high]} {
-                    set level [expr {floor(500.0 * ([dict get $window low] + [dict get $window high])) / 1000.0}]
+                    set level [bonsize::vread::Middle [dict get $window low] [dict get $window high]]
                 } else {
                     set level [lindex $levels [expr {[llength $levels] / 2}]]
                 }
@@ -1088,7 +1088,7 @@ proc bonsize::search::Disturbed {window runs} {
     if {$top < [lindex [Tried $window] end] - 1e-9} {
         dict set window high $top
         dict set window high_at [list disturb {*}[lindex $failed 1]]
-        dict set window vread [expr {floor(500.0 * ([dict get $window low] + $top)) / 1000.0}]
+        dict set window vread [bonsize::vread::Middle [dict get $window low] $top]
     }
     return $window
 }

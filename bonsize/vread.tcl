@@ -1,14 +1,17 @@
 # Window of the read rail
 
 namespace eval bonsize::vread {
-    namespace export map levels window margin current
+    namespace export map margins levels window margin current Floor
 
-    # Limits of the window (plan, Read timing): the read margin at the level plus the
-    # rail's tolerance, and the read current at the level less the tolerance and the
-    # settling that the word line may still lack when saen fires
-    variable margin_mv 80.0
-    variable current_ua 1.0
+    # Take the read margin at the level plus the rail's tolerance, and the read
+    # current at the level less the tolerance and the settling that the word line
+    # may still lack when saen fires (plan, Read timing)
     variable settling 0.010
+}
+
+# Give the floor of read_mv or read_ua from the search's limits
+proc bonsize::vread::Floor {figure} {
+    return [dict get $bonsize::search::limits $figure]
 }
 
 # Give the levels of a read_level run from its lowest and highest level and step
@@ -34,19 +37,7 @@ proc bonsize::vread::levels {low high step} {
 # is undecided, which the window counts as a miss of the margin, since near
 # collapse the N-curve can cross zero twice more than the butterfly.
 proc bonsize::vread::map {folder levels} {
-    set margins {}
-    set index 0
-    foreach level $levels {
-        if {[catch {bonsize::margins::snm $folder level_$index} figures]} {
-            if {![string match "the butterfly has * equilibrium points and the N-curve *" $figures]} {
-                error $figures
-            }
-            lappend margins [list $level undecided]
-        } else {
-            lappend margins [list $level [dict get $figures read_mv]]
-        }
-        incr index
-    }
+    set margins [margins $folder $levels]
 
     # Keep the current while the stored-1 node stays above mid-supply and the stored-0 node below
     set path [file join $folder level_current.dat]
@@ -62,6 +53,29 @@ proc bonsize::vread::map {folder levels} {
         error "$path: the cell holds no state at the lowest level of the sweep"
     }
     return [dict create margins $margins currents $currents]
+}
+
+# Read the read margin at each level of a read_level run, from the lowest level
+# up. With a floor, stop after the first level that is undecided or below it,
+# since no level above it can be in the window.
+proc bonsize::vread::margins {folder levels {floor ""}} {
+    set found {}
+    set index 0
+    foreach level $levels {
+        if {[catch {bonsize::margins::snm $folder level_$index} figures]} {
+            if {![string match "the butterfly has * equilibrium points and the N-curve *" $figures]} {
+                error $figures
+            }
+            lappend found [list $level undecided]
+        } else {
+            lappend found [list $level [dict get $figures read_mv]]
+        }
+        if {$floor ne "" && ([lindex $found end 1] eq "undecided" || [lindex $found end 1] < $floor)} {
+            break
+        }
+        incr index
+    }
+    return $found
 }
 
 # Give the highest level at which a falling figure still meets its floor,
@@ -89,22 +103,16 @@ proc bonsize::vread::Highest {points floor} {
 }
 
 # Give the lowest level from which a rising figure meets its floor, counted
-# from the highest level down, in the same way
+# from the highest level down, as Highest does on the mirrored levels
 proc bonsize::vread::Lowest {points floor} {
-    set points [lsort -real -decreasing -index 0 [Checked $points]]
-    lassign [lindex $points 0] level value
-    if {$value < $floor} {
-        return none
-    }
-    foreach point [lrange $points 1 end] {
-        lassign $point next nextValue
-        if {$nextValue < $floor} {
-            return [expr {$level - ($level - $next) * ($value - $floor) / ($value - $nextValue)}]
-        }
-        set level $next
-        set value $nextValue
-    }
-    return $level
+    set mirrored [lmap point [Checked $points] {list [expr {-[lindex $point 0]}] [lindex $point 1]}]
+    set level [Highest $mirrored $floor]
+    return [expr {$level eq "none" ? "none" : -$level}]
+}
+
+# Give the middle of two levels, rounded down to 1 mV
+proc bonsize::vread::Middle {low high} {
+    return [expr {floor(500.0 * ($low + $high)) / 1000.0}]
 }
 
 # Interpolate a figure at a level inside its points. Above the last point of
@@ -163,9 +171,9 @@ proc bonsize::vread::Checked {points {allowed {}}} {
 # everywhere. Give the window with the condition that sets each end, or the
 # reason why there is none.
 proc bonsize::vread::window {maps tolerance} {
-    variable margin_mv
-    variable current_ua
     variable settling
+    set marginFloor [Floor read_mv]
+    set currentFloor [Floor read_ua]
     if {[dict size $maps] == 0} {
         error "no condition to find the window of vread at"
     }
@@ -173,15 +181,15 @@ proc bonsize::vread::window {maps tolerance} {
     set high ""
     foreach condition [lsort [dict keys $maps]] {
         set map [dict get $maps $condition]
-        set top [Highest [dict get $map margins] $margin_mv]
-        set bottom [Lowest [dict get $map currents] $current_ua]
+        set top [Highest [dict get $map margins] $marginFloor]
+        set bottom [Lowest [dict get $map currents] $currentFloor]
         if {$top eq "none"} {
             return [dict create found 0 reason [format "the read margin at %s is below %g mV at every level of the map" \
-                [Place $condition] $margin_mv]]
+                [Place $condition] $marginFloor]]
         }
         if {$bottom eq "none"} {
             return [dict create found 0 reason [format "the read current at %s is below %g uA at every level where the cell holds" \
-                [Place $condition] $current_ua]]
+                [Place $condition] $currentFloor]]
         }
         if {$high eq "" || $top - $tolerance < $high} {
             set high [expr {$top - $tolerance}]
@@ -203,11 +211,13 @@ proc bonsize::vread::window {maps tolerance} {
             "the read current at %s needs vread at %.4f V or above, but the read margin at %s allows at most %.4f V" \
             [Place $lowAt] $low [Place $highAt] $high]]
     }
-    return [dict create found 1 low $low high $high low_at $lowAt high_at $highAt \
-        vread [expr {floor(500.0 * ($low + $high)) / 1000.0}]]
+    return [dict create found 1 low $low high $high low_at $lowAt high_at $highAt vread [Middle $low $high]]
 }
 
 proc bonsize::vread::Place {condition} {
+    if {[llength $condition] != 3} {
+        return "the $condition"
+    }
     lassign $condition corner temp vdd
     return "$corner, $temp C, $vdd V"
 }

@@ -130,6 +130,10 @@ test check-vread-inside {vread inside both ends passes} -body {
         [dict get [bonsize::params::check [dict merge $good {vread 1.0699 vread_tolerance 0.010}] stubcell $stubs] vread]
 } -result {0.0101 1.0699}
 
+test check-vread-absent {sizes without vread fail the check} -body {
+    bonsize::params::check [dict remove $good vread] stubcell $stubs
+} -returnCodes error -result {the sizes lack vread}
+
 test check-vread-tolerance {a negative tolerance fails} -body {
     bonsize::params::check [dict merge $good {vread_tolerance -0.001}] stubcell $stubs
 } -returnCodes error -result {vread_tolerance -0.001 V is negative}

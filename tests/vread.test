@@ -73,6 +73,10 @@ test lowest-between {the current's 1.0 uA is interpolated between the points aro
     format %.4f [bonsize::vread::Lowest {{0.36 0.9} {0.38 1.28} {0.42 2.29}} 1.0]
 } -result 0.3653
 
+test lowest-bottom {a current that meets its floor everywhere gives the bottom of the map} -body {
+    format %.4f [bonsize::vread::Lowest {{0.38 1.2} {0.36 1.0}} 1.0]
+} -result 0.3600
+
 test lowest-none {a current below its floor at the highest level gives none} -body {
     bonsize::vread::Lowest {{0.36 0.5} {0.38 0.99}} 1.0
 } -result none
@@ -120,6 +124,12 @@ test window-map-top {a margin kept at every level of the map sets the high end a
     set strong [linear 300 -100 1.5 20]
     ends [bonsize::vread::window [dict create {ss 0 1.08} $cold {fs 85 1.08} $strong] 0.010]
 } -result {0.3650 0.4900 {ss 0 1.08} {top of the map} 0.427}
+
+test window-none-at-map-top {a window closed by the top of the map says so} -body {
+    set strong [linear 300 -100 1.5 20]
+    set dim [linear 300 -1000 0.0 5]
+    dict get [bonsize::vread::window [dict create {ss 0 1.08} $dim {fs 85 1.08} $strong] 0.010] reason
+} -result {the read current at ss, 0 C, 1.08 V needs vread at 0.5200 V or above, but the read margin at the top of the map allows at most 0.4900 V}
 
 test window-none {a window whose ends cross gives the reason and no level} -body {
     set dim [linear 300 -1000 0.0 10]
