@@ -4,8 +4,9 @@ TCLSH    ?= tclsh
 MAGIC    ?= magic
 MAGICRC  ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 SIZES    ?= design/sizes.tcl
-CELLS    := bitcell4t
-BENCHES  := hold snm read_current write disturb
+SIZES6T  ?= design/sizes6t.tcl
+CELLS    := bitcell4t bitcell6t
+BENCHES  := hold snm read_current write disturb hold6t snm6t write6t
 PACKAGE  := $(wildcard bonsize/*.tcl)
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
@@ -28,6 +29,10 @@ sigma4: $(SIGMA4)
 build/netlist/%.spice: cells/%.spice $(SIZES) $(PACKAGE)
 	BONSIZE_SIZES=$(SIZES) $(TCLSH) bin/bonsize fill $< $@
 
+# Fill the 6T cell from its own parameter file
+build/netlist/bitcell6t.spice: cells/bitcell6t.spice $(SIZES6T) $(PACKAGE)
+	BONSIZE_SIZES6T=$(SIZES6T) $(TCLSH) bin/bonsize fill --cell bitcell6t $< $@
+
 # Fill vneg into the benches and leave vdd to signoff
 build/benches/%.sp: benches/%.sp $(SIZES) $(PACKAGE)
 	BONSIZE_SIZES=$(SIZES) $(TCLSH) bin/bonsize fill $< $@ vdd
@@ -46,12 +51,14 @@ build/sigma4/disturb.tcl: benches/disturb.sp cells/bitcell4t.spice $(SIZES) $(PA
 	BONSIZE_SIZES=$(SIZES) $(TCLSH) bin/bonsize sigma4 disturb --out $@
 
 # Draw a leaf cell in Magic batch mode, writing its .mag and GDS
-build/mag/%.mag: cells/%.tcl layout/draw.tcl $(SIZES) $(PACKAGE)
+build/mag/%.mag: cells/%.tcl layout/draw.tcl layout/shapes.tcl $(SIZES) $(PACKAGE)
 	@mkdir -p build/mag build/gds build/log
-	BONSIZE_CELL=$* BONSIZE_SIZES=$(SIZES) $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/draw.tcl </dev/null >build/log/draw_$*.log 2>&1 \
+	BONSIZE_CELL=$* BONSIZE_SIZES=$(SIZES) BONSIZE_SIZES6T=$(SIZES6T) $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/draw.tcl </dev/null >build/log/draw_$*.log 2>&1 \
 		|| { cat build/log/draw_$*.log; exit 1; }
 	@grep -q "bonsize: drew $*" build/log/draw_$*.log || { cat build/log/draw_$*.log; echo "make: Magic did not finish $*"; exit 1; }
 	@test -s build/gds/$*.gds
+
+build/mag/bitcell6t.mag: $(SIZES6T)
 
 test:
 	$(TCLSH) tests/all.tcl

@@ -23,6 +23,10 @@ let stored0_op_v = (a + b + abs(a - b)) / 2
 print stored0_op_v
 set stored0_op = "$&stored0_op_v"
 
+* give one bit's current from vdda, the only source at vdd
+let bit_standby_pa = -1e12 * i(vdda) / 2
+print bit_standby_pa
+
 * follow the written state from 0 V down to vneg
 dc vwl 0 {vneg} -0.5m
 meas dc s0a find v(xa.q) at={vneg}

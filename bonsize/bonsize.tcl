@@ -6,7 +6,7 @@ namespace eval bonsize {
 }
 
 # Load the parts
-foreach part {params ngspice margins sweep leakage balance mismatch agree vread search sigma cli} {
+foreach part {params cells ngspice margins sweep leakage balance mismatch agree vread search sigma size6t cli} {
     source [file join [file dirname [info script]] $part.tcl]
 }
 

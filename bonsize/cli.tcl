@@ -2,8 +2,9 @@
 
 namespace eval bonsize::cli {
     variable usage {usage: bonsize COMMAND ...
-  fill IN OUT [KEEP ...]   fill the parameter file into a netlist or deck; KEEP names placeholders left for signoff
-  check CELL ...           check design/sizes.tcl against the cells' drawable ranges
+  fill [--cell C] IN OUT [KEEP ...]  fill a parameter file into a netlist or deck; KEEP names placeholders
+                           left for signoff, and --cell takes the file of a cell with its own (bitcell6t)
+  check CELL ...           check each cell's parameter file against its drawable ranges
   snm [FOLDER]             print the read margins of an snm run (FOLDER defaults to $SIGNOFF_DIR)
   read_current [FOLDER]    print the read current of a read_current run (the same default)
   characterise [OPTIONS]   write leakage tables of the access and latch devices
@@ -16,6 +17,8 @@ namespace eval bonsize::cli {
   bench NAME               run hold_mismatch, hold_access or disturb_mismatch (a signoff bench)
   search --limit N [OPTIONS]  search sizes, vneg and vread, writing results and design/sizes.tcl
   screen JOB               pass 1 of the search for one job file (run by search)
+  size6t --limit N [OPTIONS]  size bitcell6t to the least drawn area that meets its rows, writing
+                           results/size6t.csv and design/sizes6t.tcl
   help                     this text
 
 Options (each condition option may repeat; the default is all 45 conditions):
@@ -30,7 +33,7 @@ Options (each condition option may repeat; the default is all 45 conditions):
   --bl LEVEL:SHARE,...           bitline levels on the stored-0 side and their shares of the cycle
   --blb LEVEL:SHARE,...          the same on the stored-1 side
   --levels V,V,...               word-line levels for drift
-  --grid FILE --limit N          search grid (design/grid.tcl) and its count limit
+  --grid FILE --limit N          search grid (design/grid.tcl, or design/grid6t.tcl for size6t) and its count limit
   --work DIR --results FILE      search run folder (build/search) and results (results/search.csv)
   --samples N                    mismatch samples of pass 3 (40)
   --out FILE                     shift file of sigma4 (build/sigma4/hold.tcl or disturb.tcl)}
@@ -46,6 +49,10 @@ proc bonsize::cli::main {arguments} {
     set arguments [lassign $arguments command]
     switch -- $command {
         fill {
+            set cell ""
+            if {[lindex $arguments 0] eq "--cell"} {
+                set arguments [lassign $arguments - cell]
+            }
             if {[llength $arguments] < 2} {
                 error $usage
             }
@@ -53,17 +60,16 @@ proc bonsize::cli::main {arguments} {
             set handle [open $in r]
             set text [read $handle]
             close $handle
-            set text [bonsize::params::fill $text [bonsize::params::read [bonsize::params::path]] $keep]
+            set text [bonsize::params::fill $text [bonsize::params::read [bonsize::params::path $cell] $cell] $keep]
             file mkdir [file dirname $out]
             set handle [open $out w]
             puts -nonewline $handle $text
             close $handle
         }
         check {
-            set sizes [bonsize::params::read [bonsize::params::path]]
             foreach cell $arguments {
-                bonsize::params::check $sizes $cell
-                puts "bonsize: $cell can draw the sizes in [bonsize::params::path]"
+                bonsize::params::load $cell
+                puts "bonsize: $cell can draw the sizes in [bonsize::params::path $cell]"
             }
         }
         snm {
@@ -210,6 +216,42 @@ proc bonsize::cli::main {arguments} {
             }
             bonsize::search::run {*}$settings
         }
+        size6t {
+            set options [Options $arguments {--grid --limit --work --results --workers}]
+            if {![dict exists $options --limit]} {
+                error "bonsize size6t: give the count limit with --limit N"
+            }
+            set limit [lindex [dict get $options --limit] end]
+            set grid [Given $options --grid [file join $bonsize::home design grid6t.tcl]]
+            set work [Given $options --work [file join $bonsize::home build size6t]]
+            set results [Given $options --results [file join $bonsize::home results size6t.csv]]
+            set candidates [bonsize::size6t::candidates [bonsize::size6t::grid $grid]]
+            puts "size6t: [llength $candidates] candidates in [file tail $grid], simulating at most $limit"
+
+            # Take the 4T write bench's word-line edges, so that both cells write with the same pulse
+            set edges [bonsize::params::read [bonsize::params::path]]
+            set outcome [bonsize::size6t::run $candidates $work [Workers $options] $limit $edges]
+            set command "tclsh bin/bonsize size6t [join $arguments]"
+            bonsize::size6t::csv $results [dict get $outcome rows] [list \
+                "bitcell6t candidates in order of drawn area, simulated on the schematic at the 45 conditions" \
+                "Generated by $command; rerun it rather than editing this file" \
+                "[dict get $outcome spent] of [llength $candidates] candidates simulated"]
+            puts "size6t: wrote $results"
+            set choice [dict get $outcome choice]
+            if {$choice eq ""} {
+                error "bonsize size6t: [dict get $outcome reason]"
+            }
+            set verdict [dict get $outcome verdict]
+            set path [bonsize::params::path bitcell6t]
+            bonsize::params::write $path $choice [list "bitcell6t sizes" \
+                "Generated by the 6T sizing of bonsize; rerun it rather than editing this file:" "  $command" \
+                [format "Least drawn area of the grid that meets read_snm_6t, write0_6t and write1_6t, %.3f um2 painted" \
+                    [dict get $choice painted_um2]] \
+                [format "Least read margin %.1f mV at %s, slowest write %.3f ns at %s, on the schematic" \
+                    [dict get $verdict read_mv] [join [dict get $verdict read_at]] \
+                    [dict get $verdict write_ns] [join [dict get $verdict write_at]]]] bitcell6t
+            puts "size6t: wrote $path"
+        }
         screen {
             if {[llength $arguments] != 1} {
                 error $usage
@@ -223,6 +265,14 @@ proc bonsize::cli::main {arguments} {
             error "bonsize: unknown command '$command'\n$usage"
         }
     }
+}
+
+# Give an option's last value or a default
+proc bonsize::cli::Given {options name default} {
+    if {[dict exists $options $name]} {
+        return [lindex [dict get $options $name] end]
+    }
+    return $default
 }
 
 # Find the run folder

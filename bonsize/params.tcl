@@ -17,6 +17,23 @@ namespace eval bonsize::params {
         wl_fall    ns
     }
 
+    # Cells with a parameter file of their own, its name in design/, the variable that
+    # may move it and its keys; every other cell reads design/sizes.tcl
+    variable own {
+        bitcell6t {
+            file sizes6t.tcl
+            variable BONSIZE_SIZES6T
+            keys {
+                pass_w     um
+                pass_l     um
+                pulldown_w um
+                pulldown_l um
+                pullup_w   um
+                pullup_l   um
+            }
+        }
+    }
+
     # The access device of a deselected cell sees vdd - vneg across its gate,
     # so vneg stays at or above 1.65 V - 1.32 V (SG13G2 Process Specification, Section 2.1).
     variable vnegFloor -0.33
@@ -38,35 +55,58 @@ proc bonsize::params::IsNumber {value} {
     return [expr {[string is double -strict $value] && ![string match -nocase *nan* $value]}]
 }
 
-# Give the parameter file, which BONSIZE_SIZES may move for tests and sweeps
-proc bonsize::params::path {} {
+# Give a cell's parameter file, which BONSIZE_SIZES (or the cell's own variable) may move
+# for tests and sweeps
+proc bonsize::params::path {{cell {}}} {
     global env
-    if {[info exists env(BONSIZE_SIZES)] && $env(BONSIZE_SIZES) ne ""} {
-        return [file normalize $env(BONSIZE_SIZES)]
+    variable own
+    set name sizes.tcl
+    set variable BONSIZE_SIZES
+    if {[dict exists $own $cell]} {
+        set name [dict get $own $cell file]
+        set variable [dict get $own $cell variable]
     }
-    return [file join $bonsize::home design sizes.tcl]
+    if {[info exists env($variable)] && $env($variable) ne ""} {
+        return [file normalize $env($variable)]
+    }
+    return [file join $bonsize::home design $name]
 }
 
-# Read a parameter file into a dict
-proc bonsize::params::read {path} {
+# Give the keys and units of a cell's parameter file
+proc bonsize::params::Keys {cell} {
+    variable own
     variable keys
-    if {![file readable $path]} {
-        error "$path: no such parameter file"
+    if {[dict exists $own $cell]} {
+        return [dict get $own $cell keys]
     }
-    set handle [open $path r]
-    set text [::read $handle]
-    close $handle
+    return $keys
+}
 
-    # Evaluate the file where only 'param' exists
-    if {[catch {Evaluate $text param [list bonsize::params::Collect $path]} found options]} {
-        error "$path: [Where $options] is garbled ($found)"
-    }
+# Read a cell's parameter file into a dict
+proc bonsize::params::read {path {cell {}}} {
+    set keys [Keys $cell]
+    set found [Gather $path parameter param [list bonsize::params::Collect $keys]]
 
     # Check every key is there
     foreach {key unit} $keys {
         if {![dict exists $found $key]} {
             error "$path: missing key $key"
         }
+    }
+    return $found
+}
+
+# Read a file where only one command exists, such as 'param' or 'grid', into the dict
+# that its collector fills, naming the file and line of any fault
+proc bonsize::params::Gather {path kind command collector} {
+    if {![file readable $path]} {
+        error "$path: no such $kind file"
+    }
+    set handle [open $path r]
+    set text [::read $handle]
+    close $handle
+    if {[catch {Evaluate $text $command $collector} found options]} {
+        error "$path: [Where $options] is garbled ($found)"
     }
     return $found
 }
@@ -125,8 +165,7 @@ proc bonsize::params::Where {options} {
     return "the file"
 }
 
-proc bonsize::params::Collect {path varName args} {
-    variable keys
+proc bonsize::params::Collect {keys varName args} {
     upvar 1 $varName found
     if {[llength $args] != 3} {
         error "expected 'param NAME VALUE UNIT', got 'param $args'"
@@ -147,9 +186,9 @@ proc bonsize::params::Collect {path varName args} {
     dict set found $key $value
 }
 
-# Write a parameter file from a dict, with the given header lines
-proc bonsize::params::write {path sizes header} {
-    variable keys
+# Write a cell's parameter file from a dict, with the given header lines
+proc bonsize::params::write {path sizes header {cell {}}} {
+    set keys [Keys $cell]
     set lines {}
     foreach line $header {
         lappend lines "# $line"
@@ -212,10 +251,7 @@ proc bonsize::params::ranges {cell {cells {}}} {
 
 # Check sizes against the gate limit and a cell's drawable ranges
 proc bonsize::params::check {sizes cell {cells {}}} {
-    variable keys
-    variable vnegFloor
-    variable vnegCeiling
-    variable vreadCeiling
+    set keys [Keys $cell]
 
     # Refuse values that are not numbers
     dict for {key value} $sizes {
@@ -231,6 +267,28 @@ proc bonsize::params::check {sizes cell {cells {}}} {
         }
     }
 
+    # Check the word-line levels of cells that read design/sizes.tcl
+    if {[dict exists $keys vneg]} {
+        CheckLevels $sizes
+    }
+    dict for {key range} [ranges $cell $cells] {
+        if {![dict exists $sizes $key]} {
+            error "cell $cell draws $key, which the parameter file lacks"
+        }
+        lassign $range low high
+        set value [dict get $sizes $key]
+        if {$value < $low || $value > $high} {
+            error "$key $value um is outside the range $low to $high um that $cell can draw"
+        }
+    }
+    return $sizes
+}
+
+# Check vneg against the gate limit and vread against the supplies
+proc bonsize::params::CheckLevels {sizes} {
+    variable vnegFloor
+    variable vnegCeiling
+    variable vreadCeiling
     set vneg [dict get $sizes vneg]
     if {$vneg < $vnegFloor} {
         error "vneg $vneg V is below the $vnegFloor V floor that the 1.65 V gate limit sets at 1.32 V"
@@ -253,25 +311,14 @@ proc bonsize::params::check {sizes cell {cells {}}} {
     if {$vread - $tolerance <= 0 || $vread + $tolerance >= $vreadCeiling} {
         error "vread $vread V with its tolerance of $tolerance V leaves the range 0 V to $vreadCeiling V"
     }
-    dict for {key range} [ranges $cell $cells] {
-        if {![dict exists $sizes $key]} {
-            error "cell $cell draws $key, which the parameter file lacks"
-        }
-        lassign $range low high
-        set value [dict get $sizes $key]
-        if {$value < $low || $value > $high} {
-            error "$key $value um is outside the range $low to $high um that $cell can draw"
-        }
-    }
-    return $sizes
 }
 
 # Read and check the sizes that one cell draws
 proc bonsize::params::load {cell {path {}} {cells {}}} {
     if {$path eq ""} {
-        set path [path]
+        set path [path $cell]
     }
-    return [check [read $path] $cell $cells]
+    return [check [read $path $cell] $cell $cells]
 }
 
 # Fill {name} placeholders from the sizes; any other placeholder fails unless kept

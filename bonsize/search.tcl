@@ -46,17 +46,7 @@ namespace eval bonsize::search {
 # Read a grid file where only 'grid KEY VALUES' exists
 proc bonsize::search::grid {path} {
     variable keys
-    if {![file readable $path]} {
-        error "$path: no such grid file"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-
-    # Evaluate the file where only 'grid' exists
-    if {[catch {bonsize::params::Evaluate $text grid bonsize::search::Collect} found options]} {
-        error "$path: [bonsize::params::Where $options] is garbled ($found)"
-    }
+    set found [bonsize::params::Gather $path grid grid bonsize::search::Collect]
     foreach {key unit} $keys {
         if {![dict exists $found $key]} {
             error "$path: missing key $key"

@@ -2,44 +2,19 @@
 
 bonsize::drawable bitcell4t {access_w {0.15 3.0} access_l {0.13 5.0} latch_w {0.15 0.6} latch_l {0.13 0.8}}
 
-set sizes [bonsize::params::load bitcell4t]
-
 namespace eval bitcell4t {}
 
+# Place every shape of the cell from its sizes, without Magic, giving each coordinate by
+# name with the outline (width, height) and the painted extent (bbox).
 # Straddle the top and bottom edges with the ties and rails, so that rows mirrored about
 # those edges share them. The word line, n-well and ties run to both sides to join the next column.
-proc bitcell4t::draw {sizes} {
-    foreach key {access_w access_l latch_w latch_l} {
-        set value [dict get $sizes $key]
-        if {abs($value / 0.005 - round($value / 0.005)) > 1e-6} {
-            error "$key $value um is not on the 5 nm grid"
-        }
-        set $key $value
-    }
+proc bitcell4t::geometry {sizes} {
+    set given [draw::sizes $sizes {access_w access_l latch_w latch_l}]
+    dict with given {}
 
-    # Set the SG13G2 rules in use (um)
-    set activeSpace 0.21
-    set polyWidth 0.13
-    set polySpace 0.18
-    set polyEndcap 0.18
-    set polyActive 0.07
-    set cont 0.16
-    set contSpace 0.18
-    set contActive 0.07
-    set contGate 0.11
-    set polyContActive 0.14
-    set metalSpace 0.18
-    set metalWideSpace 0.22
-    set metalWideRun 1.0
-    set metalEndcap 0.05
-    set wellActive 0.31
-    set wellTie 0.24
-    set tapGate 0.33
-
-    # Magic draws Via1 5 nm larger on each side than the cut it writes
-    set via 0.20
-    set viaEnclosure 0.005
-    set viaEndcap 0.045
+    # Take the SG13G2 rules in use
+    set rules $draw::rules
+    dict with rules {}
 
     # Set the rail, strap and bitline widths (um)
     set railHalf 0.11
@@ -115,19 +90,34 @@ proc bitcell4t::draw {sizes} {
     set height [draw::snap [expr {max($routeTop + $polyActive + $tieHalf,
         $channelTop + $tapGate + $tieHalf,
         $qbContactTop + $metalSpace + $railHalf)}]]
+    set wellSide [expr {max($wellTie, $wellActive - ($xA - $pad / 2))}]
+    set wellTop [expr {$height + $tieHalf + $wellTie}]
+    set polyLeft [expr {min(0, [lindex $accessLeft 0] - $polyEndcap)}]
+    set polyRight [expr {max($width, [lindex $accessLeft 1] + $access_w + $polyEndcap)}]
+
+    # Bound the paint: the n-well at the sides and top, the substrate tie at the bottom
+    set bbox [list [expr {min(-$wellSide, $polyLeft)}] [expr {-$tieHalf}] \
+        [expr {max($width + $wellSide, $polyRight)}] $wellTop]
+
+    return [draw::collect]
+}
+
+# Paint the cell at its geometry
+proc bitcell4t::draw {sizes} {
+    set geometry [geometry $sizes]
+    dict with geometry {}
     puts [format "bitcell4t: access %s/%s um, latch %s/%s um, cell %.3f x %.3f um" \
         $access_w $access_l $latch_w $latch_l $width $height]
 
     # Paint the n-well over the latch and its tie
-    set wellSide [expr {max($wellTie, $wellActive - ($xA - $pad / 2))}]
-    draw::rect nwell -$wellSide $wellBottom [expr {$width + $wellSide}] [expr {$height + $tieHalf + $wellTie}]
+    draw::rect nwell -$wellSide $wellBottom [expr {$width + $wellSide}] $wellTop
 
     # Paint the substrate tie and vss rail
-    bitcell4t::tie psd psc 0 $width $tieHalf $pitch $cont
+    draw::tie psd psc 0 $width $tieHalf $pitch $cont
     draw::rect metal1 0 -$railHalf $width $railHalf
 
     # Paint the n-well tie and vdda rail
-    bitcell4t::tie nsd nsc $height $width $tieHalf $pitch $cont
+    draw::tie nsd nsc $height $width $tieHalf $pitch $cont
     draw::rect metal1 0 [expr {$height - $railHalf}] $width [expr {$height + $railHalf}]
 
     # Paint the access diffusions, widened at their contacts when narrow
@@ -142,8 +132,6 @@ proc bitcell4t::draw {sizes} {
     }
 
     # Run the word-line poly and strap
-    set polyLeft [expr {min(0, [lindex $accessLeft 0] - $polyEndcap)}]
-    set polyRight [expr {max($width, [lindex $accessLeft 1] + $access_w + $polyEndcap)}]
     draw::rect poly $polyLeft $gateBottom $polyRight $gateTop
     draw::rect poly [expr {$xMid - $pad / 2}] [expr {$yWord - $pad / 2}] \
         [expr {$xMid + $pad / 2}] [expr {$yWord + $pad / 2}]
@@ -212,16 +200,3 @@ proc bitcell4t::draw {sizes} {
     # Record the outline for the tiler
     draw::outline $width $height
 }
-
-# Paint a tie across the cell's width, centred on an edge, with a row of contacts
-proc bitcell4t::tie {diffusion contact y width half pitch cont} {
-    draw::rect $diffusion 0 [expr {$y - $half}] $width [expr {$y + $half}]
-
-    # Keep contacts half a contact space from the sides so that neighbours' rows stay apart
-    set count [expr {int(floor(($width - $pitch) / $pitch + 1e-9)) + 1}]
-    for {set i 0} {$i < $count} {incr i} {
-        draw::cut $contact [expr {$width / 2 + ($i - ($count - 1) / 2.0) * $pitch}] $y $cont
-    }
-}
-
-bitcell4t::draw $sizes

@@ -65,8 +65,8 @@ First review
    * - 10
      - The 4T area row is likely out of reach with long access gates.
      - medium
-     - None yet. The chosen cell is 22.2 um2, larger than the first cell's 12.5 um2, because hold under mismatch needs a wide access device (study, Search). Folded access gates and added storage-node capacitance are not in the search's grid, since ``bitcell4t`` draws neither yet.
-     - The ``area_4t`` and ``area_6t`` stretch rows. ``bitcell6t`` is pending under ``cells:bitcell6t``, and the untried routes under ``study:area_4t``.
+     - Measured, and the row is missed. ``bitcell6t`` is drawn and signed off, and the chosen 4T's bounding box is 2.09 times the 6T's, 22.18 um2 against 10.61 um2, against at most 0.8. A 4T within 0.8 needs an access gate of at most 0.18 um2, and such a cell loses its state at SF by the solver (study, 4T against 6T). Folded access gates and added storage-node capacitance are not in the search's grid, since ``bitcell4t`` draws neither yet.
+     - The ``area_4t`` and ``area_6t`` stretch rows and the goal ``area_ratio_4t_6t`` on every sign-off run. The miss and the untried routes stand under ``study:area_4t``.
 
 Second review
 -------------

@@ -1127,7 +1127,121 @@ The mismatch rows added these runs to each CI run.
 
 Before these rows, with the chosen cell, the whole run took 4 min 21 s on 8 cores and 8 min 2 s on 2, with 131 s and 347 s for the sign-off stage. The first cell's run took 2 min 56 s and 5 min 53 s. CI does not run the search. The ``_nqs`` twins and the macro are not in these times.
 
+4T against 6T
+-------------
+
+``bitcell6t`` is a conventional 6T cell of the same ``sg13_lv_nmos`` and ``sg13_lv_pmos`` devices, drawn by ``cells/bitcell6t.tcl`` under the SG13G2 rules that ``bitcell4t`` uses, with the same substrate and n-well ties and rails on its bottom and top edges and the word-line strap at the same place. Its bitlines are precharged to ``vdd``, as a 6T cell reads, and its word line rests at 0 V. The figures below are of both extracted cells, from ``signoff run signoff/sram4t.toml`` at the commit that added the 6T cell, and the sizing figures are from the schematic.
+
+Sizing the 6T cell
+~~~~~~~~~~~~~~~~~~
+
+``tclsh bin/bonsize size6t --limit 60 --workers 8`` ordered the 1,600 candidates of ``design/grid6t.tcl`` by painted area and simulated them at the 45 conditions, smallest first. The first candidate, with every device at 0.30/0.13 um, met both rows: a least read margin of 166.2 mV at FS, 85 C, 1.08 V and a slowest write of 0.378 ns at SF, 0 C, 1.08 V. The run took 15 s on 8 workers. Its cell ratio and pull-up ratio are both 1.0. Every channel equals the 0.30 um contact pad, because a narrower channel moves the contacts beside it 30 nm further from its gate and a wider one raises its strip. A cell ratio of 1.5, with a 0.20 um access device, paints 10.93 um2 against 10.51 um2, 4% more, and the rows do not ask for it. The lengths sit at the kit's 0.13 um minimum, which is a rule limit, not an edge of the grid.
+
+Areas
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ``bitcell4t``
+     - ``bitcell6t``
+     - Ratio
+   * - Outline, the cell's pitch in an array
+     - 3.65 um by 4.80 um, 17.52 um2
+     - 2.55 um by 2.93 um, 7.47 um2
+     - 2.34
+   * - Bounding box, the stretch rows ``area_4t`` and ``area_6t``
+     - 22.18 um2
+     - 10.61 um2
+     - 2.09
+
+The specification asks for the 4T at least 20% below the 6T, a ratio of at most 0.8, so the 4T misses the area row by a factor of 2.6 on signoff's figures. signoff measures the whole drawn bounding box, which holds the n-well 0.24 um beyond each side and above the n-well tie, and 0.03 um of pSD that Magic grows below the substrate tie. The drawing scripts' own arithmetic gives the painted box without that pSD, 22.05 um2 and 10.51 um2, equal to Magic's bounding box (``tests/bitcell6t.test``). The goal ``area_ratio_4t_6t`` prints the ratio on every run.
+
+Margins side by side
+~~~~~~~~~~~~~~~~~~~~
+
+The 4T reads with its word line at ``vread`` plus its tolerance, 0.408 V, and its bitlines at 20 mV, the 6T with its word line and bitlines at ``vdd``. Both write with the word-line pulse of the ``write`` bench, the 4T from ``vneg`` and the 6T from 0 V. Standby per bit is the current from the sources at ``vdd``: ``vdda`` for the 4T, whose bitlines sit at 0 V, and ``vdda`` with the precharged bitlines for the 6T. The worst condition is the least margin, the slowest write and the largest current over the 45 conditions.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 4T at TT, 27 C, 1.2 V
+     - 4T worst
+     - 6T at TT, 27 C, 1.2 V
+     - 6T worst
+   * - Read margin
+     - 314.4 mV
+     - 107.0 mV, FS, 85 C, 1.08 V
+     - 217.7 mV
+     - 166.2 mV, FS, 85 C, 1.08 V
+   * - Read margin, least of 40 mismatch samples at TT
+     - 293.2 mV
+     -
+     - 184.2 mV
+     -
+   * - Write 0
+     - 0.168 ns
+     - 0.265 ns, SS, 85 C, 1.08 V
+     - 0.317 ns
+     - 0.403 ns, SF, 0 C, 1.08 V
+   * - Write 1
+     - 0.171 ns
+     - 0.269 ns, SS, 85 C, 1.08 V
+     - 0.317 ns
+     - 0.402 ns, SF, 0 C, 1.08 V
+   * - Stored-0 node in standby
+     - 2.1 mV
+     - 81.1 mV, SF, 0 C, 1.32 V
+     - below 1 uV
+     - 5.5 uV, FF, 85 C, 1.08 V
+   * - Standby per bit
+     - 115.3 pA
+     - 4,630 pA, FF, 85 C, 1.32 V
+     - 34.3 pA
+     - 2,721 pA, FF, 85 C, 1.32 V
+
+The 4T has the wider read margin at every condition, because its word line rises only to 0.408 V, and it writes faster, because its loads are long and narrow and it has no pull-down to overcome. It pays for both with a read current of 1.24 uA at SS, 0 C, 1.08 V (Read current) and with standby current. At TT, 27 C and 1.2 V one 4T bit draws 3.4 times the 6T's current, and 1.7 times at FF, 85 C and 1.32 V. The 4T's access devices of 1.5/2.0 um must leak more than the off pMOS above each stored-0 node, and their leakage to the grounded bitlines is the larger part of its current. The negative word line, which acts on the access devices alone, cuts the current to 0.30 of its value at 0 V (Standby estimate), so at 0 V at least 70% of it passes the access devices. That ratio is what the ``standby`` row measures, and it does not bring the 4T below the 6T. The 6T's worst read lies at FS, 85 C, 1.08 V, as the 4T's does, and its slowest write at SF, 0 C, 1.08 V, where a slow access device works against a fast pull-up.
+
+What the 4T would need
+~~~~~~~~~~~~~~~~~~~~~~
+
+``tclsh benches/area_target.tcl`` scans 1,728 sizes of ``bitcell4t`` with the drawing's own arithmetic and keeps those that paint at most 80% of the 6T's 10.51 um2, 8.41 um2. It writes ``results/area_target.csv``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Latch pMOS W/L
+     - Largest access nMOS that fits
+     - Access gate area
+     - Painted area
+   * - 0.15/0.13 um
+     - 0.30/0.60 um
+     - 0.180 um2
+     - 8.39 um2
+   * - 0.15/0.20 um
+     - 0.30/0.30 um
+     - 0.090 um2
+     - 8.41 um2
+   * - 0.20/0.13 um
+     - 0.30/0.50 um
+     - 0.150 um2
+     - 8.29 um2
+   * - 0.30/0.13 um
+     - 0.30/0.60 um
+     - 0.180 um2
+     - 8.22 um2
+   * - 0.30/0.20 um
+     - 0.30/0.40 um
+     - 0.120 um2
+     - 8.36 um2
+
+No latch of 0.30 um length or more fits with any access device. The 4T would therefore need an access gate of at most 0.18 um2 and a latch gate of at most 0.06 um2, against the chosen cell's 3.0 um2 and 0.06 um2. Even its smallest drawing, with every device at its minimum, paints 7.75 um2, 74% of the 6T, because the latch's poly runs over and under the p strip to cross-couple the loads and the access devices stand in a column of their own.
+
+Such a cell does not hold. On tables of an access device of 0.30/0.60 um and a latch of 0.30/0.13 um, ``bin/bonsize characterise`` and ``bin/bonsize solve`` with ``BONSIZE_SIZES`` naming a copy of ``design/sizes.tcl`` with those four sizes lose the stored state at SF, 0 C and 27 C at every supply with the word line at 0 V, and at all nine SF conditions at -39 mV. The off pMOS of 0.13 um length leaks 42.6 pA per um of width at SF, 0 C, 1.32 V (plan, Known risks), far more than so small an access device carries. The area row is therefore out of reach for this cell as drawn, and the search by area will say how close a cell that meets every row comes. The row stays open as ``study:area_4t``.
+
 Not run yet
 -----------
 
-Hold and standby of the extracted cell at both ends of the driver's tolerance on ``vneg``, the 4T against 6T margins and the area comparison are not run yet. Folded access gates and added storage-node capacitance are not in the search's grid. Each is listed in ``signoff/pending``.
+Hold and standby of the extracted cell at both ends of the driver's tolerance on ``vneg`` are not run yet. Folded access gates and added storage-node capacitance are not in the search's grid, and the 4T misses the area row (4T against 6T). Each is listed in ``signoff/pending``. The 6T cell's read margin under mismatch is taken at TT only, in the stretch row ``read_snm_mc_6t``, and not at its worst condition.

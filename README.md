@@ -2,7 +2,7 @@
 
 bonsize sizes and builds a low-standby SRAM on IHP SG13G2. The memory uses the loadless four-transistor cell, with a cross-coupled pair of `sg13_lv_pmos` loads and two `sg13_lv_nmos` access devices, and holds its word lines slightly below ground in standby. The negative level cuts the access devices' leakage towards the grounded bitlines, while the same leakage still has to hold each stored-0 node against the off pMOS above it.
 
-bonsize is a Tcl package that runs from `tclsh` and from Magic's console. It reads and writes the parameter file `design/sizes.tcl`, which the hand-drawn Magic leaf cells and their schematics both take their sizes from, characterises the kit's thin-oxide devices in ngspice, solves the cell's standby state from those tables, measures the cell's static margins from the benches' sweeps, and searches the sizes, `vneg` and the read rail `vread` against the specification. The first block is `sram4t_16x16`, a 16-word by 16-bit macro. This release builds its cell, `bitcell4t`, and signs it off on its own.
+bonsize is a Tcl package that runs from `tclsh` and from Magic's console. It reads and writes the parameter file `design/sizes.tcl`, which the hand-drawn Magic leaf cells and their schematics both take their sizes from, characterises the kit's thin-oxide devices in ngspice, solves the cell's standby state from those tables, measures the cell's static margins from the benches' sweeps, and searches the sizes, `vneg` and the read rail `vread` against the specification. The first block is `sram4t_16x16`, a 16-word by 16-bit macro. This release builds its cell, `bitcell4t`, and signs it off on its own, together with `bitcell6t`, a conventional 6T cell drawn under the same rules, against which the specification measures the 4T cell's area.
 
 ## The macro
 
@@ -40,7 +40,7 @@ From the repository's root, two commands build and test everything.
     make
     make test
 
-`make` draws every leaf cell in Magic batch mode with the kit's `.magicrc`, writing `build/mag/CELL.mag` and `build/gds/CELL.gds`, fills the sizes into the schematics (`build/netlist/CELL.spice`), fills `vneg` into the benches (`build/benches/`), writes the leakage tables of the chosen access and latch devices at the 45 cell conditions (`build/leakage/`, about a minute on 8 cores) and writes the four-sigma points of the mismatch rows (`build/sigma4/`, about a minute). `make test` runs the tcltest suite in `tests/`, which ends with a line `N passed, N failed`.
+`make` draws every leaf cell in Magic batch mode with the kit's `.magicrc`, writing `build/mag/CELL.mag` and `build/gds/CELL.gds`, fills the sizes into the schematics (`build/netlist/CELL.spice`, `bitcell6t` from `design/sizes6t.tcl`), fills `vneg` into the benches (`build/benches/`), writes the leakage tables of the chosen access and latch devices at the 45 cell conditions (`build/leakage/`, about a minute on 8 cores) and writes the four-sigma points of the mismatch rows (`build/sigma4/`, about a minute). `make test` runs the tcltest suite in `tests/`, which ends with a line `N passed, N failed`.
 
 ## Signing off
 
@@ -78,6 +78,33 @@ The cell ties its own n-well and substrate on its top and bottom edges, so rows 
 
 `vread` is a supply pin, as `vneg` is. The edges belong to the word-line driver, which is not drawn yet, and the benches take them from ideal sources (Benches).
 
+## The 6T comparison cell
+
+`bitcell6t` is a conventional 6T cell of the same thin-oxide devices, with two cross-coupled inverters and two nMOS access devices. It serves the specification's area row and the study's comparison of margins (study, 4T against 6T), and it is not part of the macro. It has the ports of `bitcell4t`, and its bitlines are precharged to `vdd` as a 6T cell reads, with the word line at 0 V in standby and at `vdd` in a read or a write. Its drawing runs one n strip and one p strip across the cell, the inverter gates crossing both, with the access devices at the ends of the n strip and a second `vss` line on Metal2 between the bitlines. The ties, rails and word-line strap lie where `bitcell4t` has them.
+
+The sizes are in `design/sizes6t.tcl`, with the keys `pass_w`, `pass_l`, `pulldown_w`, `pulldown_l`, `pullup_w` and `pullup_l` in um. `bonsize size6t` writes the file. It takes every candidate of the grid `design/grid6t.tcl`, orders them by the painted area that the drawing script's own arithmetic gives, and simulates them on the schematic at the 45 conditions, a group of equal area at a time, until a group holds a candidate with at least 80 mV of read margin and both writes within 1 ns. Of such candidates it takes the one with the widest least read margin. It writes every simulated candidate to `results/size6t.csv`.
+
+    tclsh bin/bonsize size6t --limit 60 --workers 8
+
+| Device | W/L |
+|---|---|
+| Access nMOS | 0.30 um / 0.13 um |
+| Pull-down nMOS | 0.30 um / 0.13 um |
+| Pull-up pMOS | 0.30 um / 0.13 um |
+
+The drawn cell is 2.55 um by 2.93 um. Its channels all equal the 0.30 um contact pad, because a narrower channel moves its contacts 30 nm further from the gate and a wider one raises its strip, and both make the cell larger. The 6T rows are the project's own.
+
+| Row | Figure | Limit |
+|---|---|---|
+| `hold_6t` | `hold6t.stored0_v`, the worse stored-0 node of both states, word line at 0 V and bitlines at `vdd` | at most 0.6 V |
+| `read_snm_6t` | `snm6t.read_mv`, the butterfly margin with the word line and bitlines at `vdd` | at least 80 mV |
+| `read_views_agree_6t` | `snm6t.points_apart_mv` | at most 5 mV |
+| `write0_6t`, `write1_6t` | `write6t.w0_ns`, `write6t.w1_ns`, from the word line's 50% rise until the nodes cross, with the word-line pulse of the `write` bench from 0 V | at most 1 ns |
+| `read_snm_mc_6t` | `snm6t.read_mv` in 40 fixed-seed mismatch samples at TT, a stretch row beside `read_snm_mc` | at least 40 mV |
+| `standby_bit_6t` | `hold6t.bit_standby_pa`, one bit's current from `vdda` and the precharged bitlines, a stretch row | none |
+
+The stretch row `standby_bit_4t` gives the same figure for `bitcell4t` from its `hold` bench, the current from `vdda` alone, since its bitlines sit at 0 V. The stretch rows `area_4t` and `area_6t` print each cell's bounding box as signoff measures it, and the goal `area_ratio_4t_6t` their ratio, against the specification's 0.8.
+
 ## Parameter file
 
 `design/sizes.tcl` holds one line per parameter, `param NAME VALUE UNIT`. `bonsize search` writes it, and its first lines name the command that did. The keys are below.
@@ -97,6 +124,13 @@ bonsize refuses a file with a missing, unknown or repeated key, a value that is 
 
     bin/bonsize check bitcell4t
     bin/bonsize fill cells/bitcell4t.spice build/netlist/bitcell4t.spice
+
+`bitcell6t` reads `design/sizes6t.tcl` instead, which `BONSIZE_SIZES6T` may move as `BONSIZE_SIZES` moves `design/sizes.tcl`, and `fill` takes it with `--cell`.
+
+    bin/bonsize check bitcell6t
+    bin/bonsize fill --cell bitcell6t cells/bitcell6t.spice build/netlist/bitcell6t.spice
+
+Each drawing script computes its shapes in a procedure of its own, so bonsize gives a cell's outline and painted area without Magic, as `bonsize::cells::area CELL SIZES`. Drawing a cell prints Magic's bounding box in `build/log/draw_CELL.log`, and a test compares the two for the 4T cell and three 6T cells.
 
 ## Leakage tables and the solver
 
@@ -231,10 +265,11 @@ A search in which no candidate meets every row still finishes. It writes the can
 | `bin/bonsize` | Command-line entry |
 | `design/sizes.tcl` | The chosen sizes, `vneg`, `vread` and edges, written by `bonsize search` |
 | `design/grid.tcl` | The search grid |
-| `results/` | The search's candidates, the read map of the grid and the read window of the extracted cell |
+| `design/sizes6t.tcl`, `design/grid6t.tcl` | The 6T cell's sizes, written by `bonsize size6t`, and its sizing grid |
+| `results/` | The search's candidates, the read map of the grid, the read window of the extracted cell, the 6T sizing's candidates and the 4T sizes within the area row |
 | `cells/` | Leaf cell drawings (`CELL.tcl`) and schematics (`CELL.spice`) |
-| `layout/` | The Magic batch driver |
-| `benches/` | ngspice decks, the hand sweep, the read map, the read window, the solver benchmark and the real-cycle comparison of `hold_access` |
+| `layout/` | The Magic batch driver and its shape helpers |
+| `benches/` | ngspice decks, the hand sweep, the read map, the read window, the 4T sizes within the area row, the solver benchmark and the real-cycle comparison of `hold_access` |
 | `signoff/` | Sign-off configuration, the locked limits and the open items |
 | `doc/` | Design review table, study, and the feasibility map with its script |
 | `tests/` | tcltest suite with its cases and planted faults |
