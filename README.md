@@ -92,7 +92,7 @@ The sizes are in `design/sizes6t.tcl`, with the keys `pass_w`, `pass_l`, `pulldo
 | Pull-down nMOS | 0.30 um / 0.13 um |
 | Pull-up pMOS | 0.30 um / 0.13 um |
 
-The drawn cell is 2.55 um by 2.93 um. Its channels all equal the 0.30 um contact pad, because a narrower channel moves its contacts 30 nm further from the gate and a wider one raises its strip, and both make the cell larger. The 6T rows are the project's own.
+The drawn cell is 2.55 um by 2.93 um. `layout/corners.sh LIST FOLDER` draws the cell at each line of sizes in a list, in a clean copy of the repository, and runs signoff's `drc` and `lvs` there. `tests/cases/bitcell6t/corners.txt` holds both ends of every size. Its channels all equal the 0.30 um contact pad, because a narrower channel moves its contacts 30 nm further from the gate and a wider one raises its strip, and both make the cell larger. The 6T rows are the project's own.
 
 | Row | Figure | Limit |
 |---|---|---|
