@@ -1065,45 +1065,53 @@ An earlier run gave the schematic the kit's default ``pre_layout=1`` against tab
 CI time
 -------
 
-One run of ``.ci/run`` on a clean clone of the commit that moved the read benches onto ``vread`` and added ``read_current``, with an empty ``HOME`` on the 8-core machine, gave the first column. The other two come from the runs on clean clones of the commit before it, which reran the search with the clamp, the second pinned to two processors with ``taskset -c 0,1``. Every run ended ``SIGNOFF OPEN`` with every failing item on the pending list, and exit 0. The read rail's commit was not run on two processors.
+One run of ``.ci/run`` on a clean clone of the commit that added ``bitcell6t``, with an empty ``HOME`` on the 8-core machine, gave the first column, and a run of the next commit, which changed only the study and README, pinned to two processors with ``taskset -c 0,1``, the second. The other two come from earlier commits: the one that moved the read benches onto ``vread``, on 8 cores, and the one before it, which reran the search with the clamp, on 2. Every run ended ``SIGNOFF OPEN`` with every failing item on the pending list, and exit 0.
 
 .. list-table::
    :header-rows: 1
 
    * - Stage
+     - 6T cell, 8 cores
+     - 6T cell, 2 cores
      - Read rail, 8 cores
-     - Clamp, 8 cores
      - Clamp, 2 cores
    * - Build
      - 1 s
-     - 0 s
+     - 1 s
+     - 1 s
      - 0 s
    * - Leakage tables
+     - 61 s
      - 63 s
-     - 66 s
+     - 63 s
      - 92 s
    * - Four-sigma points
+     - 58 s
+     - 70 s
      - 53 s
-     - 74 s
      - 90 s
    * - Solver estimates
-     - 7 s
+     - 6 s
+     - 5 s
      - 7 s
      - 6 s
    * - Tests
+     - 82 s
+     - 95 s
      - 66 s
-     - 89 s
      - 71 s
    * - Sign-off
+     - 184 s
+     - 446 s
      - 189 s
-     - 242 s
      - 598 s
    * - Whole run
+     - 6 min 32 s
+     - 11 min 20 s
      - 6 min 19 s
-     - 7 min 58 s
      - 14 min 17 s
 
-With the read rail the sign-off stage spent 50 s on the rows, of which the 45 ``read_current`` operating points take a few seconds, and 138 s on the two planted faults. The ``fast_read_edge`` copy ends early, because its ``disturb_mismatch`` runs stop at the bench's check of the condition (Read disturb under mismatch). Scaled by the clamp's two runs, the read rail's run would take about 12 minutes on two processors. With the clamp, the sign-off stage spent 68 s on 8 cores and 241 s on 2 on the rows, and 174 s and 356 s on the two planted faults, each of which rebuilds a copy with its leakage tables and four-sigma points.
+With the 6T cell the sign-off stage spent 59 s on 8 cores and 214 s on 2 on the rows, and 126 s and 232 s on the two planted faults, each of which rebuilds a copy with its leakage tables and four-sigma points. The 6T rows add 135 short runs at the 45 conditions and 40 mismatch samples of its read margin, and ``tests/bitcell6t.test`` adds four Magic drawings and one candidate of the 6T sizing at the 45 conditions, 16 s on the idle 8-core machine. The ``fast_read_edge`` copy ends early, because its ``disturb_mismatch`` runs stop at the bench's check of the condition (Read disturb under mismatch). With the clamp, the sign-off stage spent 241 s on the rows and 356 s on the faults on two processors.
 
 The mismatch rows added these runs to each CI run.
 
