@@ -1065,7 +1065,7 @@ An earlier run gave the schematic the kit's default ``pre_layout=1`` against tab
 CI time
 -------
 
-One run of ``.ci/run`` on a clean clone of the commit that added ``bitcell6t``, with an empty ``HOME`` on the 8-core machine, gave the first column, and a run of the next commit, which changed only the study and README, pinned to two processors with ``taskset -c 0,1``, the second. The other two come from earlier commits: the one that moved the read benches onto ``vread``, on 8 cores, and the one before it, which reran the search with the clamp, on 2. Every run ended ``SIGNOFF OPEN`` with every failing item on the pending list, and exit 0.
+One run of ``.ci/run`` on a clean clone of the commit that added ``bitcell6t``, with an empty ``HOME`` on the 8-core machine, gave the first column, and a run of the next commit, which added the drawable-range script ``layout/corners.sh`` and changed only documents besides, pinned to two processors with ``taskset -c 0,1``, the second. The other two come from earlier commits: the one that moved the read benches onto ``vread``, on 8 cores, and the one before it, which reran the search with the clamp, on 2. Every run ended ``SIGNOFF OPEN`` with every failing item on the pending list, and exit 0.
 
 .. list-table::
    :header-rows: 1
