@@ -195,11 +195,13 @@ proc bonsize::size6t::run {candidates work workers limit edges} {
         puts [format "size6t: %d candidates of %.4f um2 at %d conditions" [llength $group] \
             [dict get $first painted_um2] [llength $conditions]]
 
-        # Run both benches of every candidate at every condition
+        # Run both benches of every candidate at every condition. Clear each candidate's
+        # folder first, so that no sweep of an earlier run is read as this one's.
         set jobs {}
         set number 0
         foreach sizes $group {
             incr number
+            file delete -force [file join $work c${spent}_$number]
             foreach condition $conditions {
                 set name [join $condition _]
                 foreach bench {snm6t write6t} {
