@@ -24,7 +24,8 @@ namespace eval read_map {
 # Name the run folder of a geometry at a condition
 proc read_map::folder {geometry condition} {
     dict with geometry {}
-    return [format "access_%g_%g_latch_%g_%g_%s_%s_%s" $access_w $access_l $latch_w $latch_l {*}$condition]
+    set folded [expr {[info exists access_fingers] && $access_fingers > 1 ? "_f$access_fingers" : ""}]
+    return [format "access_%g_%g%s_latch_%g_%g_%s_%s_%s" $access_w $access_l $folded $latch_w $latch_l {*}$condition]
 }
 
 # Give the highest level that keeps the read margin, reading no level above

@@ -15,7 +15,12 @@ proc bonsize::cells::area {cell sizes {cells {}}} {
     if {![file readable $script]} {
         error "$script: no drawing script for cell $cell"
     }
-    bonsize::params::check $sizes $cell $cells
+    dict for {key value} $sizes {
+        if {![bonsize::params::IsNumber $value]} {
+            error "$key is '$value', not a number"
+        }
+    }
+    bonsize::params::fits $sizes $cell $cells
 
     set child [interp create]
     try {

@@ -76,9 +76,23 @@ proc bonsize::leakage::device {type w l {name {}} {params {}}} {
 # Give the access and latch devices of a parameter file, each with the given
 # device parameters
 proc bonsize::leakage::devices {sizes {params {}}} {
+    set fingers [expr {[dict exists $sizes access_fingers] ? [dict get $sizes access_fingers] : 1}]
     return [list \
-        [device nmos [dict get $sizes access_w] [dict get $sizes access_l] {} $params] \
+        [access [dict get $sizes access_w] [dict get $sizes access_l] $fingers $params] \
         [device pmos [dict get $sizes latch_w] [dict get $sizes latch_l] {} $params]]
+}
+
+# Give the access device of a total width in fingers. A folded device keeps
+# its total width and takes the kit's ng, which the drawn cell's LVS ignores
+# after merging the fingers.
+proc bonsize::leakage::access {w l fingers {params {}}} {
+    if {![string is integer -strict $fingers] || $fingers < 1} {
+        error "access fingers '$fingers' is not a whole number of at least 1"
+    }
+    if {$fingers == 1} {
+        return [device nmos $w $l {} $params]
+    }
+    return [device nmos $w $l [format nmos_%g_%g_f%d $w $l $fingers] [concat $params ng=$fingers]]
 }
 
 # Round a voltage to the microvolt so that grid points compare exactly

@@ -8,6 +8,7 @@ namespace eval bonsize::params {
         vneg       V
         access_w   um
         access_l   um
+        access_fingers fingers
         latch_w    um
         latch_l    um
         vread      V
@@ -271,6 +272,12 @@ proc bonsize::params::check {sizes cell {cells {}}} {
     if {[dict exists $keys vneg]} {
         CheckLevels $sizes
     }
+    return [fits $sizes $cell $cells]
+}
+
+# Check sizes against a cell's drawable ranges alone, as an area estimate needs
+proc bonsize::params::fits {sizes cell {cells {}}} {
+    set keys [Keys $cell]
     dict for {key range} [ranges $cell $cells] {
         if {![dict exists $sizes $key]} {
             error "cell $cell draws $key, which the parameter file lacks"
@@ -278,7 +285,8 @@ proc bonsize::params::check {sizes cell {cells {}}} {
         lassign $range low high
         set value [dict get $sizes $key]
         if {$value < $low || $value > $high} {
-            error "$key $value um is outside the range $low to $high um that $cell can draw"
+            set unit [expr {[dict exists $keys $key] ? [dict get $keys $key] : "um"}]
+            error "$key $value $unit is outside the range $low to $high $unit that $cell can draw"
         }
     }
     return $sizes

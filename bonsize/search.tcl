@@ -4,13 +4,17 @@ namespace eval bonsize::search {
     namespace export grid count screen run
 
     # Keys of a grid file, each with its unit: the vneg walk, the sizes, the map of
-    # read levels and the rail's tolerance, the edges, and how many candidates go on
-    # to passes 2 and 3
+    # read levels and the rail's tolerance, the edges, the coarse stage and how many
+    # of its cells the fine stage refines, how many geometries each round of pass 2
+    # takes and in how many rounds, and how many geometries pass 3 confirms
     variable keys {
-        vneg_low V vneg_step V access_w um access_l um latch_w um latch_l um
+        vneg_low V vneg_step V access_w um access_l um access_fingers fingers latch_w um latch_l um
         vread_low V vread_high V vread_step V vread_tolerance V
-        read_edge ns write_rise ns wl_fall ns survivors {} confirm {}
+        read_edge ns write_rise ns wl_fall ns coarse {} refine {} survivors {} rounds {} confirm {}
     }
+
+    # Sizes that make a geometry, in the order of its name
+    variable sizeKeys {access_w access_l access_fingers latch_w latch_l}
 
     # Limits of the specification and of the project's rows
     variable limits {
@@ -21,7 +25,11 @@ namespace eval bonsize::search {
         kept_v 0.1
         device_v 1.65
         read_ua 1.0
+        vneg_window 0.010
     }
+
+    # Rank by standby current among cells whose areas lie within this share of the least
+    variable band 0.05
 
     # Search the four-sigma point within this many solves
     variable radius 4.0
@@ -56,13 +64,23 @@ proc bonsize::search::grid {path} {
         error "$path: $message"
     }
 
+    # Keep the coarse stage on the grid's own values
+    dict for {key values} [dict get $found coarse] {
+        foreach value $values {
+            if {[lsearch -real [dict get $found $key] $value] < 0} {
+                error "$path: coarse $key $value is not one of the grid's values of $key"
+            }
+        }
+    }
+
     # Check the sizes against what bitcell4t can draw
     set ranges [bonsize::params::ranges bitcell4t]
     dict for {key range} $ranges {
         lassign $range low high
+        set unit [dict get $keys $key]
         foreach value [dict get $found $key] {
             if {$value < $low || $value > $high} {
-                error "$path: $key $value um is outside the range $low to $high um that bitcell4t can draw"
+                error "$path: $key $value $unit is outside the range $low to $high $unit that bitcell4t can draw"
             }
         }
     }
@@ -89,6 +107,17 @@ proc bonsize::search::Collect {varName key args} {
         error "expected 'grid $key VALUES'"
     }
     set values [lindex $args 0]
+    if {$key eq "coarse"} {
+        dict set found coarse [Stage $values]
+        return
+    }
+    if {$key eq "access_fingers"} {
+        foreach value $values {
+            if {$value ni {1 2}} {
+                error "access_fingers has '$value', not 1 or 2"
+            }
+        }
+    }
     foreach value $values {
         if {$key eq "vneg_low"} {
             if {![bonsize::params::IsNumber $value] || [llength $values] != 1} {
@@ -111,7 +140,7 @@ proc bonsize::search::Collect {varName key args} {
             error "vneg_step is '$values', not one step from 0.002 V to 0.1 V"
         }
     }
-    if {$key in {survivors confirm}} {
+    if {$key in {survivors confirm refine rounds}} {
         if {[llength $values] != 1 || ![string is integer -strict $values]} {
             error "$key is '$values', not a whole number"
         }
@@ -120,6 +149,27 @@ proc bonsize::search::Collect {varName key args} {
         error "$key is '$values', not one level in V"
     }
     dict set found $key $values
+}
+
+# Read the coarse stage: a coarser list of values for some sizes
+proc bonsize::search::Stage {values} {
+    if {[catch {dict size $values}]} {
+        error "coarse is '$values', not a list of KEY {VALUES}"
+    }
+    dict for {key list} $values {
+        if {$key ni {access_w access_l latch_w latch_l}} {
+            error "coarse names $key, not one of access_w, access_l, latch_w and latch_l"
+        }
+        if {[llength $list] == 0} {
+            error "coarse $key has no values"
+        }
+        foreach value $list {
+            if {![bonsize::params::IsNumber $value] || $value <= 0} {
+                error "coarse $key has '$value', not a positive number"
+            }
+        }
+    }
+    return $values
 }
 
 # Give the coarse word-line levels from 0 V down to the floor
@@ -137,9 +187,45 @@ proc bonsize::search::Round {vneg} {
     return [expr {round($vneg * 1e4) / 1e4}]
 }
 
-# Give every cell geometry of the grid
-proc bonsize::search::geometries {grid} {
-    return [Product $grid {access_w access_l latch_w latch_l}]
+# Give every cell geometry of the grid, or of its coarse stage. A folded
+# access device is kept only where it draws a smaller cell than one finger.
+proc bonsize::search::geometries {grid {stage fine}} {
+    variable sizeKeys
+    if {$stage eq "coarse"} {
+        set grid [dict merge $grid [dict get $grid coarse]]
+    }
+    set found {}
+    foreach geometry [Product $grid $sizeKeys] {
+        if {[Folds $geometry]} {
+            lappend found $geometry
+        }
+    }
+    return $found
+}
+
+# Tell whether a geometry is worth drawing: one finger always, and two where
+# each finger is drawable and the cell comes out smaller than with one
+proc bonsize::search::Folds {geometry} {
+    if {[dict get $geometry access_fingers] == 1} {
+        return 1
+    }
+    set finger [expr {[dict get $geometry access_w] / 2.0}]
+    if {$finger < 0.15 - 1e-9 || abs($finger / 0.005 - round($finger / 0.005)) > 1e-6} {
+        return 0
+    }
+    return [expr {[Area $geometry] < [Area [dict replace $geometry access_fingers 1]]}]
+}
+
+# Give the painted area of a geometry's drawn cell, in um2
+proc bonsize::search::Area {geometry} {
+    variable AreaOf
+    variable sizeKeys
+    set key [lmap name $sizeKeys {dict get $geometry $name}]
+    if {![info exists AreaOf($key)]} {
+        set sizes [dict filter $geometry key {*}$sizeKeys]
+        set AreaOf($key) [dict get [bonsize::cells::area bitcell4t $sizes] painted]
+    }
+    return $AreaOf($key)
 }
 
 # Give every choice of edges of the grid
@@ -165,10 +251,18 @@ proc bonsize::search::Product {grid keys} {
 # Count the grid's candidates, with vneg on the 1 mV grid from 0 V down to
 # its lowest level and vread at each level of the map. The coarse walk and the
 # bisections decide every level of vneg, and the map every level of vread.
-proc bonsize::search::count {grid} {
+proc bonsize::search::count {grid {geometries ""}} {
+    if {$geometries eq ""} {
+        set geometries [geometries $grid]
+    }
+    return [expr {[llength $geometries] * [Each $grid]}]
+}
+
+# Give the candidates of one geometry
+proc bonsize::search::Each {grid} {
     variable fine
     set levels [expr {int(floor(-[dict get $grid vneg_low] / $fine + 1e-6)) + 1}]
-    return [expr {[llength [geometries $grid]] * $levels * [llength [Reads $grid]] * [llength [edges $grid]]}]
+    return [expr {$levels * [llength [Reads $grid]] * [llength [edges $grid]]}]
 }
 
 # Give the levels of the read map of the grid
@@ -176,39 +270,35 @@ proc bonsize::search::Reads {grid} {
     return [bonsize::vread::levels [dict get $grid vread_low] [dict get $grid vread_high] [dict get $grid vread_step]]
 }
 
-# Give the grid's count of candidates, failing where it passes the limit
+# Give the coarse stage's count of candidates, failing where it passes the limit
 proc bonsize::search::Limit {grid limit} {
     if {![string is integer -strict $limit] || $limit < 1} {
         error "search: the count limit '$limit' is not a whole number of at least 1"
     }
-    set total [count $grid]
+    set total [count $grid [geometries $grid coarse]]
     if {$total > $limit} {
-        error "search: the grid holds up to $total candidates, over the limit of $limit"
+        error "search: the coarse stage holds $total candidates, over the limit of $limit"
     }
     return $total
 }
 
-# Give the table devices of the grid as drawn, since the extracted cell's
+# Give the table devices of some geometries as drawn, since the extracted cell's
 # devices take pre_layout=0 and judge hold lower than the schematic's
-proc bonsize::search::devices {grid} {
+proc bonsize::search::devices {geometries} {
     set found {}
-    foreach w [dict get $grid access_w] {
-        foreach l [dict get $grid access_l] {
-            lappend found [bonsize::leakage::device nmos $w $l {} {pre_layout=0}]
+    foreach geometry $geometries {
+        foreach device [bonsize::leakage::devices $geometry {pre_layout=0}] {
+            if {$device ni $found} {
+                lappend found $device
+            }
         }
     }
-    foreach w [dict get $grid latch_w] {
-        foreach l [dict get $grid latch_l] {
-            lappend found [bonsize::leakage::device pmos $w $l {} {pre_layout=0}]
-        }
-    }
-    return $found
+    return [lsort -dictionary -index 1 $found]
 }
 
 # Give the table roles of a geometry
 proc bonsize::search::Cell {geometry} {
-    dict with geometry {}
-    return [bonsize::balance::cell [format nmos_%g_%g $access_w $access_l] [format pmos_%g_%g $latch_w $latch_l]]
+    return [bonsize::balance::cell {*}[lmap device [bonsize::leakage::devices $geometry] {dict get $device name}]]
 }
 
 # Give the bitline duty of the column in use at a supply
@@ -362,6 +452,10 @@ proc bonsize::search::screen {tables geometry grid} {
     set standbyAbove ""
     set previous ""
     foreach vneg $coarse {
+        # Stop once hold has failed and standby has been met, since neither edge lies deeper
+        if {$holdFail ne "" && $standbyHigh ne ""} {
+            break
+        }
         set record [Level $tables $cell $vneg [expr {$holdFail eq ""}]]
         if {[dict get $record hold_v] ne ""} {
             if {[Over [dict get $record hold_v]]} {
@@ -408,7 +502,12 @@ proc bonsize::search::screen {tables geometry grid} {
         if {$holdEdge < $standbyEdge - $fine / 2} {
             lappend window $holdEdge
         }
-        set index [Bisect $window [list bonsize::search::MismatchTest $tables $geometry]]
+
+        # Try the top of the window first, since a geometry that fails there has no window
+        set index -1
+        if {[MismatchTest $tables $geometry [lindex $window 0]]} {
+            set index [Bisect $window [list bonsize::search::MismatchTest $tables $geometry]]
+        }
         if {$index >= 0} {
             set high $standbyEdge
             set low [lindex $window $index]
@@ -540,13 +639,10 @@ proc bonsize::search::work {job} {
     set spec [read $handle]
     close $handle
     dict with spec {}
-    set names [lsort -unique [concat {*}[lmap geometry $geometries {dict values [Cell $geometry]}]]]
 
     # Load the tables of this job's devices
-    set tables [dict create]
-    foreach condition [bonsize::leakage::conditions] {
-        dict set tables $condition [bonsize::leakage::read [bonsize::leakage::path $folder {*}$condition] $names]
-    }
+    set tables [Tables $folders $geometries]
+    set names [dict keys [dict get [lindex [dict values $tables] 0] devices]]
     puts "search: [file tail $job] loaded [dict size $tables] tables of [llength $names] devices"
 
     # Screen each geometry and keep its records as it finishes
@@ -561,7 +657,8 @@ proc bonsize::search::work {job} {
 
 proc bonsize::search::Name {geometry} {
     dict with geometry {}
-    return [format "access %g/%g latch %g/%g" $access_w $access_l $latch_w $latch_l]
+    set folded [expr {[info exists access_fingers] && $access_fingers > 1 ? " in $access_fingers fingers" : ""}]
+    return [format "access %g/%g%s latch %g/%g" $access_w $access_l $folded $latch_w $latch_l]
 }
 
 # Run command lines a few at a time and fail if any fails
@@ -600,11 +697,11 @@ proc bonsize::search::Echo {pipe} {
     incr Process(running) -1
 }
 
-# Screen every geometry in worker processes, one access device to a job
-proc bonsize::search::Screen {grid folder work workers} {
+# Screen geometries in worker processes, one access device to a job
+proc bonsize::search::Screen {geometries grid folders work workers} {
     set byAccess {}
-    foreach geometry [geometries $grid] {
-        dict lappend byAccess [format %g_%g [dict get $geometry access_w] [dict get $geometry access_l]] $geometry
+    foreach geometry $geometries {
+        dict lappend byAccess [dict get [lindex [bonsize::leakage::devices $geometry] 0] name] $geometry
     }
 
     # Give each worker one job, so that each loads the tables once
@@ -622,7 +719,7 @@ proc bonsize::search::Screen {grid folder work workers} {
         set job [file join $work screen_$key.job]
         set output [file join $work screen_$key.out]
         # Give a job only the grid's levels, so that a change of read path or edges keeps pass 1
-        set spec [dict create grid [dict filter $grid key vneg_low vneg_step] folder $folder geometries $geometries output $output]
+        set spec [dict create grid [dict filter $grid key vneg_low vneg_step] folders $folders geometries $geometries output $output]
         lappend outputs $output
 
         # Keep the output of the same job from an earlier run
@@ -659,9 +756,11 @@ proc bonsize::search::Screen {grid folder work workers} {
 }
 
 # Choose each geometry's level in the middle of its passing levels, and rank
-# the geometries by how far vneg may move either way (pass 1)
+# the geometries by drawn area and standby current (pass 1). A window of vneg
+# narrower than the rail's error on either side is a miss.
 proc bonsize::search::choose {summaries} {
     variable fine
+    variable limits
     set chosen {}
     foreach summary $summaries {
         set records [dict get $summary records]
@@ -696,9 +795,17 @@ proc bonsize::search::choose {summaries} {
             }
             dict set best tolerance_v ""
         }
+        set window [dict get $limits vneg_window]
+        set tolerance [dict get $best tolerance_v]
+        if {$tolerance ne "" && $tolerance < $window - 1e-9} {
+            dict set best misses vneg_window [expr {1 - $tolerance / $window}]
+        }
+        if {![dict exists $best area_um2]} {
+            dict set best area_um2 [Area $best]
+        }
         lappend chosen $best
     }
-    return [lsort -command bonsize::search::Rank $chosen]
+    return [Order $chosen]
 }
 
 # Tell whether record a misses more, or by more, than record b
@@ -719,8 +826,71 @@ proc bonsize::search::Sum {misses} {
     return $total
 }
 
-# Order records: fewer misses first, then smaller misses, then more room for
-# vneg, then less standby current, then the shorter fall
+# Order records as the plan's Search section ranks them. Records that miss no
+# row come first: the least drawn area, except that among areas within the
+# band of the least one the least standby current per bit goes first. The
+# band makes no pairwise order, so the least area left sets the band at each
+# step. Records with misses follow, the fewest and smallest misses first.
+proc bonsize::search::Order {records} {
+    variable band
+    set clean {}
+    set missing {}
+    foreach record $records {
+        if {[dict size [dict get $record misses]] == 0} {
+            lappend clean $record
+        } else {
+            lappend missing $record
+        }
+    }
+
+    # Take the least standby current within the band of the least area left
+    set ordered {}
+    set left [lsort -command bonsize::search::Smaller $clean]
+    while {[llength $left] > 0} {
+        set top [expr {[dict get [lindex $left 0] area_um2] * (1 + $band) + 1e-9}]
+        set best 0
+        for {set index 1} {$index < [llength $left] && [dict get [lindex $left $index] area_um2] <= $top} {incr index} {
+            if {[Leaner [lindex $left $index] [lindex $left $best]] < 0} {
+                set best $index
+            }
+        }
+        lappend ordered [lindex $left $best]
+        set left [lreplace $left $best $best]
+    }
+    return [concat $ordered [lsort -command bonsize::search::Rank $missing]]
+}
+
+# Order by drawn area, then as Leaner does
+proc bonsize::search::Smaller {a b} {
+    set difference [expr {[dict get $a area_um2] - [dict get $b area_um2]}]
+    if {abs($difference) > 1e-9} {
+        return [expr {$difference < 0 ? -1 : 1}]
+    }
+    return [Leaner $a $b]
+}
+
+# Order by standby current per bit, then by the shorter fall, which shortens the cycle
+proc bonsize::search::Leaner {a b} {
+    set ia [dict get $a idda_a]
+    set ib [dict get $b idda_a]
+    if {$ia ne $ib} {
+        if {$ia eq ""} {
+            return 1
+        }
+        if {$ib eq ""} {
+            return -1
+        }
+        if {$ia != $ib} {
+            return [expr {$ia < $ib ? -1 : 1}]
+        }
+    }
+    if {[dict exists $a wl_fall] && [dict exists $b wl_fall] && [dict get $a wl_fall] != [dict get $b wl_fall]} {
+        return [expr {[dict get $a wl_fall] < [dict get $b wl_fall] ? -1 : 1}]
+    }
+    return 0
+}
+
+# Order records with misses: fewer misses first, then smaller misses, then the smaller cell
 proc bonsize::search::Rank {a b} {
     if {[Worse $a $b]} {
         return 1
@@ -728,22 +898,83 @@ proc bonsize::search::Rank {a b} {
     if {[Worse $b $a]} {
         return -1
     }
-    set ta [dict get $a tolerance_v]
-    set tb [dict get $b tolerance_v]
-    if {$ta ne "" && $tb ne "" && abs($ta - $tb) > 1e-9} {
-        return [expr {$ta > $tb ? -1 : 1}]
+    if {[dict exists $a area_um2] && [dict exists $b area_um2]} {
+        return [Smaller $a $b]
     }
-    set ia [dict get $a idda_a]
-    set ib [dict get $b idda_a]
-    if {$ia ne "" && $ib ne "" && $ia != $ib} {
-        return [expr {$ia < $ib ? -1 : 1}]
-    }
+    return [Leaner $a $b]
+}
 
-    # Prefer the shorter word-line fall, which shortens the cycle
-    if {[dict exists $a wl_fall] && [dict exists $b wl_fall] && [dict get $a wl_fall] != [dict get $b wl_fall]} {
-        return [expr {[dict get $a wl_fall] < [dict get $b wl_fall] ? -1 : 1}]
+# Give the fine stage's geometries around some seeds: for each size, the
+# grid's values that lie between the coarse values on either side of the
+# seed's, with both finger counts where they fold
+proc bonsize::search::Neighbours {seeds grid} {
+    set found {}
+    foreach seed $seeds {
+        set around $grid
+        foreach key {access_w access_l latch_w latch_l} {
+            set values [dict get $grid $key]
+            set coarse [expr {[dict exists $grid coarse $key] ? [lsort -real [dict get $grid coarse $key]] : $values}]
+            set value [dict get $seed $key]
+            set at [lsearch -real $coarse $value]
+            set below [expr {$at > 0 ? [lindex $coarse [expr {$at - 1}]] : -Inf}]
+            set above [expr {$at >= 0 && $at < [llength $coarse] - 1 ? [lindex $coarse [expr {$at + 1}]] : Inf}]
+            if {$at < 0} {
+                set below $value
+                set above $value
+            }
+            set kept {}
+            foreach candidate $values {
+                if {($candidate > $below && $candidate < $above) || $candidate == $value} {
+                    lappend kept $candidate
+                }
+            }
+            dict set around $key $kept
+        }
+        foreach geometry [geometries [dict remove $around coarse]] {
+            if {$geometry ni $found} {
+                lappend found $geometry
+            }
+        }
     }
-    return 0
+    return $found
+}
+
+# Give the variables of a choice that sit on an edge of the grid, each as
+# {KEY low|high VALUE}. The finger count has no edge that a wider grid could pass.
+proc bonsize::search::Bounds {choice grid} {
+    variable fine
+    set found {}
+    foreach key {access_w access_l latch_w latch_l wl_fall} {
+        if {![dict exists $choice $key]} {
+            continue
+        }
+        set values [lsort -real [dict get $grid $key]]
+        set value [dict get $choice $key]
+        if {[llength $values] > 1 && abs($value - [lindex $values 0]) < 1e-9} {
+            lappend found [list $key low $value]
+        } elseif {[llength $values] > 1 && abs($value - [lindex $values end]) < 1e-9} {
+            lappend found [list $key high $value]
+        }
+    }
+    set vneg [dict get $choice vneg]
+    if {$vneg <= [dict get $grid vneg_low] + $fine / 2} {
+        lappend found [list vneg low $vneg]
+    }
+    if {$vneg >= -$fine / 2} {
+        lappend found [list vneg high $vneg]
+    }
+    if {[dict exists $choice vread] && [string is double -strict [dict get $choice vread]]} {
+        set vread [dict get $choice vread]
+        set tolerance [dict get $grid vread_tolerance]
+        if {$vread - $tolerance - $bonsize::vread::settling <= [dict get $grid vread_low] + 1e-9} {
+            lappend found [list vread low $vread]
+        }
+        if {$vread + $tolerance >= [dict get $grid vread_high] - 1e-9
+                || ([dict exists $choice vread_high_at] && [dict get $choice vread_high_at] eq "top of the map")} {
+            lappend found [list vread high $vread]
+        }
+    }
+    return $found
 }
 
 # Give the cell's schematic with the candidate's sizes. Threshold shifts go
@@ -897,7 +1128,7 @@ proc bonsize::search::Rail {grid} {
 }
 
 # Simulate the survivors of pass 1 on their schematics (pass 2)
-proc bonsize::search::simulate {survivors grid work workers} {
+proc bonsize::search::simulate {survivors grid folder workers} {
     variable writeConditions
     variable disturbConditions
     variable limits
@@ -921,7 +1152,7 @@ proc bonsize::search::simulate {survivors grid work workers} {
         }
     }
     puts "search: pass 2 runs [llength $jobs] hold and read-level simulations"
-    set first [Simulate $jobs [file join $work pass2] $workers]
+    set first [Simulate $jobs $folder $workers]
 
     # Find each survivor's window of vread from its maps
     set windows {}
@@ -966,7 +1197,7 @@ proc bonsize::search::simulate {survivors grid work workers} {
         }
     }
     puts "search: pass 2 runs [llength $jobs] write and read-disturb simulations"
-    set second [Simulate $jobs [file join $work pass2] $workers]
+    set second [Simulate $jobs $folder $workers]
 
     # Judge every candidate of edges at the middle of its window
     set candidates {}
@@ -1012,7 +1243,49 @@ proc bonsize::search::simulate {survivors grid work workers} {
             lappend candidates $candidate
         }
     }
-    return [lsort -command bonsize::search::Rank $candidates]
+    return [Order $candidates]
+}
+
+# Simulate ranked pass-1 geometries a round at a time, in rank order, until
+# enough geometries meet every row or the rounds run out (pass 2). Only
+# geometries that meet every pass-1 row go, unless none does, when the
+# least missing go in one round so that the search can still finish.
+proc bonsize::search::Rounds {ranked grid folder workers stage rounds} {
+    set size [dict get $grid survivors]
+    set wanted [dict get $grid confirm]
+    set clean [lmap record $ranked {expr {[dict size [dict get $record misses]] == 0 ? $record : [continue]}}]
+    if {[llength $clean] == 0} {
+        set clean [lrange $ranked 0 [expr {$size - 1}]]
+        set rounds 1
+    }
+    set simulated {}
+    for {set round 1} {$round <= $rounds} {incr round} {
+        set batch [lrange $clean [expr {($round - 1) * $size}] [expr {$round * $size - 1}]]
+        if {[llength $batch] == 0} {
+            break
+        }
+        puts "search: pass 2 round $round of the $stage stage simulates [llength $batch] geometries"
+        lappend simulated {*}[simulate $batch $grid [file join $folder ${stage}_$round] $workers]
+        set meeting [Distinct [Meeting $simulated] $wanted]
+        puts "search: after round $round, [llength $meeting] of the $wanted geometries wanted meet every row"
+        if {[llength $meeting] >= $wanted} {
+            break
+        }
+    }
+    return [Order $simulated]
+}
+
+# Give the records that miss no row, in rank order
+proc bonsize::search::Meeting {records} {
+    return [Order [lmap record $records {expr {[dict size [dict get $record misses]] == 0 ? $record : [continue]}}]]
+}
+
+# Number the pass-1 records of some summaries after a count
+proc bonsize::search::Number {summaries start} {
+    set index $start
+    return [lmap summary $summaries {
+        dict set summary records [lmap record [dict get $summary records] {dict set record id [format s%05d [incr index]]}]
+    }]
 }
 
 # Give the window of vread of one survivor from its read_level runs, or the reason for none
@@ -1167,7 +1440,8 @@ proc bonsize::search::confirm {candidates tables work workers samples} {
     set judged {}
     foreach candidate $candidates {
         set id [dict get $candidate id]
-        dict set candidate misses {}
+        # Keep the misses of the solver's rows, which pass 3 does not simulate again
+        dict set candidate misses [dict filter [dict get $candidate misses] key standby hold_mismatch hold_access vneg_window vread_window]
         set mine [lmap result $first {expr {[dict get $result id] eq $id ? $result : [continue]}}]
         foreach kind {nominal nqs sigma4 sample} {
             set $kind [lmap result $mine {expr {[dict get $result kind] eq $kind ? $result : [continue]}}]
@@ -1208,42 +1482,82 @@ proc bonsize::search::confirm {candidates tables work workers samples} {
         lappend judged $candidate
     }
 
-    # Read from settled standby at the four-sigma point of hold and over samples
-    set jobs {}
-    foreach candidate $judged {
-        set id [dict get $candidate id]
-        set sizes [Sizes $candidate]
-        set at [dict get $candidate disturb_at]
-        set shifts [bonsize::mismatch::shifts {access0 access1 latch0 latch1} [Sigmas $candidate] [dict get $candidate point4]]
-        foreach rfmode {0 1} kind {sigma4 sigma4_nqs} {
-            lappend jobs [dict create id $id bench disturb kind $kind condition $at sizes $sizes options [list -shifts $shifts -rfmode $rfmode]]
-        }
-        for {set seed 1} {$seed <= $samples} {incr seed} {
-            lappend jobs [dict create id $id bench disturb kind sample condition $at sizes $sizes options [list -seed $seed]]
-        }
-    }
-    puts "search: pass 3 runs [llength $jobs] read-disturb simulations at the tightest conditions"
-    set second [Simulate $jobs [file join $work pass3] $workers]
+    # Find read disturb's own four-sigma point of each candidate and read there under both models
     set confirmed {}
     foreach candidate $judged {
         set id [dict get $candidate id]
-        set mine [lmap result $second {expr {[dict get $result id] eq $id ? $result : [continue]}}]
-        foreach kind {sigma4 sigma4_nqs sample} {
-            set runs [lmap result $mine {expr {[dict get $result kind] eq $kind ? $result : [continue]}}]
-            if {$kind eq "sample"} {
-                foreach {key value} [Samples $runs kept_v [dict get $limits kept_v] min] {
-                    dict set candidate disturb_samples_$key $value
-                }
-                if {[dict get $candidate disturb_samples_failing] > 0} {
-                    dict set candidate misses disturb_samples [dict get $candidate disturb_samples_failing]
-                }
-            } else {
-                Check candidate disturb4_$kind {*}[Worst $runs kept_v -least] [dict get $limits kept_v] min
-            }
+        puts "search: pass 3 finds the four-sigma point of read disturb of [Name $candidate]"
+        set point [Disturb4 $candidate [file join $work pass3 disturb4_$id] $workers]
+        if {[dict exists $point condition]} {
+            dict set candidate disturb_at [dict get $point condition]
+            dict set candidate disturb4_closest_v [dict get $point sigma4]
+        } else {
+            dict set candidate note "no four-sigma point of read disturb: [dict get $point reason]"
+        }
+        foreach kind {sigma4 sigma4_nqs} key {kept kept_nqs} {
+            Check candidate disturb4_$kind {*}[dict get $point $key] [dict get $limits kept_v] min
         }
         lappend confirmed $candidate
     }
-    return [lsort -command bonsize::search::Rank $confirmed]
+
+    # Read from settled standby over samples at the tightest condition of read disturb
+    set jobs {}
+    foreach candidate $confirmed {
+        set at [expr {[dict exists $candidate disturb_at] ? [dict get $candidate disturb_at] : {sf 0 1.32}}]
+        for {set seed 1} {$seed <= $samples} {incr seed} {
+            lappend jobs [dict create id [dict get $candidate id] bench disturb kind sample condition $at \
+                sizes [Sizes $candidate] options [list -seed $seed]]
+        }
+    }
+    puts "search: pass 3 runs [llength $jobs] read-disturb samples at the tightest conditions"
+    set second [Simulate $jobs [file join $work pass3] $workers]
+    set confirmed [lmap candidate $confirmed {
+        set id [dict get $candidate id]
+        set runs [lmap result $second {expr {[dict get $result id] eq $id ? $result : [continue]}}]
+        foreach {key value} [Samples $runs kept_v [dict get $limits kept_v] min] {
+            dict set candidate disturb_samples_$key $value
+        }
+        if {[dict get $candidate disturb_samples_failing] > 0} {
+            dict set candidate misses disturb_samples [dict get $candidate disturb_samples_failing]
+        }
+        set candidate
+    }]
+    return [Order $confirmed]
+}
+
+# Find the four-sigma point of read disturb on the candidate's schematic, as
+# the sign-off row takes it, and give the kept margin of a read there under
+# each model, each as {value condition}
+proc bonsize::search::Disturb4 {candidate folder workers} {
+    set sizes [Sizes $candidate]
+    if {[catch {lindex [bonsize::sigma::disturb $sizes $folder $workers] 0} point]} {
+        return [dict create kept {missing {}} kept_nqs {missing {}} reason $point]
+    }
+    set condition [dict get $point condition]
+    set runs {}
+    foreach rfmode {0 1} {
+        set text [bonsize::sigma::Schematic $sizes]
+        if {$rfmode} {
+            set text [join [lmap line [split $text \n] {
+                expr {[regexp -nocase {^x\S*\s.*\ysg13_lv_[np]mos\y} $line] ? "$line rfmode=1" : $line}
+            }] \n]
+        }
+        set run [file join $folder point_rfmode$rfmode]
+        file delete -force $run
+        set cells [file normalize [file join $run cells.spice]]
+        bonsize::sigma::Spill $cells [bonsize::sigma::netlist $text [dict get $point shifts]]
+        lappend runs $run [bonsize::sigma::Reading $sizes $condition $cells {xa q xb qb xc q xd qb}]
+    }
+    set results [bonsize::ngspice::pool $runs $workers]
+    foreach rfmode {0 1} kind {kept kept_nqs} {
+        lassign [dict get $results [file join $folder point_rfmode$rfmode]] status figures
+        if {$status ne "ok" || ![dict exists $figures kept_v]} {
+            dict set point $kind [list missing $condition]
+        } else {
+            dict set point $kind [list [dict get $figures kept_v] $condition]
+        }
+    }
+    return $point
 }
 
 proc bonsize::search::Bench {results bench} {
@@ -1301,13 +1615,14 @@ proc bonsize::search::Apart {tables candidate holds} {
 namespace eval bonsize::search {
     variable columns {
         pass id rank verdict decided misses
-        access_w access_l latch_w latch_l vneg vread vread_tolerance read_edge write_rise wl_fall
+        access_w access_l access_fingers latch_w latch_l area_um2 vneg vread vread_tolerance read_edge write_rise wl_fall
         hold_v hold_at ratio_1.08 ratio_1.2 ratio_1.32 idda_pa tolerance_mv hold4_v access_v access4_v
         hold4_sim_v vread_low vread_low_at vread_high vread_high_at read_mv read_mv_at read_ua read_ua_at
         w0_ns w1_ns w0_ns_nqs w1_ns_nqs kept_v kept_v_nqs
         device_v device_v_nqs wl_rise_ns solver_apart_mv solver4_apart_mv
         hold_samples_failing hold_samples_mean hold_samples_sd hold_samples_mean4sd
-        disturb4_sigma4 disturb4_sigma4_nqs disturb_samples_failing disturb_samples_mean disturb_samples_sd
+        disturb_at disturb4_closest_v disturb4_sigma4 disturb4_sigma4_nqs
+        disturb_samples_failing disturb_samples_mean disturb_samples_sd
         note
     }
 }
@@ -1334,7 +1649,7 @@ proc bonsize::search::Row {pass record} {
             tolerance_mv {
                 set value [expr {[dict exists $record tolerance_v] && [dict get $record tolerance_v] ne "" ? 1e3 * [dict get $record tolerance_v] : ""}]
             }
-            hold_at - read_mv_at - read_ua_at - vread_low_at - vread_high_at {
+            hold_at - read_mv_at - read_ua_at - vread_low_at - vread_high_at - disturb_at {
                 set value [expr {[dict exists $record $column] ? [join [dict get $record $column] " "] : ""}]
             }
             default {
@@ -1403,7 +1718,7 @@ proc bonsize::search::records {path} {
         if {[dict get $record pass] ni {1 2 3}} {
             error "$path: line $number has pass '[dict get $record pass]'"
         }
-        foreach key {access_w access_l latch_w latch_l vneg} {
+        foreach key {access_w access_l access_fingers latch_w latch_l vneg} {
             if {![bonsize::params::IsNumber [dict get $record $key]]} {
                 error "$path: line $number has $key '[dict get $record $key]', not a number"
             }
@@ -1416,9 +1731,8 @@ proc bonsize::search::records {path} {
     return $records
 }
 
-# Characterise the grid's devices unless the folder already holds them
-proc bonsize::search::Characterise {grid folder workers} {
-    set devices [devices $grid]
+# Characterise some devices unless the folder already holds them
+proc bonsize::search::Characterise {devices folder workers} {
     set marker [file join $folder devices.txt]
     set complete [file readable $marker]
     foreach condition [bonsize::leakage::conditions] {
@@ -1431,7 +1745,7 @@ proc bonsize::search::Characterise {grid folder workers} {
         set held [string trim [::read $handle]]
         close $handle
         if {$held eq [join $devices \n]} {
-            puts "search: the tables in $folder hold the grid's [llength $devices] devices"
+            puts "search: the tables in $folder hold the stage's [llength $devices] devices"
             return
         }
     }
@@ -1442,12 +1756,40 @@ proc bonsize::search::Characterise {grid folder workers} {
     close $handle
 }
 
-# Load the tables of some geometries at every condition
-proc bonsize::search::Tables {folder geometries} {
+# Load the tables of some geometries at every condition from the folders of
+# the stages, each device from the folder that characterised it
+proc bonsize::search::Tables {folders geometries} {
     set names [lsort -unique [concat {*}[lmap geometry $geometries {dict values [Cell $geometry]}]]]
+    set from {}
+    set byFolder {}
+    foreach folder $folders {
+        set handle [open [file join $folder devices.txt] r]
+        foreach line [split [string trim [::read $handle]] \n] {
+            set name [dict get $line name]
+            if {$name in $names && ![dict exists $from $name]} {
+                dict lappend byFolder $folder $name
+                dict set from $name $folder
+            }
+        }
+        close $handle
+    }
+    foreach name $names {
+        if {![dict exists $from $name]} {
+            error "search: no stage characterised device $name"
+        }
+    }
     set tables {}
     foreach condition [bonsize::leakage::conditions] {
-        dict set tables $condition [bonsize::leakage::read [bonsize::leakage::path $folder {*}$condition] $names]
+        set table ""
+        dict for {folder held} $byFolder {
+            set part [bonsize::leakage::read [bonsize::leakage::path $folder {*}$condition] $held]
+            if {$table eq ""} {
+                set table $part
+            } else {
+                dict set table devices [dict merge [dict get $table devices] [dict get $part devices]]
+            }
+        }
+        dict set tables $condition $table
     }
     return $tables
 }
@@ -1463,30 +1805,84 @@ proc bonsize::search::run {args} {
         }
     }
     dict with options {}
+    variable band
     set started [clock milliseconds]
 
-    # Hold the grid to the count limit
+    # Hold the coarse stage to the count limit
     set grid [grid ${-grid}]
-    set total [Limit $grid ${-limit}]
-    puts "search: [llength [geometries $grid]] geometries, [llength [Reads $grid]] levels of vread,\
-        [llength [edges $grid]] edge sets, up to $total candidates (limit ${-limit})"
+    set each [Each $grid]
+    set all [geometries $grid]
+    set coarse [geometries $grid coarse]
+    set total [count $grid $all]
+    Limit $grid ${-limit}
+    puts "search: the grid holds [llength $all] geometries, [llength [Reads $grid]] levels of vread and\
+        [llength [edges $grid]] edge sets, $total candidates; the coarse stage holds [llength $coarse] geometries,\
+        [count $grid $coarse] candidates (limit ${-limit})"
 
-    # Characterise and screen every geometry with the solver
-    set folder [file join ${-work} leakage]
-    Characterise $grid $folder ${-workers}
-    set summaries [Screen $grid $folder [file join ${-work} screen] ${-workers}]
-    set index 0
-    set summaries [lmap summary $summaries {
-        dict set summary records [lmap record [dict get $summary records] {dict set record id [format s%05d [incr index]]}]
-    }]
+    # Characterise and screen the coarse stage with the solver
+    set folders [list [file join ${-work} leakage]]
+    Characterise [devices $coarse] [lindex $folders 0] ${-workers}
+    set summaries [Number [Screen $coarse $grid $folders [file join ${-work} screen] ${-workers}] 0]
     set chosen [choose $summaries]
-    set survivors [lrange $chosen 0 [expr {[dict get $grid survivors] - 1}]]
+
+    # Simulate the coarse stage's best geometries until enough meet every row
+    set simulated [Rounds $chosen $grid [file join ${-work} pass2] ${-workers} coarse [dict get $grid rounds]]
+
+    # Refine around the smallest cells that meet every row, within the limit
+    set screened $coarse
+    set seeds [Distinct [Meeting $simulated] [dict get $grid refine]]
+    if {[llength $seeds] == 0} {
+        puts "search: no coarse geometry meets every row, so the fine stage has no seed"
+    }
+    set added {}
+    set used 0
+    foreach seed $seeds {
+        # Take only neighbours that could outrank the seed by area
+        set top [expr {[dict get $seed area_um2] * (1 + $band) + 1e-9}]
+        set more [lmap geometry [Neighbours [list $seed] $grid] {
+            expr {$geometry in $screened || $geometry in $added || [Area $geometry] > $top ? [continue] : $geometry}
+        }]
+        if {[count $grid [concat $screened $added $more]] > ${-limit}} {
+            puts "search: the limit of ${-limit} candidates stops the fine stage before the cells around [Name $seed]"
+            break
+        }
+        lappend added {*}$more
+        incr used
+        puts "search: the fine stage adds [llength $more] geometries around [Name $seed], [format %.2f [dict get $seed area_um2]] um2"
+    }
+    if {[llength $added] > 0} {
+        set known [devices $coarse]
+        set fresh [lmap device [devices $added] {expr {$device in $known ? [continue] : $device}}]
+        if {[llength $fresh] > 0} {
+            lappend folders [file join ${-work} leakage_fine]
+            Characterise $fresh [lindex $folders end] ${-workers}
+        }
+        set count 0
+        foreach summary $summaries {
+            incr count [llength [dict get $summary records]]
+        }
+        set fine [Number [Screen $added $grid $folders [file join ${-work} screen_fine] ${-workers}] $count]
+        lappend summaries {*}$fine
+        set screened [concat $screened $added]
+
+        # Simulate the fine geometries that meet every pass-1 row, best first, in one round
+        set simulated [Order [concat $simulated [Rounds [choose $fine] $grid [file join ${-work} pass2] ${-workers} fine 1]]]
+    }
+    set ran [count $grid $screened]
+    puts "search: pass 1 screened [llength $screened] of [llength $all] geometries, $ran of $total candidates\
+        (limit ${-limit}), [llength $coarse] coarse and [llength $added] fine around $used cells"
+
+    # Rank every screened geometry and mark those that pass 2 simulated
+    set chosen [choose $summaries]
+    Front $chosen
+    set survivors [lsort -unique [lmap record $simulated {dict get $record id}]]
     set ranks {}
     set rank 0
     foreach record $chosen {
-        dict set ranks [dict get $record id] [list rank [incr rank] tolerance_v [dict get $record tolerance_v]]
+        dict set ranks [dict get $record id] [list rank [incr rank] tolerance_v [dict get $record tolerance_v] \
+            area_um2 [dict get $record area_um2] misses [dict get $record misses]]
     }
-    set screened {}
+    set screenedRecords {}
     set levels 0
     foreach summary $summaries {
         incr levels [dict get $summary levels]
@@ -1495,50 +1891,113 @@ proc bonsize::search::run {args} {
             if {[dict exists $ranks $id]} {
                 set record [dict merge $record [dict get $ranks $id]]
             }
-            set onward [expr {[dict exists $record rank] && [dict get $record rank] <= [llength $survivors] ? "simulated" : ""}]
-            lappend screened [Verdict $record $onward]
+            lappend screenedRecords [Verdict $record [expr {$id in $survivors ? "simulated" : ""}]]
         }
     }
-    puts "search: pass 1 decided $levels levels of [llength $summaries] geometries, solving [llength $screened];\
-        [llength $survivors] geometries go on"
+    puts "search: pass 1 decided $levels levels of [llength $summaries] geometries, solving [llength $screenedRecords];\
+        pass 2 simulated [llength $survivors] geometries"
 
-    # Simulate the survivors and confirm the best
-    set simulated [simulate $survivors $grid ${-work} ${-workers}]
+    # Confirm the best candidate of each of the best geometries
     set index 0
     set simulated [lmap record $simulated {dict merge $record [dict create id [format c%04d [incr index]] rank $index decided simulation]}]
-    set best [lrange $simulated 0 [expr {[dict get $grid confirm] - 1}]]
-    set tables [Tables $folder $best]
+    set best [Distinct $simulated [dict get $grid confirm]]
+    set tables [Tables $folders $best]
     set confirmed [confirm $best $tables ${-work} ${-workers} ${-samples}]
     set index 0
     set confirmed [lmap record $confirmed {dict merge $record [dict create rank [incr index] decided simulation]}]
-    set simulated [lmap record $simulated {Verdict $record [expr {[dict get $record rank] <= [llength $best] ? "confirmed" : ""}]}]
+    set sent [lmap record $best {dict get $record id}]
+    set simulated [lmap record $simulated {Verdict $record [expr {[dict get $record id] in $sent ? "confirmed" : ""}]}]
     set confirmed [lmap record $confirmed {Verdict $record [expr {[dict get $record rank] == 1 ? "chosen" : ""}]}]
-    results ${-results} $screened $simulated $confirmed
+    results ${-results} $screenedRecords $simulated $confirmed
 
     # Write the chosen point and say what it misses
     set winner [lindex $confirmed 0]
     Write ${-sizes} $winner ${-command}
-    set misses [dict get $winner misses]
-    if {[dict size $misses] == 0} {
-        puts "search: [Name $winner] at vneg [dict get $winner vneg] V meets every row of the search"
-    } else {
-        puts "search: no candidate meets every row; [Name $winner] at vneg [dict get $winner vneg] V misses the fewest by the least"
-        dict for {row over} $misses {
-            set at [expr {[dict exists $winner ${row}_at] ? " at [dict get $winner ${row}_at]" : ""}]
-            set figure [expr {[dict exists $winner $row] ? [dict get $winner $row] : ""}]
-            puts "search: misses $row$at with $figure ([format %.1f [expr {100 * $over}]]% past its limit)"
-        }
+    foreach line [Say $winner] {
+        puts "search: $line"
+    }
+
+    # Name every edge of the grid that the choice sits on
+    set bounds [Bounds $winner $grid]
+    foreach bound $bounds {
+        lassign $bound key side value
+        puts "search: the choice sits on the $side edge of the grid in $key, $value"
+    }
+    if {[llength $bounds] == 0} {
+        puts "search: the choice sits inside the grid in every variable"
     }
 
     # Report the share decided without simulation
     set perLevel [expr {[llength [Reads $grid]] * [llength [edges $grid]]}]
-    set candidates $total
     set simulatedCount [expr {[llength $survivors] * $perLevel}]
-    set share [expr {1.0 - double($simulatedCount) / $candidates}]
+    set share [expr {1.0 - double($simulatedCount) / $ran}]
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
-    puts [format "search: %d candidates, %d simulated, %.2f%% decided by the solver alone, %.0f s on %d workers" \
-        $candidates $simulatedCount [expr {100 * $share}] $seconds ${-workers}]
-    return [dict create winner $winner candidates $candidates simulated $simulatedCount share $share seconds $seconds]
+    puts [format "search: ran %d of the grid's %d candidates (limit %d), simulated %d, %.2f%% decided by the solver alone, %.0f s on %d workers" \
+        $ran $total ${-limit} $simulatedCount [expr {100 * $share}] $seconds ${-workers}]
+    return [dict create winner $winner candidates $total ran $ran simulated $simulatedCount share $share seconds $seconds bounds $bounds]
+}
+
+# Say whether the winner meets every row, or what it misses and by how much
+proc bonsize::search::Say {winner} {
+    set misses [dict get $winner misses]
+    set name "[Name $winner] at vneg [dict get $winner vneg] V"
+    if {[dict size $misses] == 0} {
+        return [list "$name meets every row of the search"]
+    }
+    set lines [list "no candidate meets every row; $name misses the fewest by the least"]
+    dict for {row over} $misses {
+        set at [expr {[dict exists $winner ${row}_at] ? " at [join [dict get $winner ${row}_at]]" : ""}]
+        set figure [expr {[dict exists $winner $row] && [dict get $winner $row] ne "" ? " with [dict get $winner $row]" : ""}]
+        lappend lines [format "misses %s%s%s (%.1f%% past its limit)" $row $at $figure [expr {100 * $over}]]
+    }
+    return $lines
+}
+
+# Give the best candidate of each of the best geometries, up to a count
+proc bonsize::search::Distinct {records count} {
+    variable sizeKeys
+    set seen {}
+    set found {}
+    foreach record $records {
+        set key [lmap name $sizeKeys {dict get $record $name}]
+        if {$key in $seen} {
+            continue
+        }
+        lappend seen $key
+        lappend found $record
+        if {[llength $found] == $count} {
+            break
+        }
+    }
+    return $found
+}
+
+# Give the geometries that meet every pass-1 row and that no other beats in
+# both drawn area and standby current per bit, smallest first
+proc bonsize::search::front {records} {
+    set clean [lmap record $records {
+        expr {[dict size [dict get $record misses]] == 0 && [dict get $record idda_a] ne "" ? $record : [continue]}
+    }]
+    set found {}
+    set least ""
+    foreach record [lsort -command bonsize::search::Smaller $clean] {
+        set idda [dict get $record idda_a]
+        if {$least eq "" || $idda < $least} {
+            lappend found $record
+            set least $idda
+        }
+    }
+    return $found
+}
+
+# Print the front of area against standby current per bit
+proc bonsize::search::Front {records} {
+    set found [front $records]
+    puts "search: the front of area against standby current per bit at TT, 27 C, 1.2 V holds [llength $found] geometries"
+    foreach record $found {
+        puts [format "search:   %-40s %7.2f um2 %8.1f pA at vneg %.3f V" [Name $record] [dict get $record area_um2] \
+            [expr {1e12 * [dict get $record idda_a]}] [dict get $record vneg]]
+    }
 }
 
 # Label a record chosen, failing, sent on to the next pass or ranked out

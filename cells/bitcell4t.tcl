@@ -1,6 +1,6 @@
 # bitcell4t loadless 4T cell
 
-bonsize::drawable bitcell4t {access_w {0.15 3.0} access_l {0.13 5.0} latch_w {0.15 0.6} latch_l {0.13 0.8}}
+bonsize::drawable bitcell4t {access_w {0.15 6.0} access_l {0.13 5.0} access_fingers {1 2} latch_w {0.15 0.6} latch_l {0.13 2.0}}
 
 namespace eval bitcell4t {}
 
@@ -8,6 +8,7 @@ namespace eval bitcell4t {}
 # name with the outline (width, height) and the painted extent (bbox).
 # Straddle the top and bottom edges with the ties and rails, so that rows mirrored about
 # those edges share them. The word line, n-well and ties run to both sides to join the next column.
+# Two access fingers fold each access device about its storage row, with a bitline row above and below.
 proc bitcell4t::geometry {sizes} {
     set given [draw::sizes $sizes {access_w access_l latch_w latch_l}]
     dict with given {}
@@ -15,6 +16,20 @@ proc bitcell4t::geometry {sizes} {
     # Take the SG13G2 rules in use
     set rules $draw::rules
     dict with rules {}
+
+    # Split each access device into its fingers
+    set access_fingers [dict get $sizes access_fingers]
+    if {$access_fingers != 1 && $access_fingers != 2} {
+        error "access_fingers $access_fingers is not 1 or 2"
+    }
+    set folded [expr {$access_fingers == 2}]
+    set finger [expr {double($access_w) / $access_fingers}]
+    if {abs($finger / $draw::grid - round($finger / $draw::grid)) > 1e-6} {
+        error "access_w $access_w um in $access_fingers fingers gives fingers of [format %g $finger] um, off the 5 nm grid"
+    }
+    if {$finger < $activeWidth - 1e-9} {
+        error "access_w $access_w um in $access_fingers fingers gives fingers of [format %g $finger] um, under the least width of $activeWidth um"
+    }
 
     # Set the rail, strap and bitline widths (um)
     set railHalf 0.11
@@ -24,20 +39,32 @@ proc bitcell4t::geometry {sizes} {
     # Size the contact pads
     set pad [draw::snap [expr {$cont + 2 * $contActive}]]
     set pitch [draw::snap [expr {$cont + $contSpace}]]
-    set accessPad [expr {max($access_w, $pad)}]
+    set accessPad [expr {max($finger, $pad)}]
     set latchPad [expr {max($latch_w, $pad)}]
 
     # Move contacts away from a gate where the diffusion widens beside it, so that the
     # wide part keeps the poly-to-diffusion space from the gate's end cap
-    set accessGap [expr {$access_w < $pad ? $polyActive + $contActive : $contGate}]
+    set accessGap [expr {$finger < $pad ? $polyActive + $contActive : $contGate}]
     set latchGap [expr {$latch_w < $pad ? $polyActive + $contActive : $contGate}]
     set accessContacts [expr {max(1, int(floor(($accessPad - 2 * $contActive + $contSpace) / $pitch + 1e-9)))}]
 
-    # Place the columns
+    # Size the bitline pads and the storage route that passes the upper one on the inner side
+    set contactXs {}
+    for {set i 0} {$i < $accessContacts} {incr i} {
+        lappend contactXs [expr {($i - ($accessContacts - 1) / 2.0) * $pitch}]
+    }
+    set contactsHalf [expr {[lindex $contactXs end] + $cont / 2}]
+    set bitPadHalf [expr {max($via / 2 + $viaEndcap, $contactsHalf + $metalEndcap)}]
+    set routeOffset [expr {$bitPadHalf + $metalSpace + $cont / 2}]
+
+    # Place the columns, apart enough for both storage routes when folded
     set edge [expr {$activeSpace / 2}]
     set xA [draw::snap [expr {$edge + $accessPad / 2}]]
     set gatePitch [expr {$cont / 2 + $latchGap + $latch_l / 2}]
     set span [expr {max(4 * $gatePitch, $accessPad + 2 * $polyContActive + $cont)}]
+    if {$folded} {
+        set span [expr {max($span, 2 * ($routeOffset + $cont / 2) + $metalSpace)}]
+    }
     set xB [draw::snap [expr {$xA + $span}]]
     set xMid [draw::snap [expr {($xA + $xB) / 2}]]
     set width [draw::snap [expr {$xB + $accessPad / 2 + $edge}]]
@@ -47,20 +74,16 @@ proc bitcell4t::geometry {sizes} {
     set g2Left [expr {$g2Right - $latch_l}]
     set accessLeft {}
     foreach x [list $xA $xB] {
-        lappend accessLeft [draw::snap [expr {$x - $access_w / 2}]]
-    }
-    set contactXs {}
-    for {set i 0} {$i < $accessContacts} {incr i} {
-        lappend contactXs [expr {($i - ($accessContacts - 1) / 2.0) * $pitch}]
+        lappend accessLeft [draw::snap [expr {$x - $finger / 2}]]
     }
 
-    # Size the bitline and storage pads, which sit beside the full-width rail and strap.
-    # A pad longer than 1 um beside those wide lines needs the wide-line space of M1.e.
-    set contactsHalf [expr {[lindex $contactXs end] + $cont / 2}]
-    set bitPadHalf [expr {max($via / 2 + $viaEndcap, $contactsHalf + $metalEndcap)}]
+    # Size the storage pads and space the pads from the full-width rail and strap. A pad
+    # longer than 1 um beside those wide lines needs the wide-line space of M1.e. A folded
+    # storage pad reaches on to its route.
     set storePadHalf [expr {$contactsHalf + $metalEndcap}]
+    set storeInner [expr {$folded ? $routeOffset + $cont / 2 : $storePadHalf}]
     set bitPadSpace [expr {2 * $bitPadHalf > $metalWideRun ? $metalWideSpace : $metalSpace}]
-    set storePadSpace [expr {2 * $storePadHalf > $metalWideRun ? $metalWideSpace : $metalSpace}]
+    set storePadSpace [expr {$storePadHalf + $storeInner > $metalWideRun ? $metalWideSpace : $metalSpace}]
 
     # Stack the access rows
     set tieHalf [expr {$pad / 2}]
@@ -74,10 +97,33 @@ proc bitcell4t::geometry {sizes} {
     set yWord [draw::snap [expr {($gateBottom + $gateTop) / 2}]]
     set storeBottom [draw::snap [expr {max($gateTop + $accessGap, $yWord + $strapHalf + $storePadSpace)}]]
     set yStore [expr {$storeBottom + $cont / 2}]
-    set accessTop [expr {$storeBottom + $cont + $contActive}]
+    set storeTop [expr {$storeBottom + $cont}]
+    set accessTop [expr {$storeTop + $contActive}]
+
+    # Stack the upper finger and its bitline row when folded. The upper bitline pad reaches
+    # down towards the gate, since one via and one contact leave it short of the Metal1 area.
+    set qPadBottom [expr {$accessTop + $polyActive}]
+    if {$folded} {
+        set upperGateBottom [draw::snap [expr {$storeTop + $accessGap}]]
+        set upperGateTop [expr {$upperGateBottom + $access_l}]
+        set padHalf [expr {$via / 2 + $viaEnclosure}]
+        set upperPadHeight [expr {max(2 * $padHalf,
+            ceil($metalArea / (2 * $bitPadHalf) / $draw::grid - 1e-6) * $draw::grid)}]
+        set yUpperBitline [draw::snap [expr {max($upperGateTop + $accessGap + $cont / 2,
+            $storeTop + max($storePadSpace, $bitPadSpace) + $upperPadHeight - $padHalf)}]]
+        set upperPadTop [expr {$yUpperBitline + $padHalf}]
+        set upperPadBottom [draw::snap [expr {$upperPadTop - $upperPadHeight}]]
+        set accessTop [expr {$yUpperBitline + $cont / 2 + $contActive}]
+
+        # Jog each storage route back to its column above the upper bitline pad, level
+        # with the q poly contact so that the jog gives that contact its end cap
+        set qPadBottom [draw::snap [expr {max($accessTop + $polyActive,
+            $upperPadTop + $bitPadSpace - ($pad - $cont) / 2)}]]
+        set jogBottom [expr {$qPadBottom + ($pad - $cont) / 2}]
+        set jogTop [expr {$jogBottom + $cont}]
+    }
 
     # Stack the latch rows
-    set qPadBottom [expr {$accessTop + $polyActive}]
     set qPadTop [expr {$qPadBottom + $pad}]
     set wellBottom [expr {$accessTop + $wellActive}]
     set yLatch [draw::snap [expr {max($wellBottom + $wellActive + $latchPad / 2,
@@ -93,7 +139,7 @@ proc bitcell4t::geometry {sizes} {
     set wellSide [expr {max($wellTie, $wellActive - ($xA - $pad / 2))}]
     set wellTop [expr {$height + $tieHalf + $wellTie}]
     set polyLeft [expr {min(0, [lindex $accessLeft 0] - $polyEndcap)}]
-    set polyRight [expr {max($width, [lindex $accessLeft 1] + $access_w + $polyEndcap)}]
+    set polyRight [expr {max($width, [lindex $accessLeft 1] + $finger + $polyEndcap)}]
 
     # Bound the paint: the n-well at the sides and top, the substrate tie at the bottom
     set bbox [list [expr {min(-$wellSide, $polyLeft)}] [expr {-$tieHalf}] \
@@ -106,8 +152,8 @@ proc bitcell4t::geometry {sizes} {
 proc bitcell4t::draw {sizes} {
     set geometry [geometry $sizes]
     dict with geometry {}
-    puts [format "bitcell4t: access %s/%s um, latch %s/%s um, cell %.3f x %.3f um" \
-        $access_w $access_l $latch_w $latch_l $width $height]
+    puts [format "bitcell4t: access %s/%s um in %s, latch %s/%s um, cell %.3f x %.3f um" \
+        $access_w $access_l [expr {$folded ? "2 fingers" : "1 finger"}] $latch_w $latch_l $width $height]
 
     # Paint the n-well over the latch and its tie
     draw::rect nwell -$wellSide $wellBottom [expr {$width + $wellSide}] $wellTop
@@ -122,12 +168,16 @@ proc bitcell4t::draw {sizes} {
 
     # Paint the access diffusions, widened at their contacts when narrow
     foreach x [list $xA $xB] left $accessLeft {
-        draw::rect ndiff $left $accessBottom [expr {$left + $access_w}] $accessTop
-        if {$access_w < $pad} {
+        draw::rect ndiff $left $accessBottom [expr {$left + $finger}] $accessTop
+        if {$finger < $pad} {
             draw::rect ndiff [expr {$x - $pad / 2}] $accessBottom [expr {$x + $pad / 2}] \
                 [expr {$yBitline + $cont / 2 + $contActive}]
             draw::rect ndiff [expr {$x - $pad / 2}] [expr {$storeBottom - $contActive}] \
-                [expr {$x + $pad / 2}] $accessTop
+                [expr {$x + $pad / 2}] [expr {$storeTop + $contActive}]
+            if {$folded} {
+                draw::rect ndiff [expr {$x - $pad / 2}] [expr {$yUpperBitline - $cont / 2 - $contActive}] \
+                    [expr {$x + $pad / 2}] $accessTop
+            }
         }
     }
 
@@ -138,6 +188,12 @@ proc bitcell4t::draw {sizes} {
     draw::cut pc $xMid $yWord $cont
     draw::rect metal1 0 [expr {$yWord - $strapHalf}] $width [expr {$yWord + $strapHalf}]
 
+    # Run the upper word-line poly, joined to the lower between the columns
+    if {$folded} {
+        draw::rect poly $polyLeft $upperGateBottom $polyRight $upperGateTop
+        draw::rect poly [expr {$xMid - $polyWidth / 2}] $gateTop [expr {$xMid + $polyWidth / 2}] $upperGateBottom
+    }
+
     # Contact the bitlines and storage nodes
     foreach x [list $xA $xB] {
         foreach offset $contactXs {
@@ -146,8 +202,28 @@ proc bitcell4t::draw {sizes} {
         }
         draw::rect metal1 [expr {$x - $bitPadHalf}] $bitPadBottom [expr {$x + $bitPadHalf}] $bitPadTop
         draw::cut via1 $x $yBitline $via
-        draw::rect metal1 [expr {$x - $storePadHalf}] $storeBottom \
-            [expr {$x + $storePadHalf}] [expr {$storeBottom + $cont}]
+        if {!$folded} {
+            draw::rect metal1 [expr {$x - $storePadHalf}] $storeBottom \
+                [expr {$x + $storePadHalf}] [expr {$storeBottom + $cont}]
+        }
+    }
+
+    # Contact the upper bitline rows and route each storage node past its upper bitline pad
+    if {$folded} {
+        set half [expr {$cont / 2}]
+        foreach x [list $xA $xB] inward {1 -1} {
+            foreach offset $contactXs {
+                draw::cut ndc [expr {$x + $offset}] $yUpperBitline $cont
+            }
+            draw::rect metal1 [expr {$x - $bitPadHalf}] $upperPadBottom [expr {$x + $bitPadHalf}] $upperPadTop
+            draw::cut via1 $x $yUpperBitline $via
+            set route [expr {$x + $inward * $routeOffset}]
+            draw::rect metal1 [expr {$x - $inward * $storePadHalf}] $storeBottom \
+                [expr {$x + $inward * $storeInner}] $storeTop
+            draw::rect metal1 [expr {$route - $half}] $storeBottom [expr {$route + $half}] $jogTop
+            draw::rect metal1 [expr {$x - $inward * ($half + $metalEndcap)}] $jogBottom \
+                [expr {$route + $inward * $half}] $jogTop
+        }
     }
 
     # Paint the latch diffusion, widened at its contacts when narrow
@@ -176,10 +252,11 @@ proc bitcell4t::draw {sizes} {
     draw::rect poly [expr {$xA - $pad / 2}] $qPadBottom [expr {$xA + $pad / 2}] $qPadTop
     draw::cut pc $xA [expr {$qPadBottom + $pad / 2}] $cont
 
-    # Join q, qb and the load sources
+    # Join q, qb and the load sources, from the jogs when folded
     set half [expr {$cont / 2}]
-    draw::rect metal1 [expr {$xA - $half}] $storeBottom [expr {$xA + $half}] [expr {$yLatch + $half + $metalEndcap}]
-    draw::rect metal1 [expr {$xB - $half}] $storeBottom [expr {$xB + $half}] $qbContactTop
+    set joinBottom [expr {$folded ? $jogBottom : $storeBottom}]
+    draw::rect metal1 [expr {$xA - $half}] $joinBottom [expr {$xA + $half}] [expr {$yLatch + $half + $metalEndcap}]
+    draw::rect metal1 [expr {$xB - $half}] $joinBottom [expr {$xB + $half}] $qbContactTop
     draw::rect metal1 [expr {$xB - $half - $metalEndcap}] [expr {$qbContactTop - $cont}] \
         [expr {$xB + $half + $metalEndcap}] $qbContactTop
     draw::rect metal1 [expr {$xMid - $half}] [expr {$yLatch - $half - $metalEndcap}] \

@@ -6,6 +6,7 @@
 param vneg               -0.039 V
 param access_w              1.5 um
 param access_l              2.0 um
+param access_fingers          1 fingers
 param latch_w              0.15 um
 param latch_l              0.40 um
 param vread               0.398 V

@@ -60,8 +60,8 @@ First review
    * - 9
      - The double-width fault asks for a width outside the drawable range, and the crashed build counts as no catch.
      - medium
-     - ``bitcell4t`` draws access widths up to 3.0 um, and the search refuses a grid whose largest access width the cell cannot draw twice over.
-     - The test ``fault-double-width-builds`` builds the patched copy, the test ``grid-double`` refuses a grid of 1.55 um, and the whole sign-off run plants the fault on the chosen 1.5 um access device.
+     - ``bitcell4t`` draws access widths up to 6.0 um in one or two fingers, and the search refuses a grid whose largest access width the cell cannot draw twice over.
+     - The test ``fault-double-width-builds`` builds the patched copy, the test ``grid-double`` refuses a grid of 3.05 um, and the whole sign-off run plants the fault on the chosen 1.5 um access device.
    * - 10
      - The 4T area row is likely out of reach with long access gates.
      - medium

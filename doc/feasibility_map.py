@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 # Feasibility map of bitcell4t
 
-# Draws doc/feasibility_map.png from results/search.csv (pass 1 of
+# Draws doc/feasibility_map.png from results/search_first.csv (pass 1 of
 # 'bonsize search') and results/read_map.csv (benches/read_map.tcl), with the
 # map of read levels from design/grid.tcl and the chosen cell from design/sizes.tcl.
 
@@ -264,7 +264,7 @@ def draw_window(axis, x, window, colour, top, bottom, chosen):
 
 def main():
     parser = argparse.ArgumentParser(description="Draw the feasibility map of bitcell4t from the search and read map results.")
-    parser.add_argument("--search", type=Path, default=ROOT / "results" / "search.csv")
+    parser.add_argument("--search", type=Path, default=ROOT / "results" / "search_first.csv")
     parser.add_argument("--read-map", type=Path, default=ROOT / "results" / "read_map.csv")
     parser.add_argument("--grid", type=Path, default=ROOT / "design" / "grid.tcl")
     parser.add_argument("--sizes", type=Path, default=ROOT / "design" / "sizes.tcl")

@@ -1145,7 +1145,7 @@ Sizing the 6T cell
 
 ``tclsh bin/bonsize size6t --limit 60 --workers 8`` ordered the 1,600 candidates of ``design/grid6t.tcl`` by painted area and simulated them at the 45 conditions, smallest first. The first candidate, with every device at 0.30/0.13 um, met both rows: a least read margin of 166.2 mV at FS, 85 C, 1.08 V and a slowest write of 0.378 ns at SF, 0 C, 1.08 V. The run took 15 s on 8 workers. Its cell ratio and pull-up ratio are both 1.0. Every channel equals the 0.30 um contact pad, because a narrower channel moves the contacts beside it 30 nm further from its gate and a wider one raises its strip. A cell ratio of 1.5, with a 0.20 um access device, paints 10.93 um2 against 10.51 um2, 4% more, and the rows do not ask for it. The lengths sit at the kit's 0.13 um minimum, which is a rule limit, not an edge of the grid.
 
-The drawing declares the sizes it can draw, 0.15 um to 0.6 um for the access and pull-up widths, 0.15 um to 0.8 um for the pull-down width and 0.13 um to 0.5 um for every length. ``layout/corners.sh tests/cases/bitcell6t/corners.txt build/corners`` drew the cell at the 12 sizes of that list, which hold both ends of every size and lengths unequal between the strips, and signoff's ``drc`` and ``lvs`` passed on each. An earlier run of the same check at eight sizes, before the script was written, failed ``drc`` at five of them on two faults in the drawing, both since mended: the word-line poly took the access device's length and reached the substrate tie at 0.5 um, and unequal inverter lengths left a poly notch, then a poly too close to a contact column, beside a contact pad.
+The drawing declares the sizes it can draw, 0.15 um to 0.6 um for the access and pull-up widths, 0.15 um to 0.8 um for the pull-down width and 0.13 um to 0.5 um for every length. ``layout/corners.sh bitcell6t tests/cases/bitcell6t/corners.txt build/corners`` drew the cell at the 12 sizes of that list, which hold both ends of every size and lengths unequal between the strips, and signoff's ``drc`` and ``lvs`` passed on each. An earlier run of the same check at eight sizes, before the script was written, failed ``drc`` at five of them on two faults in the drawing, both since mended: the word-line poly took the access device's length and reached the substrate tie at 0.5 um, and unequal inverter lengths left a poly notch, then a poly too close to a contact column, beside a contact pad.
 
 Areas
 ~~~~~

@@ -5,6 +5,7 @@ namespace eval draw {
 
     # SG13G2 rules in use (um). Magic draws Via1 5 nm larger on each side than the cut it writes.
     variable rules {
+        activeWidth    0.15
         activeSpace    0.21
         polyWidth      0.13
         polySpace      0.18
@@ -19,6 +20,7 @@ namespace eval draw {
         metalWideSpace 0.22
         metalWideRun   1.0
         metalEndcap    0.05
+        metalArea      0.09
         wellActive     0.31
         wellTie        0.24
         tapGate        0.33

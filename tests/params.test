@@ -54,11 +54,11 @@ test params-fields {a param line without its unit fails} -body {
 
 test params-unknown-key {an unknown key fails} -body {
     bonsize::params::read [case sizes_unknown.tcl]
-} -returnCodes error -match glob -result {*sizes_unknown.tcl: line 8 is garbled (unknown key driver_w)}
+} -returnCodes error -match glob -result {*sizes_unknown.tcl: line 9 is garbled (unknown key driver_w)}
 
 test params-twice {a key given twice fails} -body {
     bonsize::params::read [case sizes_twice.tcl]
-} -returnCodes error -match glob -result {*sizes_twice.tcl: line 8 is garbled (key access_l given twice)}
+} -returnCodes error -match glob -result {*sizes_twice.tcl: line 9 is garbled (key access_l given twice)}
 
 test params-not-number {a word for a width fails} -body {
     bonsize::params::read [case sizes_word.tcl]
@@ -111,11 +111,11 @@ test params-vread-missing {a file without vread fails naming the file} -body {
 
 test params-vread-garbled {a garbled vread fails naming the file and line} -body {
     bonsize::params::read [case sizes_vread_garbled.tcl]
-} -returnCodes error -match glob -result {*sizes_vread_garbled.tcl: line 8 is garbled (vread is '0.4O', not a number)}
+} -returnCodes error -match glob -result {*sizes_vread_garbled.tcl: line 9 is garbled (vread is '0.4O', not a number)}
 
 test params-vread-unit {vread in mV fails naming the line} -body {
     bonsize::params::read [case sizes_vread_unit.tcl]
-} -returnCodes error -match glob -result {*sizes_vread_unit.tcl: line 8 is garbled (vread is in 'mV', expected V)}
+} -returnCodes error -match glob -result {*sizes_vread_unit.tcl: line 9 is garbled (vread is in 'mV', expected V)}
 
 test check-vread-low {vread just below its tolerance above ground fails} -body {
     bonsize::params::check [dict merge $good {vread 0.0099 vread_tolerance 0.010}] stubcell $stubs

@@ -3,6 +3,7 @@
 param vneg      -0.028 V
 param access_w     wide um
 param access_l     2.00 um
+param access_fingers          1 fingers
 param latch_w      0.15 um
 param latch_l      0.13 um
 param vread      0.40 V

@@ -92,7 +92,7 @@ The sizes are in `design/sizes6t.tcl`, with the keys `pass_w`, `pass_l`, `pulldo
 | Pull-down nMOS | 0.30 um / 0.13 um |
 | Pull-up pMOS | 0.30 um / 0.13 um |
 
-The drawn cell is 2.55 um by 2.93 um. `layout/corners.sh LIST FOLDER` draws the cell at each line of sizes in a list, in a clean copy of the repository, and runs signoff's `drc` and `lvs` there. `tests/cases/bitcell6t/corners.txt` holds both ends of every size. Its channels all equal the 0.30 um contact pad, because a narrower channel moves its contacts 30 nm further from the gate and a wider one raises its strip, and both make the cell larger. The 6T rows are the project's own.
+The drawn cell is 2.55 um by 2.93 um. `layout/corners.sh bitcell6t LIST FOLDER` draws the cell at each line of sizes in a list, in a clean copy of the repository, and runs signoff's `drc` and `lvs` there. `tests/cases/bitcell6t/corners.txt` holds both ends of every size. Its channels all equal the 0.30 um contact pad, because a narrower channel moves its contacts 30 nm further from the gate and a wider one raises its strip, and both make the cell larger. The 6T rows are the project's own.
 
 | Row | Figure | Limit |
 |---|---|---|
@@ -228,21 +228,23 @@ The macro benches `standby`, `access` and `pattern` come with the macro. The pat
 
 ## Search
 
-`bonsize search` chooses the cell's sizes, `vneg` and `vread`, and writes them into `design/sizes.tcl`. The grid is `design/grid.tcl`, one line per key, `grid KEY VALUES`. The sizes and edges of the parameter file are lists of values. `vneg_low` and `vneg_step` set the coarse walk of `vneg` from 0 V, `vread_low`, `vread_high` and `vread_step` the map of word-line levels from which each geometry's window of `vread` is found, and `vread_tolerance` the rail's tolerance. `survivors` and `confirm` give the number of geometries that go on to the second and third passes. The search refuses a grid outside the cell's drawable ranges, one whose largest access width the cell cannot draw twice over, a `vneg_low` below -0.33 V and a map of read levels with no level in it.
+`bonsize search` chooses the cell's sizes, `vneg` and `vread`, and writes them into `design/sizes.tcl`. The grid is `design/grid.tcl`, one line per key, `grid KEY VALUES`. The sizes and edges of the parameter file are lists of values, and `access_fingers` lists 1, 2 or both. A folded geometry is kept only where each finger is drawable and two fingers draw a smaller cell than one. `vneg_low` and `vneg_step` set the coarse walk of `vneg` from 0 V, `vread_low`, `vread_high` and `vread_step` the map of word-line levels from which each geometry's window of `vread` is found, and `vread_tolerance` the rail's tolerance. `survivors` and `confirm` give the number of geometries that go on to the second and third passes. The search refuses a grid outside the cell's drawable ranges, one whose largest access width the cell cannot draw twice over, a `vneg_low` below -0.33 V and a map of read levels with no level in it.
 
-    tclsh bin/bonsize search --limit 4200000 --workers 8
+The grid is screened in two stages. `coarse` names a shorter list of values for some of the sizes, and the coarse stage screens every geometry of those lists. The fine stage then takes the `refine` smallest coarse geometries that meet every row of pass 1 and screens, around each, every geometry of the full lists whose sizes lie between the coarse values on either side of the seed's.
 
-The count limit is required. The search refuses to start if the grid holds more candidates than the limit. It counts every `vneg` level in 1 mV steps from 0 V to `vneg_low` and every level of the read map, for each geometry and edge set.
+    tclsh bin/bonsize search --limit 12000000 --workers 8
+
+The count limit is required. A candidate is one `vneg` level in 1 mV steps from 0 V to `vneg_low`, at one level of the read map, for one geometry and edge set. The search refuses to start if the coarse stage holds more candidates than the limit, and the fine stage stops adding geometries before it would pass the limit. The search prints the grid's count, the limit and the number of candidates it ran.
 
 | Pass | Method | Judged on |
 |---|---|---|
 | 1 | Solver only, on tables of the grid's devices as Magic draws them (`pre_layout=0`). A coarse walk of `vneg` and bisection of each edge to 1 mV | Hold at 45 conditions, the standby ratio at TT, 27 C and all three supplies, and hold and `hold_access` at the most likely failing mismatch point four sigma from nominal |
 | 2 | Schematic runs of the survivors. The `read_level` bench maps the read margin and the read current against the word-line level at all 45 conditions. Writes and read disturb run at the tightest conditions of pass 1 with the default model and with `rfmode=1` | The window of `vread`, hold at the four-sigma point from series gate sources, both writes, read disturb at the ends and the middle of the window, and `device_v` |
-| 3 | Schematic runs of the best few at all 45 conditions | Every row of pass 2, `read_current`, hold and read disturb at the four-sigma point of hold and in 40 fixed-seed mismatch samples at their tightest conditions, and the solver's node voltages against ngspice |
+| 3 | Schematic runs of the best candidate of each of the best few geometries at all 45 conditions | Every row of pass 2, `read_current`, hold at its four-sigma point, read disturb at its own four-sigma point under both models (found as `bonsize sigma4 disturb` finds it), both in 40 fixed-seed mismatch samples at their tightest conditions, and the solver's node voltages against ngspice |
 
 The window of `vread` holds the levels at which the read margin at the level plus its tolerance stays at or above 80 mV, and the read current at the level less its tolerance and less 10 mV of settling stays at or above 1.0 uA, at all 45 conditions. Its low end is set by the read current, least at cold slow corners, and its high end by the read margin, least at hot fast-n corners. Read disturb at the top of the window lowers the high end where it loses the data. The search takes the middle of the window, rounded down to 1 mV, and a geometry with no window fails with the reason printed and kept in the results' `note` column.
 
-`hold_access` is hold with the stored-0 side's bitline at 20 mV for 20% of the cycle and at `vdd` for 15%, the column in use by reads and writes of other words. Candidates are ranked by the number of rows they miss, then by how far, then by the width of the `vneg` window that meets hold and standby, then by the standby current, and then by the shorter fall.
+`hold_access` is hold with the stored-0 side's bitline at 20 mV for 20% of the cycle and at `vdd` for 15%, the column in use by reads and writes of other words. Each geometry takes the middle of its window of `vneg`, and a window narrower than 10 mV on either side of it is a miss. Candidates that miss no row rank by the painted area of the drawn cell, from the drawing script's own arithmetic. Among those whose areas lie within 5% of the least area left, the least standby current per bit at TT, 27 C and 1.2 V goes first, then the shorter fall. Candidates with misses follow, the fewest and smallest misses first. After pass 1 the search prints the front of area against standby current per bit, the geometries that no other beats in both, and at the end every variable in which the choice sits on an edge of the grid.
 
 | Option | Meaning |
 |---|---|
@@ -255,7 +257,7 @@ The window of `vread` holds the levels at which the read margin at the level plu
 
 A search in which no candidate meets every row still finishes. It writes the candidate that misses the fewest rows by the least, and prints each row and condition it misses.
 
-`benches/read_map.tcl` finds the window of `vread` of every geometry of the grid from the read margin at FS, 85 C and 1.08 V and the read current at SS, 0 C and 1.08 V, and writes `results/read_map.csv`. `doc/feasibility_map.py` draws `doc/feasibility_map.png` from both results files (study, Search). `benches/read_window.tcl` finds the window of the extracted cell at all 45 conditions (study, Read level).
+`doc/front.py` draws `doc/front.png`, the front of area against standby current, from `results/search.csv`. `benches/read_map.tcl` finds the window of `vread` of every geometry of a grid from the read margin at FS, 85 C and 1.08 V and the read current at SS, 0 C and 1.08 V, and writes `results/read_map.csv`. `doc/feasibility_map.py` draws `doc/feasibility_map.png` from that file and the first search's `results/search_first.csv` (study, Search). `benches/read_window.tcl` finds the window of the extracted cell at all 45 conditions (study, Read level).
 
 ## Repository
 
