@@ -28,7 +28,7 @@ grid vread_tolerance 0.010
 
 grid read_edge  {2.0}
 grid write_rise {1.0}
-grid wl_fall    {3.0 4.0 6.0 8.0}
+grid wl_fall    {1.0 1.5 2.0 3.0 4.0 6.0}
 
 # Simulate the best geometries eight at a time, in up to three rounds, until three meet every row
 grid survivors  {8}

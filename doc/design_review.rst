@@ -25,7 +25,7 @@ First review
    * - 2
      - The ``vneg`` window that meets hold at SF, 0 C and 1.32 V and halves the array current at TT is a few millivolts wide.
      - high
-     - The search bisects each edge of the window to 1 mV and ranks the cells that miss no row by the width of their window. The chosen cell meets hold and the standby ratio from -23 mV to -55 mV, and ``vneg`` sits in the middle at -39 mV (study, Search).
+     - The search bisects each edge of the window to 1 mV and drops every cell whose window leaves less than 10 mV on either side of its middle, for the rail's own error. It then ranks by drawn area. The chosen cell meets hold, the standby ratio and both four-sigma rows from -24 mV to -44 mV, and ``vneg`` sits in the middle at -34 mV (study, Search by area).
      - The search run that wrote ``design/sizes.tcl``, and the ``hold`` row on the extracted cell at every corner and condition. The ``standby`` row waits for the macro (``sram4t:spec:standby``). Hold and standby at the ends of the tolerance stand under ``study:vneg_tolerance``.
    * - 3
      - The standby ratio taken from the whole macro's ``vdd`` current counts periphery leakage.
@@ -61,11 +61,11 @@ First review
      - The double-width fault asks for a width outside the drawable range, and the crashed build counts as no catch.
      - medium
      - ``bitcell4t`` draws access widths up to 6.0 um in one or two fingers, and the search refuses a grid whose largest access width the cell cannot draw twice over.
-     - The test ``fault-double-width-builds`` builds the patched copy, the test ``grid-double`` refuses a grid of 3.05 um, and the whole sign-off run plants the fault on the chosen 1.5 um access device.
+     - The test ``fault-double-width-builds`` builds the patched copy, the test ``grid-double`` refuses a grid of 3.05 um, and the whole sign-off run plants the fault on the chosen 1.2 um access device.
    * - 10
      - The 4T area row is likely out of reach with long access gates.
      - medium
-     - Measured, and the row is missed. ``bitcell6t`` is drawn and signed off, and the chosen 4T's bounding box is 2.09 times the 6T's, 22.18 um2 against 10.61 um2, against at most 0.8. A 4T within 0.8 needs an access gate of at most 0.18 um2, and such a cell loses its state at SF by the solver (study, 4T against 6T). Folded access gates and added storage-node capacitance are not in the search's grid, since ``bitcell4t`` draws neither yet.
+     - Measured, and the row is missed. ``bitcell6t`` is drawn and signed off. The search by area over a grid with folded access gates chose a cell whose bounding box is 1.66 times the 6T's, 17.64 um2 against 10.61 um2, against at most 0.8 (2.09 for the first search's cell). A 4T within 0.8 needs an access gate of at most 0.18 um2, and such a cell loses its state at SF by the solver (study, 4T against 6T). Added storage-node capacitance is not in the search's grid, since ``bitcell4t`` does not draw it yet.
      - The ``area_4t`` and ``area_6t`` stretch rows and the goal ``area_ratio_4t_6t`` on every sign-off run. The miss and the untried routes stand under ``study:area_4t``.
 
 Second review

@@ -1,7 +1,7 @@
 Study
 =====
 
-This study records how the sizes in ``design/sizes.tcl`` were chosen and what the chosen cell gives on its schematic and after extraction. The sizes come from ``bonsize search`` (Search). The hand sweep before it chose a first cell, with a 0.30/2.50 um access device, a 0.15/0.13 um latch pMOS and ``vneg`` at -25 mV, which met every row nominally but not under mismatch. Its sections stay as the record of why the search and its read rail exist, and each section gives the cell its figures belong to.
+This study records how the sizes in ``design/sizes.tcl`` were chosen and what the chosen cell gives on its schematic and after extraction. The sizes come from ``bonsize search`` ranked by drawn area (Search by area). The first search, ranked by the window of ``vneg``, chose an access device of 1.5/2.0 um and a 0.15/0.40 um latch at -39 mV, and the sections Search, Extracted cell to CI time, and 4T against 6T give that cell's figures unless they say otherwise. The hand sweep before it chose a first cell, with a 0.30/2.50 um access device, a 0.15/0.13 um latch pMOS and ``vneg`` at -25 mV, which met every row nominally but not under mismatch. Its sections stay as the record of why the search and its read rail exist, and each section gives the cell its figures belong to.
 
 Hand sweep
 ----------
@@ -481,6 +481,348 @@ Findings on the way
      - A level whose two views disagree in this way is undecided, and the window counts it as a miss of the margin, so the margin's end lies below it. The tests ``highest-undecided`` and ``margin-before-undecided`` cover it. Any other failure of a level still fails the map
    * - A window whose read disturb held at its top kept its high end only if that end was a whole millivolt, because read disturb is tried at the ends rounded inward to 1 mV
      - The high end is lowered only where a tried level below the highest one tried is the last to keep the data (test ``disturbed-kept``)
+
+Search by area
+--------------
+
+The first search ranked the cells that meet every row by the widest window of ``vneg`` and chose the largest access device of its grid. The plan now ranks by the drawn area (Search). ``bonsize search`` ran again over a wider grid, with folded access devices, and chose the cell that ``design/sizes.tcl`` now holds. Every figure in this section comes from that run and its ``results/search.csv`` unless the text names another run. The first search's results are kept in ``results/search_first.csv``.
+
+::
+
+    tclsh bin/bonsize search --limit 12000000 --workers 8
+
+Folded access devices
+~~~~~~~~~~~~~~~~~~~~~
+
+``bitcell4t`` now draws each access device in one or two fingers, set by ``access_fingers`` in the parameter file, with ``access_w`` the total width. Two fingers of half the width stack in the column and share the storage row between them: a bitline row at the bottom, the lower gate under the word-line strap, the storage row, the upper gate and a second bitline row. Poly between the columns joins the two gates, and the storage node runs on Metal1 up the inner side of its column, past the upper bitline pad, to the latch. The schematic gives the device ``ng=2``, and signoff's ``lvs`` merges the two drawn fingers into it.
+
+The drawing declares access widths from 0.15 um to 6.0 um in either finger count, access lengths from 0.13 um to 5.0 um and latch lengths up to 2.0 um. A run of ``layout/corners.sh bitcell4t tests/cases/bitcell4t/corners.txt FOLDER`` drew the cell at the 26 sizes of that list, which hold both ends of every range with both finger counts, and signoff's ``drc`` and ``lvs`` passed on each. The one-finger drawing is unchanged: KLayout's layout diff found the GDS of the first search's sizes identical to the one drawn before the change. ``tests/bitcell4t.test`` compares the area arithmetic with Magic's bounding box and outline for five sizes, two of them folded.
+
+Two fingers save area when the access device is wide and short, since the fold halves the column's width and adds one gate length and one contact row to its height. At access 3.0/0.5 um with a 0.15/1.0 um latch the folded cell paints 24.1 um2 against 27.4 um2 in one finger, and at access 0.6/3.0 um with a 0.15/0.40 um latch it paints 26.0 um2 against 18.8 um2.
+
+Grid
+~~~~
+
+The grid in ``design/grid.tcl`` reaches past each edge that the first search's choice touched. Its full lists hold 1,800 geometries, and 1,187 are left once every folded geometry that does not draw a smaller cell than one finger is dropped. With a map of 26 read levels, 6 edge sets and ``vneg`` in 1 mV steps, they make 61,291,932 candidates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variable
+     - Values
+     - Coarse stage
+   * - Access W (um)
+     - 0.3, 0.45, 0.6, 0.8, 1.0, 1.2, 1.5, 2.0, 2.5, 3.0
+     - 0.3, 0.6, 1.0, 1.5, 2.0, 3.0
+   * - Access L (um)
+     - 0.5, 0.75, 1.0, 1.5, 2.0, 3.0
+     - 0.5, 1.0, 2.0, 3.0
+   * - Access fingers
+     - 1, 2
+     - 1, 2
+   * - Latch W (um)
+     - 0.15, 0.22, 0.30
+     - 0.15, 0.30
+   * - Latch L (um)
+     - 0.13, 0.25, 0.40, 0.60, 1.0
+     - 0.13, 0.40, 1.0
+   * - Word-line fall (ns)
+     - 1.0, 1.5, 2.0, 3.0, 4.0, 6.0
+     -
+   * - Map of read levels, edges, ``vneg``
+     - as in the first search
+     -
+
+The coarse stage's pass 1 took 1,155 s for 190 geometries, so pass 1 of the full lists alone would take about two hours. The search therefore screens in stages. The coarse stage screens the 190 geometries of the coarse lists. Pass 2 then simulates the best of them, eight at a time in up to three rounds, until three geometries meet every row. The fine stage screens, around each of the two smallest cells that meet every row, the geometries of the full lists whose sizes lie between the coarse values on either side of the seed's and whose area is within 5% of the seed's or less, and pass 2 simulates the best eight of them. Pass 3 confirms the best candidate of each of the three best geometries.
+
+Run
+~~~
+
+The run that wrote ``results/search.csv`` is the third of this grid, on the 8-core machine with eight workers, and it took 2,319 s. The first started from an empty ``build/search`` and characterised the 41 devices of the coarse stage in 1,117 s and screened its 190 geometries in 1,155 s. Its pass 2 then took only the eight best geometries of pass 1, and seven of them had no window of ``vread``, which is why pass 2 now works in rounds. It chose access 1.2/1.5 um with a 0.15/0.40 um latch, 17.28 um2 painted and 109.9 pA per bit. The second and third runs kept the first run's tables and pass-1 summaries of the coarse stage, since their jobs had not changed, and the third kept the second's fine stage too. The first run's grid had falls of 4, 6 and 8 ns and the second added 3 ns. The third added 1.0 ns, 1.5 ns and 2.0 ns after the second chose 3 ns, the shortest of its grid (Edges of the grid).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Wall time
+     - Work
+     - Run
+   * - Characterise the coarse stage
+     - 1,117 s
+     - 41 devices at 45 conditions
+     - first
+   * - Pass 1, coarse stage
+     - 1,155 s
+     - 190 geometries
+     - first
+   * - Pass 2, coarse stage
+     - about 1,360 s
+     - 2 rounds of 8 geometries
+     - third
+   * - Characterise the fine stage
+     - 406 s
+     - 16 devices at 45 conditions
+     - second
+   * - Pass 1, fine stage
+     - 572 s
+     - 59 geometries
+     - second
+   * - Pass 2, fine stage
+     - about 720 s
+     - 8 geometries
+     - third
+   * - Pass 3
+     - about 200 s
+     - 3 candidates
+     - third
+
+Counting every ``vneg`` level in 1 mV steps, every level of the map and all 6 edge sets, the 249 geometries screened hold 12,857,364 of the grid's 61,291,932 candidates, within the limit of 16,000,000. 99.97% of them were decided by the solver alone.
+
+Pass 1
+~~~~~~
+
+149 of the 249 geometries have a window of ``vneg`` that meets hold at 45 conditions, the standby ratio and both four-sigma rows, and 91 of those leave 10 mV on each side of its middle. The other 58 windows are narrower, so the rail's error rule drops them. The rows that the closest level misses elsewhere are ``hold_access`` in 69 geometries, ``hold_mismatch`` in 46, the standby ratio in 28 and nominal hold in 13. Every access width of 0.3 um to 0.8 um misses, and the 91 that meet every row have access widths of 1.0 um or more. 34 of them are folded.
+
+.. image:: front.png
+
+The front of area against standby current per bit holds the geometries that no other beats in both. ``doc/front.py`` draws it from ``results/search.csv``::
+
+    python3 doc/front.py
+
+.. list-table::
+   :header-rows: 1
+
+   * - Access W/L (um)
+     - Latch W/L (um)
+     - Painted area (um2)
+     - Standby per bit, TT, 27 C, 1.2 V (pA)
+     - ``vneg``
+   * - 2.0/0.5, two fingers
+     - 0.15/0.40
+     - 16.47
+     - 169.5
+     - -35 mV
+   * - 1.5/0.75
+     - 0.22/0.40
+     - 17.18
+     - 153.1
+     - -36 mV
+   * - 1.2/1.0
+     - 0.22/0.60
+     - 17.51
+     - 123.7
+     - -35 mV
+   * - 1.2/1.5
+     - 0.22/0.40
+     - 17.53
+     - 116.2
+     - -34 mV
+   * - 1.0/1.0
+     - 0.15/1.0
+     - 19.83
+     - 98.4
+     - -36 mV
+   * - 1.0/2.0
+     - 0.15/1.0
+     - 24.40
+     - 78.0
+     - -39 mV
+   * - 1.0/3.0
+     - 0.15/1.0
+     - 28.97
+     - 67.7
+     - -39 mV
+
+The front runs from 16.5 um2 at 170 pA to 29.0 um2 at 68 pA. Below 17.5 um2 a cell saves area only by passing more current, and the three cells smaller than the chosen one have no window of ``vread`` (Passes 2 and 3). The chosen cell is on the front.
+
+The smallest cells of pass 1 have short access gates and the weakest latch, and pass 2 finds that they cannot read. A short access gate has the higher threshold of the kit's reverse short-channel effect, so it needs a high ``vread`` for its current at SS, 0 C, 1.08 V, and it is strong against a 0.15 um latch pMOS at a high ``vread``, so the read margin at FS or FF, 85 C, 1.08 V needs a low one. Of the 24 geometries that pass 2 simulated, 17 have no window of ``vread``. The smallest, access 2.0/0.5 um in two fingers with a 0.15/0.40 um latch at 16.47 um2, needs 0.3746 V for its read current and allows at most 0.3028 V for its read margin. A 0.22 um latch pMOS opens the window at access 1.2/1.5 um, and a 0.30 um one at access 1.5/1.0 um.
+
+Passes 2 and 3
+~~~~~~~~~~~~~~
+
+Pass 2 simulated 24 geometries, 16 of the coarse stage in two rounds and 8 of the fine stage, each with the 6 falls, 144 candidates. 17 geometries have no window of ``vread`` and 7 meet every row with at least one fall. The first search's cell is among them, with falls of 3 ns or more. Pass 3 confirmed the best candidate of each of the three best geometries, the chosen one, access 1.5/1.0 um in two fingers with a 0.22/0.40 um latch (18.06 um2) and the same device in one finger (18.21 um2), and all three met every row at all 45 conditions under both models. The table gives the chosen cell's figures from pass 3, on its schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Default model
+     - ``rfmode=1``
+     - Worst condition
+   * - Hold
+     - at most 0.6 V
+     - 0.252 V
+     -
+     - SF, 0 C, 1.32 V
+   * - Read margin at ``vread`` plus 10 mV
+     - at least 80 mV
+     - 136.7 mV
+     -
+     - FS, 85 C, 1.08 V
+   * - Read current at ``vread`` less 20 mV
+     - at least 1.0 uA
+     - 1.689 uA
+     -
+     - SS, 0 C, 1.08 V
+   * - Write 0 and write 1
+     - at most 1 ns
+     - 0.211 ns
+     - 0.328 ns
+     - SS, 85 C, 1.08 V
+   * - Read disturb
+     - at least 0.1 V
+     - 0.540 V
+     - 0.540 V
+     - FF, 85 C, 1.08 V
+   * - Device voltage
+     - at most 1.65 V
+     - 1.635 V
+     - 1.640 V
+     - SS, 0 C, 1.32 V, write
+   * - Hold at four sigma
+     - at most 0.6 V
+     - 0.374 V, solver 0.374 V
+     -
+     - SF, 0 C, 1.32 V
+   * - Read disturb at its own four-sigma point
+     - at least 0.1 V
+     - 0.540 V, nodes 0.786 V apart at closest
+     - 0.540 V
+     - FS, 85 C, 1.08 V
+   * - Solver against ngspice, stored-0 node
+     -
+     - 2.08 mV nominal, 0.005 mV at four sigma
+     -
+     - over the 45 conditions
+
+Read disturb now takes its own four-sigma point, found on the schematic as ``bonsize sigma4 disturb`` finds it, at the condition where nominal reads come closest. Hold and read disturb kept their limits in all 40 fixed-seed samples at their tightest conditions.
+
+Edges of the grid
+~~~~~~~~~~~~~~~~~
+
+The second run chose a fall of 3.0 ns, the shortest of its list of 3, 4, 6 and 8 ns. The fall is neither a rule nor a drawing limit, so the third run added 1.0 ns, 1.5 ns and 2.0 ns. It chose 1.5 ns. At 1.0 ns the write at SS, 0 C, 1.32 V puts 1.669 V across a device (1.689 V with ``rfmode=1`` at SS, 85 C, 1.32 V), past the 1.65 V limit, so the grid's low end of the fall is where the device-voltage row binds. The choice now sits inside the grid in every variable. Its access width, access length and latch length lie between values that the grid holds on both sides, and its 0.22 um latch width lies between 0.15 um, the SG13G2 minimum active width, and 0.30 um. ``vneg`` and ``vread`` lie inside the walk and the map.
+
+Chosen cell against the first search's
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first search's cell is the one that ``results/search_first.csv`` chose. Both columns give pass 1's solver figures and pass 3's schematic figures of each search, and the areas are signoff's bounding boxes of the drawn cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - First search
+     - Search by area
+     - Ratio
+   * - Access W/L (um)
+     - 1.5/2.0
+     - 1.2/1.5
+     -
+   * - Latch W/L (um)
+     - 0.15/0.40
+     - 0.22/0.40
+     -
+   * - Area, signoff's bounding box
+     - 22.18 um2
+     - 17.64 um2
+     - 0.80
+   * - Standby current per bit, TT, 27 C, 1.2 V
+     - 115.3 pA
+     - 116.2 pA
+     - 1.01
+   * - Standby ratio at 1.08, 1.2 and 1.32 V
+     - 0.299, 0.301, 0.304
+     - 0.354, 0.358, 0.363
+     -
+   * - ``vneg`` and its window
+     - -39 mV, -23 mV to -55 mV, 16 mV each side
+     - -34 mV, -24 mV to -44 mV, 10 mV each side
+     -
+   * - Hold at four sigma, SF, 0 C, 1.32 V
+     - 0.207 V
+     - 0.374 V
+     -
+   * - ``hold_access`` at four sigma, SF, 0 C, 1.32 V
+     - 0.315 V
+     - 0.466 V
+     -
+   * - Read current at ``vread`` less 20 mV, SS, 0 C, 1.08 V
+     - 1.237 uA
+     - 1.689 uA
+     - 
+   * - ``vread`` and its window
+     - 0.398 V, 0.3856 V to 0.4115 V
+     - 0.425 V, 0.3932 V to 0.4568 V
+     -
+
+The search by area bought 20% of area with the margins that the first search kept and no row asked for. Hold at four sigma rose from 0.207 V to 0.374 V and ``hold_access`` from 0.315 V to 0.466 V, both still below 0.6 V, and the window of ``vneg`` shrank to the 10 mV on each side that the ranking requires. It bought nothing in standby current. With the word line at 0 V the new cell draws less, 324 pA against 383 pA at TT, 27 C, 1.2 V, but it holds only down to -44 mV, so ``vneg`` sits at -34 mV instead of -39 mV, and the ratio is 0.358 against 0.301. The front shows the trade: the least standby current among cells that meet every pass-1 row, 67.7 pA, needs a 1.0/3.0 um access device and a 1.0 um latch length, at 29 um2. The window of ``vread`` is more than twice as wide as the first cell's, because the 0.22 um latch pMOS holds the read margin to a higher level.
+
+Area against the 6T cell
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The specification's area row asks for the 4T cell within 80% of the 6T cell's area. The chosen cell's bounding box is 17.64 um2 against the 6T's 10.61 um2, a ratio of 1.66, against 2.09 for the first search's cell. The smallest cell of the grid that meets every pass-1 row, access 2.0/0.5 um in two fingers with a 0.15/0.40 um latch, paints 16.47 um2 against the 6T's 10.51 um2, a ratio of 1.57, but has no window of ``vread``. Hold with the column in use needs access widths of 1.0 um or more at every length of the grid, so the 4T stays well above the 6T at these rows, and the row stays listed under ``study:area_4t``. Added storage-node capacitance, the other route the plan names, is not drawn yet.
+
+The fine stage missed a cell that the first run had confirmed. Its seeds, the two smallest coarse cells that meet every row, both have 0.30 um latches, and their neighbourhood takes the latch widths between 0.15 um and the top of the list, not 0.15 um itself. The first run's choice, access 1.2/1.5 um with a 0.15/0.40 um latch, met every row in that run's pass 3 with a read margin of 98.7 mV and a read current of 1.164 uA. It paints 1.4% less than the chosen cell and draws 109.9 pA against 116.2 pA, so the ranking would put it first, although its window of ``vread``, 0.3934 V to 0.4112 V, is less than a third as wide. A neighbourhood that reaches the coarse values on either side of each seed would screen it. That is not run yet, and it stands under ``bonsize:fine_stage``.
+
+After extraction
+~~~~~~~~~~~~~~~~
+
+The redrawn cell is 3.09 um by 4.37 um, and signoff's ``drc``, ``lvs`` and ``pex`` pass on it. The table gives the worst of the 45 conditions of each row on the extracted cell from the clean-clone CI run of the commit that adopted the cell. Every project row is met, and the planted double-width fault is still caught.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Extracted
+     - Worst condition
+   * - ``hold``
+     - at most 0.6 V
+     - 0.252 V
+     - SF, 0 C, 1.32 V
+   * - ``read_snm``
+     - at least 80 mV
+     - 136.7 mV
+     - FS, 85 C, 1.08 V
+   * - ``read_current``
+     - at least 1.0 uA
+     - 1.689 uA
+     - SS, 0 C, 1.08 V
+   * - ``write0``, ``write1``
+     - at most 1 ns
+     - 0.228 ns, 0.231 ns
+     - SS, 85 C, 1.08 V
+   * - ``read_disturb``
+     - at least 0.1 V
+     - 0.540 V
+     - FF, 85 C, 1.08 V
+   * - ``solver_agree``
+     - at most 50 mV
+     - 2.06 mV
+     - SS, 0 C, 1.2 V
+   * - ``hold_mismatch``
+     - at most 0.6 V
+     - 0.374 V
+     - SF, 0 C, 1.32 V, four-sigma point
+   * - ``hold_access``
+     - at most 0.6 V
+     - 0.488 V
+     - SF, 0 C, 1.32 V, four-sigma point
+   * - ``disturb_mismatch``
+     - at least 0.1 V
+     - 0.540 V
+     - FS, 85 C, 1.08 V
+   * - ``standby_bit_4t``, stretch
+     -
+     - 116.1 pA at TT, 27 C, 1.2 V, 5,002 pA at worst
+     - FF, 85 C, 1.32 V
+   * - ``area_4t``, stretch
+     -
+     - 17.64 um2
+     -
+
+The write bench with the 1.5 ns fall puts at most 1.625 V across a device of the extracted cell, at SS, 0 C, 1.32 V, 25 mV inside the limit. The fast-edge fault stays listed: with the read edge at 0.4 ns the cell still keeps its data, and the nodes of the patched copy's closest read stay 0.702 V apart nominally and 0.678 V at the four-sigma point, at FF, 85 C, 1.08 V, where the row's bench is not held.
 
 Extracted cell
 --------------
@@ -1254,4 +1596,4 @@ Such a cell does not hold. On tables of an access device of 0.30/0.60 um and a l
 Not run yet
 -----------
 
-Hold and standby of the extracted cell at both ends of the driver's tolerance on ``vneg`` are not run yet. Folded access gates and added storage-node capacitance are not in the search's grid, and the 4T misses the area row (4T against 6T). Each is listed in ``signoff/pending``. The 6T cell's read margin under mismatch is taken at TT only, in the stretch row ``read_snm_mc_6t``, and not at its worst condition.
+Hold and standby of the extracted cell at both ends of the driver's tolerance on ``vneg`` are not run yet. Added storage-node capacitance is not in the search's grid, the fine stage's wider neighbourhood is not run (Search by area), and the 4T misses the area row (4T against 6T). Each is listed in ``signoff/pending``. The 6T cell's read margin under mismatch is taken at TT only, in the stretch row ``read_snm_mc_6t``, and not at its worst condition.

@@ -63,18 +63,18 @@ The last line must be `SIGNOFF PASS`. While items stand in `signoff/pending`, th
 | `vdda` | Array supply, the sources and n-well of the pMOS loads |
 | `vss` | Ground and substrate |
 
-The cell ties its own n-well and substrate on its top and bottom edges, so rows mirrored about those edges share the ties. `bonsize search` chose the sizes below (study, Search). The drawn cell is 3.65 um by 4.80 um.
+The cell ties its own n-well and substrate on its top and bottom edges, so rows mirrored about those edges share the ties. Each access device is drawn in one finger or, with `access_fingers 2`, in two fingers stacked about a shared storage row. `bonsize search` chose the sizes below (study, Search by area). The drawn cell is 3.09 um by 4.37 um.
 
 | Parameter | Value |
 |---|---|
-| `vneg` | -39 mV, with hold and standby met from -23 mV to -55 mV |
-| Access nMOS W/L | 1.5 um / 2.0 um |
-| Latch pMOS W/L | 0.15 um / 0.40 um |
-| `vread` | 0.398 V, with the read rows and `read_current` met from 0.3856 V to 0.4115 V |
+| `vneg` | -34 mV, with hold, standby and both four-sigma rows met from -24 mV to -44 mV |
+| Access nMOS W/L | 1.2 um / 1.5 um, one finger |
+| Latch pMOS W/L | 0.22 um / 0.40 um |
+| `vread` | 0.425 V, with the read rows and `read_current` met from 0.3932 V to 0.4568 V |
 | `vread` tolerance | 10 mV |
 | Read edge | 2.0 ns |
 | Write rise | 1.0 ns |
-| Word-line fall | 4.0 ns |
+| Word-line fall | 1.5 ns |
 
 `vread` is a supply pin, as `vneg` is. The edges belong to the word-line driver, which is not drawn yet, and the benches take them from ideal sources (Benches).
 
@@ -112,7 +112,8 @@ The stretch row `standby_bit_4t` gives the same figure for `bitcell4t` from its 
 | Key | Unit | Meaning |
 |---|---|---|
 | `vneg` | V | Word-line level in standby |
-| `access_w`, `access_l` | um | Access nMOS |
+| `access_w`, `access_l` | um | Access nMOS, `access_w` its total width |
+| `access_fingers` | fingers | 1, or 2 for an access nMOS folded about its storage row |
 | `latch_w`, `latch_l` | um | Latch pMOS |
 | `vread` | V | Word-line level in a read, the read rail |
 | `vread_tolerance` | V | The read rail's tolerance on each side, within which every read row is met |
@@ -130,7 +131,7 @@ bonsize refuses a file with a missing, unknown or repeated key, a value that is 
     bin/bonsize check bitcell6t
     bin/bonsize fill --cell bitcell6t cells/bitcell6t.spice build/netlist/bitcell6t.spice
 
-Each drawing script computes its shapes in a procedure of its own, so bonsize gives a cell's outline and painted area without Magic, as `bonsize::cells::area CELL SIZES`. Drawing a cell prints Magic's bounding box in `build/log/draw_CELL.log`, and a test compares the two for the 4T cell and three 6T cells.
+Each drawing script computes its shapes in a procedure of its own, so bonsize gives a cell's outline and painted area without Magic, as `bonsize::cells::area CELL SIZES`. Drawing a cell prints Magic's bounding box in `build/log/draw_CELL.log`, and tests compare the two for five 4T sizes, two of them folded, and three 6T sizes.
 
 ## Leakage tables and the solver
 
