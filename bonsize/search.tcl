@@ -1810,7 +1810,6 @@ proc bonsize::search::run {args} {
 
     # Hold the coarse stage to the count limit
     set grid [grid ${-grid}]
-    set each [Each $grid]
     set all [geometries $grid]
     set coarse [geometries $grid coarse]
     set total [count $grid $all]

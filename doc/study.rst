@@ -1455,6 +1455,8 @@ One run of ``.ci/run`` on a clean clone of the commit that added ``bitcell6t``, 
 
 With the 6T cell the sign-off stage spent 59 s on 8 cores and 214 s on 2 on the rows, and 126 s and 232 s on the two planted faults, each of which rebuilds a copy with its leakage tables and four-sigma points. The 6T rows add 135 short runs at the 45 conditions and 40 mismatch samples of its read margin, and ``tests/bitcell6t.test`` adds four Magic drawings and one candidate of the 6T sizing at the 45 conditions, 16 s on the idle 8-core machine. The ``fast_read_edge`` copy ends early, because its ``disturb_mismatch`` runs stop at the bench's check of the condition (Read disturb under mismatch). With the clamp, the sign-off stage spent 241 s on the rows and 356 s on the faults on two processors.
 
+A run of ``.ci/run`` on a clean clone of the commit that adopted the search by area's cell, on the 8-core machine with an empty ``HOME``, took 6 min 26 s: 0 s to build, 60 s for the leakage tables, 53 s for the four-sigma points, 5 s for the solver estimates, 84 s for the tests and 183 s for sign-off, of which 128 s went on the planted faults. It ended ``SIGNOFF OPEN`` with exit 0. That commit was not run on two processors.
+
 The mismatch rows added these runs to each CI run.
 
 .. list-table::
