@@ -49,6 +49,33 @@ foreach {name file message} {
     } -returnCodes error -match glob -result $message
 }
 
+# Write a copy of the small grid with one key's line replaced
+proc variant {name key line} {
+    set handle [open [case search grid_small.tcl] r]
+    set text [read $handle]
+    close $handle
+    set path [file join [tcltest::temporaryDirectory] grid_variant_$name.tcl]
+    set handle [open $path w]
+    puts -nonewline $handle [regsub -line "^grid $key .*\$" $text $line]
+    close $handle
+    return $path
+}
+
+foreach {name key line message} {
+    coarse-off-grid coarse {grid coarse {access_w {0.6 0.8}}} {*coarse access_w 0.8 is not one of the grid's values of access_w}
+    coarse-unknown coarse {grid coarse {wl_fall {6.0}}} {*coarse names wl_fall, not one of access_w, access_l, latch_w and latch_l)}
+    coarse-garbled coarse {grid coarse {access_w}} {*coarse is 'access_w', not a list of KEY {VALUES})}
+    coarse-word coarse {grid coarse {access_w {wide}}} {*coarse access_w has 'wide', not a positive number)}
+    fingers-three access_fingers {grid access_fingers {1 3}} {*access_fingers has '3', not 1 or 2)}
+    rounds-fraction rounds {grid rounds {1.5}} {*rounds is '1.5', not a whole number)}
+} {
+    test grid-$name "a grid whose $key line is $name fails" -body {
+        bonsize::search::grid [variant $name $key $line]
+    } -cleanup {
+        file delete [file join [tcltest::temporaryDirectory] grid_variant_$name.tcl]
+    } -returnCodes error -match glob -result $message
+}
+
 test grid-at-floor {vneg_low at the -0.33 V floor reads} -body {
     dict get [bonsize::search::grid [case search grid_at_floor.tcl]] vneg_low
 } -result -0.33
@@ -271,6 +298,8 @@ proc plot {name} {
 
 test front-plot {the plot takes the geometries that meet every row and draws the two on the front} -body {
     plot good
+} -cleanup {
+    file delete [file join [tcltest::temporaryDirectory] front_good.png]
 } -match glob -result {0 {front: 2 geometries on the front, written to *front_good.png} 1}
 
 test front-plot-garbled {a standby current that is not a number fails naming its line} -body {
