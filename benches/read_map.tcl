@@ -99,7 +99,7 @@ proc read_map::row {record} {
         if {[string match *_v $column] && [string is double -strict $value]} {
             set value [format %.4f $value]
         }
-        lappend fields [bonsize::search::Field $value]
+        lappend fields [bonsize::results::Field $value]
     }
     return [join $fields ,]
 }
@@ -185,8 +185,8 @@ proc read_map::main {argv} {
         puts stderr "usage: tclsh benches/read_map.tcl"
         exit 1
     }
-    set grid [bonsize::search::grid [file join $bonsize::home design grid.tcl]]
-    set geometries [bonsize::search::geometries $grid]
+    set grid [bonsize::grid::grid [file join $bonsize::home design grid.tcl]]
+    set geometries [bonsize::grid::geometries $grid]
     set levels [bonsize::vread::levels [dict get $grid vread_low] [dict get $grid vread_high] [dict get $grid vread_step]]
     set tolerance [dict get $grid vread_tolerance]
     set rail [dict filter $grid key vread_low vread_high vread_step vread_tolerance]
@@ -200,7 +200,7 @@ proc read_map::main {argv} {
         set sizes [dict merge $unused $rail $geometry]
         foreach condition $conditions {
             lappend decks [file join $work [folder $geometry $condition]] \
-                [bonsize::search::Deck read_level $sizes $condition -params pre_layout=0]
+                [bonsize::simulate::Deck read_level $sizes $condition -params pre_layout=0]
         }
     }
     puts "read map: [llength $geometries] geometries, [expr {[llength $decks] / 2}] read_level runs at\
@@ -246,7 +246,7 @@ proc read_map::main {argv} {
     puts "read map: [llength $opened] of [llength $records] geometries have a window of vread"
     set best [widest $records]
     if {$best ne "none"} {
-        puts "read map: the widest is [bonsize::search::Name $best], [Window $best]"
+        puts "read map: the widest is [bonsize::grid::Name $best], [Window $best]"
     }
     puts "read map: over the [llength $read] geometries with both ends, the low end runs\
         [span [lmap record $read {dict get $record window_low_v}] %.4f] V and the high end\
@@ -273,19 +273,19 @@ proc read_map::main {argv} {
         puts "read map: no chosen cell to report ($chosen)"
     } else {
         set mine [lmap record $records {
-            expr {[bonsize::search::Name $record] eq [bonsize::search::Name $chosen] ? $record : [continue]}
+            expr {[bonsize::grid::Name $record] eq [bonsize::grid::Name $chosen] ? $record : [continue]}
         }]
         if {[llength $mine] == 0} {
-            puts "read map: the chosen cell, [bonsize::search::Name $chosen], is not a geometry of the grid"
+            puts "read map: the chosen cell, [bonsize::grid::Name $chosen], is not a geometry of the grid"
         } else {
-            puts "read map: the chosen cell, [bonsize::search::Name $chosen], has [Window [lindex $mine 0]]"
+            puts "read map: the chosen cell, [bonsize::grid::Name $chosen], has [Window [lindex $mine 0]]"
         }
     }
 
     # List the geometries without figures, which the CSV keeps with their status
     set failed [lmap record $records {expr {[dict get $record status] ne "ok" ? $record : [continue]}}]
     foreach record $failed {
-        puts "read map: [bonsize::search::Name $record] [dict get $record status]"
+        puts "read map: [bonsize::grid::Name $record] [dict get $record status]"
     }
     if {[llength $failed] > 0} {
         puts "read map: [llength $failed] of [llength $records] geometries failed, listed with their reason in the status column"

@@ -25,7 +25,7 @@ if {![file readable $netlist]} {
 }
 set netlist [file normalize $netlist]
 set sizes [bonsize::params::read [bonsize::params::path]]
-set grid [bonsize::search::grid [file join $bonsize::home design grid.tcl]]
+set grid [bonsize::grid::grid [file join $bonsize::home design grid.tcl]]
 set rail [dict filter $grid key vread_low vread_high vread_step]
 set levels [bonsize::vread::levels [dict get $grid vread_low] [dict get $grid vread_high] [dict get $grid vread_step]]
 set tolerance [dict get $sizes vread_tolerance]

@@ -21,7 +21,7 @@ set cell [bonsize::balance::cell [dict get $access name] [dict get $latch name]]
 set conditions [bonsize::leakage::conditions]
 
 # Fill the schematic once, with the devices as drawn, since make leakage tables them so
-set schematic [bonsize::search::Netlist $sizes {} $bonsize::search::drawn]
+set schematic [bonsize::simulate::Netlist $sizes {} $bonsize::search::drawn]
 
 # Load the tables
 puts "benchmark: loading [llength $conditions] tables from $tables"

@@ -37,6 +37,13 @@ Options (each condition option may repeat; the default is all 45 conditions):
   --work DIR --results FILE      search run folder (build/search) and results (results/search.csv)
   --samples N                    mismatch samples of pass 3 (40)
   --out FILE                     shift file of sigma4 (build/sigma4/hold.tcl or disturb.tcl)}
+
+    # Procedure of each command
+    variable commands {
+        fill Fill check Check snm Snm read_current ReadCurrent characterise Characterise solve Solve
+        knee Knee drift Drift standby Standby agree Agree sigma4 Sigma4 bench Bench search Search
+        size6t Size6t screen Screen help Help {} Help
+    }
 }
 
 # Run a command from Magic's console or any Tcl shell as on the command line
@@ -44,227 +51,266 @@ proc ::bonsize {args} {
     bonsize::cli::main $args
 }
 
+# Run a command through its procedure
 proc bonsize::cli::main {arguments} {
     variable usage
+    variable commands
     set arguments [lassign $arguments command]
-    switch -- $command {
-        fill {
-            set cell ""
-            if {[lindex $arguments 0] eq "--cell"} {
-                set arguments [lassign $arguments - cell]
-            }
-            if {[llength $arguments] < 2} {
-                error $usage
-            }
-            set keep [lassign $arguments in out]
-            set handle [open $in r]
-            set text [read $handle]
-            close $handle
-            set text [bonsize::params::fill $text [bonsize::params::read [bonsize::params::path $cell] $cell] $keep]
-            file mkdir [file dirname $out]
-            set handle [open $out w]
-            puts -nonewline $handle $text
-            close $handle
-        }
-        check {
-            foreach cell $arguments {
-                bonsize::params::load $cell
-                puts "bonsize: $cell can draw the sizes in [bonsize::params::path $cell]"
-            }
-        }
-        snm {
-            set figures [bonsize::margins::snm [Folder $arguments]]
-            dict for {name value} $figures {
-                puts [format "%s = %.6g" $name $value]
-            }
-        }
-        read_current {
-            set figures [bonsize::margins::current [Folder $arguments]]
-            dict for {name value} $figures {
-                puts [format "%s = %.6g" $name $value]
-            }
-        }
-        characterise {
-            set options [Options $arguments {--corner --temp --vdd --device --tables --workers --kit}]
-            if {[dict exists $options --device]} {
-                set devices [lmap text [dict get $options --device] {Device $text}]
-            } else {
-                # Take the devices as drawn, as the search does, since the extracted cell's devices
-                # take pre_layout=0
-                set devices [bonsize::leakage::devices [bonsize::params::read [bonsize::params::path]] \
-                    $bonsize::search::drawn]
-            }
-            set kit [expr {[dict exists $options --kit] ? [lindex [dict get $options --kit] end] : "ihp-sg13g2"}]
-            bonsize::leakage::characterise [Conditions $options] $devices [Tables $options] \
-                -workers [Workers $options] -kit $kit
-        }
-        solve {
-            set options [Options $arguments {--corner --temp --vdd --tables --access --latch --vneg --shift --bl --blb}]
-            set settings [Settings $options]
-            foreach condition [Conditions $options] {
-                set table [Table $options $condition]
-                set result [bonsize::balance::solve $table [Cell $options] {*}$settings]
-                if {[dict get $result state] eq "held"} {
-                    puts [format "%s: stored0_v = %.5f stored1_v = %.7f idda_a = %.4g" [Place $condition] \
-                        [dict get $result stored0_v] [dict get $result stored1_v] [dict get $result idda_a]]
-                } else {
-                    puts [format "%s: lost, the stored-1 node collapses with the stored-0 node at %.3f V" \
-                        [Place $condition] [dict get $result collapse_v]]
-                }
-            }
-        }
-        knee {
-            set options [Options $arguments {--corner --temp --vdd --tables --access}]
-            set paper [dict get $bonsize::balance::paper knee]
-            foreach condition [Conditions $options] {
-                set knee [bonsize::balance::knee [Table $options $condition] [dict get [Cell $options] access0]]
-                set note [expr {[dict get $knee edge] eq "" ? "" : " (at the [dict get $knee edge] end of the table)"}]
-                puts [format "%s: knee_v = %.3f at %.3g A%s, paper %.1f V at 1.8 V" [Place $condition] \
-                    [dict get $knee knee_v] [dict get $knee current_a] $note $paper]
-            }
-        }
-        drift {
-            set options [Options $arguments {--corner --temp --vdd --tables --access --latch --levels}]
-            set levels {0 -0.01 -0.02 -0.025 -0.03 -0.04 -0.05 -0.075 -0.1 -0.15 -0.2 -0.25 -0.3 -0.33}
-            if {[dict exists $options --levels]} {
-                set levels [split [lindex [dict get $options --levels] end] ,]
-            }
-            set drift [dict get $bonsize::balance::paper drift]
-            set paperVdd [dict get $bonsize::balance::paper vdd]
-            foreach condition [Conditions $options] {
-                set vdd [lindex $condition 2]
-                foreach pair [bonsize::balance::drift [Table $options $condition] [Cell $options] $levels] {
-                    lassign $pair vneg stored0
-                    if {$stored0 eq "lost"} {
-                        puts [format "%s: vneg %.3f V: lost" [Place $condition] $vneg]
-                    } else {
-                        puts [format "%s: vneg %.3f V: stored0_v = %.4f (%.0f%% of vdd), paper %.2f V at %.1f V (%.0f%%)" \
-                            [Place $condition] $vneg $stored0 [expr {100 * $stored0 / $vdd}] $drift $paperVdd \
-                            [expr {100 * $drift / $paperVdd}]]
-                    }
-                }
-            }
-        }
-        standby {
-            set options [Options $arguments {--corner --temp --vdd --tables --access --latch --vneg}]
-            set vneg [dict get [Settings $options] -vneg]
-            foreach condition [Conditions $options] {
-                set standby [bonsize::balance::standby [Table $options $condition] [Cell $options] $vneg]
-                puts [format "%s: idda_a = %.4g at %g V, %.4g at 0 V, ratio = %.4f" [Place $condition] \
-                    [dict get $standby idda_a] $vneg [dict get $standby idda_zero_a] [dict get $standby ratio]]
-            }
-        }
-        agree {
-            if {[llength $arguments] > 0} {
-                error $usage
-            }
-            dict for {name value} [bonsize::agree::run] {
-                puts [format "%s = %.6g" $name $value]
-            }
-        }
-        sigma4 {
-            set rest [lassign $arguments kind]
-            set options [Options $rest {--tables --workers --work --out}]
-            set sizes [bonsize::params::read [bonsize::params::path]]
-            set out [expr {[dict exists $options --out] ? [lindex [dict get $options --out] end]
-                : [bonsize::sigma::File $kind]}]
-            switch -- $kind {
-                hold {
-                    set tables {}
-                    foreach condition [bonsize::leakage::conditions] {
-                        dict set tables $condition [Table $options $condition]
-                    }
-                    set records [bonsize::sigma::hold $tables $sizes]
-                    set about "hold and hold_access, solved from the leakage tables"
-                }
-                disturb {
-                    set work [expr {[dict exists $options --work] ? [lindex [dict get $options --work] end]
-                        : [file join $bonsize::home build sigma4 disturb]}]
-                    set records [bonsize::sigma::disturb $sizes $work [Workers $options]]
-                    set about "read disturb, simulated on the schematic"
-                }
-                default {
-                    error "bonsize sigma4: give hold or disturb\n$usage"
-                }
-            }
-            bonsize::sigma::write $out $records [list "Four-sigma points of bitcell4t for $about" \
-                "Generated by tclsh bin/bonsize sigma4 $kind from the parameter file, and rebuilt by make"]
-            puts "sigma4: wrote $out"
-        }
-        bench {
-            if {[llength $arguments] != 1} {
-                error $usage
-            }
-            lassign [bonsize::sigma::bench [lindex $arguments 0]] figures row
-            dict for {name value} $figures {
-                puts [expr {[string is double -strict $value] ? [format "%s = %.6g" $name $value] : "$name: $value"}]
-            }
-            foreach {name value} $row {
-                puts [format "%s = %.6g" $name $value]
-            }
-        }
-        search {
-            set options [Options $arguments {--grid --limit --work --results --samples --workers}]
-            set settings [list -workers [Workers $options] -command "tclsh bin/bonsize search [join $arguments]"]
-            foreach {option key} {--grid -grid --limit -limit --work -work --results -results --samples -samples} {
-                if {[dict exists $options $option]} {
-                    lappend settings $key [lindex [dict get $options $option] end]
-                }
-            }
-            if {![dict exists $options --limit]} {
-                error "bonsize search: give the count limit with --limit N"
-            }
-            bonsize::search::run {*}$settings
-        }
-        size6t {
-            set options [Options $arguments {--grid --limit --work --results --workers}]
-            if {![dict exists $options --limit]} {
-                error "bonsize size6t: give the count limit with --limit N"
-            }
-            set limit [lindex [dict get $options --limit] end]
-            set grid [Given $options --grid [file join $bonsize::home design grid6t.tcl]]
-            set work [Given $options --work [file join $bonsize::home build size6t]]
-            set results [Given $options --results [file join $bonsize::home results size6t.csv]]
-            set candidates [bonsize::size6t::candidates [bonsize::size6t::grid $grid]]
-            puts "size6t: [llength $candidates] candidates in [file tail $grid], simulating at most $limit"
+    if {![dict exists $commands $command]} {
+        error "bonsize: unknown command '$command'\n$usage"
+    }
+    return [[dict get $commands $command] $arguments]
+}
 
-            # Take the 4T write bench's word-line edges, so that both cells write with the same pulse
-            set edges [bonsize::params::read [bonsize::params::path]]
-            set outcome [bonsize::size6t::run $candidates $work [Workers $options] $limit $edges]
-            set command "tclsh bin/bonsize size6t [join $arguments]"
-            bonsize::size6t::csv $results [dict get $outcome rows] [list \
-                "bitcell6t candidates in order of drawn area, simulated on the schematic at the 45 conditions" \
-                "Generated by $command; rerun it rather than editing this file" \
-                "[dict get $outcome spent] of [llength $candidates] candidates simulated"]
-            puts "size6t: wrote $results"
-            set choice [dict get $outcome choice]
-            if {$choice eq ""} {
-                error "bonsize size6t: [dict get $outcome reason]"
-            }
-            set verdict [dict get $outcome verdict]
-            set path [bonsize::params::path bitcell6t]
-            bonsize::params::write $path $choice [list "bitcell6t sizes" \
-                "Generated by the 6T sizing of bonsize; rerun it rather than editing this file:" "  $command" \
-                [format "Least drawn area of the grid that meets read_snm_6t, write0_6t and write1_6t, %.3f um2 painted" \
-                    [dict get $choice painted_um2]] \
-                [format "Least read margin %.1f mV at %s, slowest write %.3f ns at %s, on the schematic" \
-                    [dict get $verdict read_mv] [join [dict get $verdict read_at]] \
-                    [dict get $verdict write_ns] [join [dict get $verdict write_at]]]] bitcell6t
-            puts "size6t: wrote $path"
-        }
-        screen {
-            if {[llength $arguments] != 1} {
-                error $usage
-            }
-            bonsize::search::work [lindex $arguments 0]
-        }
-        help - "" {
-            puts $usage
-        }
-        default {
-            error "bonsize: unknown command '$command'\n$usage"
+# Fill a parameter file into a netlist or deck
+proc bonsize::cli::Fill {arguments} {
+    variable usage
+    set cell ""
+    if {[lindex $arguments 0] eq "--cell"} {
+        set arguments [lassign $arguments - cell]
+    }
+    if {[llength $arguments] < 2} {
+        error $usage
+    }
+    set keep [lassign $arguments in out]
+    set handle [open $in r]
+    set text [read $handle]
+    close $handle
+    set text [bonsize::params::fill $text [bonsize::params::read [bonsize::params::path $cell] $cell] $keep]
+    file mkdir [file dirname $out]
+    set handle [open $out w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# Check each cell's parameter file against its drawable ranges
+proc bonsize::cli::Check {arguments} {
+    foreach cell $arguments {
+        bonsize::params::load $cell
+        puts "bonsize: $cell can draw the sizes in [bonsize::params::path $cell]"
+    }
+}
+
+# Print the read margins of an snm run
+proc bonsize::cli::Snm {arguments} {
+    set figures [bonsize::margins::snm [Folder $arguments]]
+    dict for {name value} $figures {
+        puts [format "%s = %.6g" $name $value]
+    }
+}
+
+# Print the read current of a read_current run
+proc bonsize::cli::ReadCurrent {arguments} {
+    set figures [bonsize::margins::current [Folder $arguments]]
+    dict for {name value} $figures {
+        puts [format "%s = %.6g" $name $value]
+    }
+}
+
+# Write leakage tables of the access and latch devices
+proc bonsize::cli::Characterise {arguments} {
+    set options [Options $arguments {--corner --temp --vdd --device --tables --workers --kit}]
+    if {[dict exists $options --device]} {
+        set devices [lmap text [dict get $options --device] {Device $text}]
+    } else {
+        # Take the devices as drawn, as the search does, since the extracted cell's devices
+        # take pre_layout=0
+        set devices [bonsize::leakage::devices [bonsize::params::read [bonsize::params::path]] \
+            $bonsize::search::drawn]
+    }
+    set kit [expr {[dict exists $options --kit] ? [lindex [dict get $options --kit] end] : "ihp-sg13g2"}]
+    bonsize::leakage::characterise [Conditions $options] $devices [Tables $options] \
+        -workers [Workers $options] -kit $kit
+}
+
+# Solve the standby state of the cell from the tables
+proc bonsize::cli::Solve {arguments} {
+    set options [Options $arguments {--corner --temp --vdd --tables --access --latch --vneg --shift --bl --blb}]
+    set settings [Settings $options]
+    foreach condition [Conditions $options] {
+        set table [Table $options $condition]
+        set result [bonsize::balance::solve $table [Cell $options] {*}$settings]
+        if {[dict get $result state] eq "held"} {
+            puts [format "%s: stored0_v = %.5f stored1_v = %.7f idda_a = %.4g" [Place $condition] \
+                [dict get $result stored0_v] [dict get $result stored1_v] [dict get $result idda_a]]
+        } else {
+            puts [format "%s: lost, the stored-1 node collapses with the stored-0 node at %.3f V" \
+                [Place $condition] [dict get $result collapse_v]]
         }
     }
+}
+
+# Print the access device's knee at each condition
+proc bonsize::cli::Knee {arguments} {
+    set options [Options $arguments {--corner --temp --vdd --tables --access}]
+    set paper [dict get $bonsize::balance::paper knee]
+    foreach condition [Conditions $options] {
+        set knee [bonsize::balance::knee [Table $options $condition] [dict get [Cell $options] access0]]
+        set note [expr {[dict get $knee edge] eq "" ? "" : " (at the [dict get $knee edge] end of the table)"}]
+        puts [format "%s: knee_v = %.3f at %.3g A%s, paper %.1f V at 1.8 V" [Place $condition] \
+            [dict get $knee knee_v] [dict get $knee current_a] $note $paper]
+    }
+}
+
+# Print the stored-0 voltage against vneg
+proc bonsize::cli::Drift {arguments} {
+    set options [Options $arguments {--corner --temp --vdd --tables --access --latch --levels}]
+    set levels {0 -0.01 -0.02 -0.025 -0.03 -0.04 -0.05 -0.075 -0.1 -0.15 -0.2 -0.25 -0.3 -0.33}
+    if {[dict exists $options --levels]} {
+        set levels [split [lindex [dict get $options --levels] end] ,]
+    }
+    set drift [dict get $bonsize::balance::paper drift]
+    set paperVdd [dict get $bonsize::balance::paper vdd]
+    foreach condition [Conditions $options] {
+        set vdd [lindex $condition 2]
+        foreach pair [bonsize::balance::drift [Table $options $condition] [Cell $options] $levels] {
+            lassign $pair vneg stored0
+            if {$stored0 eq "lost"} {
+                puts [format "%s: vneg %.3f V: lost" [Place $condition] $vneg]
+            } else {
+                puts [format "%s: vneg %.3f V: stored0_v = %.4f (%.0f%% of vdd), paper %.2f V at %.1f V (%.0f%%)" \
+                    [Place $condition] $vneg $stored0 [expr {100 * $stored0 / $vdd}] $drift $paperVdd \
+                    [expr {100 * $drift / $paperVdd}]]
+            }
+        }
+    }
+}
+
+# Print one bit's vdda current and the ratio of vneg to 0 V word lines
+proc bonsize::cli::Standby {arguments} {
+    set options [Options $arguments {--corner --temp --vdd --tables --access --latch --vneg}]
+    set vneg [dict get [Settings $options] -vneg]
+    foreach condition [Conditions $options] {
+        set standby [bonsize::balance::standby [Table $options $condition] [Cell $options] $vneg]
+        puts [format "%s: idda_a = %.4g at %g V, %.4g at 0 V, ratio = %.4f" [Place $condition] \
+            [dict get $standby idda_a] $vneg [dict get $standby idda_zero_a] [dict get $standby ratio]]
+    }
+}
+
+# Compare the solver with the extracted cell
+proc bonsize::cli::Agree {arguments} {
+    variable usage
+    if {[llength $arguments] > 0} {
+        error $usage
+    }
+    dict for {name value} [bonsize::agree::run] {
+        puts [format "%s = %.6g" $name $value]
+    }
+}
+
+# Write the four-sigma points of hold and hold_access, or of read disturb
+proc bonsize::cli::Sigma4 {arguments} {
+    variable usage
+    set rest [lassign $arguments kind]
+    set options [Options $rest {--tables --workers --work --out}]
+    set sizes [bonsize::params::read [bonsize::params::path]]
+    set out [expr {[dict exists $options --out] ? [lindex [dict get $options --out] end]
+        : [bonsize::sigma::File $kind]}]
+    switch -- $kind {
+        hold {
+            set tables {}
+            foreach condition [bonsize::leakage::conditions] {
+                dict set tables $condition [Table $options $condition]
+            }
+            set records [bonsize::sigma::hold $tables $sizes]
+            set about "hold and hold_access, solved from the leakage tables"
+        }
+        disturb {
+            set work [expr {[dict exists $options --work] ? [lindex [dict get $options --work] end]
+                : [file join $bonsize::home build sigma4 disturb]}]
+            set records [bonsize::sigma::disturb $sizes $work [Workers $options]]
+            set about "read disturb, simulated on the schematic"
+        }
+        default {
+            error "bonsize sigma4: give hold or disturb\n$usage"
+        }
+    }
+    bonsize::sigma::write $out $records [list "Four-sigma points of bitcell4t for $about" \
+        "Generated by tclsh bin/bonsize sigma4 $kind from the parameter file, and rebuilt by make"]
+    puts "sigma4: wrote $out"
+}
+
+# Run a signoff bench
+proc bonsize::cli::Bench {arguments} {
+    variable usage
+    if {[llength $arguments] != 1} {
+        error $usage
+    }
+    lassign [bonsize::sigma::bench [lindex $arguments 0]] figures row
+    dict for {name value} $figures {
+        puts [expr {[string is double -strict $value] ? [format "%s = %.6g" $name $value] : "$name: $value"}]
+    }
+    foreach {name value} $row {
+        puts [format "%s = %.6g" $name $value]
+    }
+}
+
+# Search sizes, vneg and vread
+proc bonsize::cli::Search {arguments} {
+    set options [Options $arguments {--grid --limit --work --results --samples --workers}]
+    set settings [list -workers [Workers $options] -command "tclsh bin/bonsize search [join $arguments]"]
+    foreach {option key} {--grid -grid --limit -limit --work -work --results -results --samples -samples} {
+        if {[dict exists $options $option]} {
+            lappend settings $key [lindex [dict get $options $option] end]
+        }
+    }
+    if {![dict exists $options --limit]} {
+        error "bonsize search: give the count limit with --limit N"
+    }
+    bonsize::search::run {*}$settings
+}
+
+# Size bitcell6t to the least drawn area that meets its rows
+proc bonsize::cli::Size6t {arguments} {
+    set options [Options $arguments {--grid --limit --work --results --workers}]
+    if {![dict exists $options --limit]} {
+        error "bonsize size6t: give the count limit with --limit N"
+    }
+    set limit [lindex [dict get $options --limit] end]
+    set grid [Given $options --grid [file join $bonsize::home design grid6t.tcl]]
+    set work [Given $options --work [file join $bonsize::home build size6t]]
+    set results [Given $options --results [file join $bonsize::home results size6t.csv]]
+    set candidates [bonsize::size6t::candidates [bonsize::size6t::grid $grid]]
+    puts "size6t: [llength $candidates] candidates in [file tail $grid], simulating at most $limit"
+
+    # Take the 4T write bench's word-line edges, so that both cells write with the same pulse
+    set edges [bonsize::params::read [bonsize::params::path]]
+    set outcome [bonsize::size6t::run $candidates $work [Workers $options] $limit $edges]
+    set command "tclsh bin/bonsize size6t [join $arguments]"
+    bonsize::size6t::csv $results [dict get $outcome rows] [list \
+        "bitcell6t candidates in order of drawn area, simulated on the schematic at the 45 conditions" \
+        "Generated by $command; rerun it rather than editing this file" \
+        "[dict get $outcome spent] of [llength $candidates] candidates simulated"]
+    puts "size6t: wrote $results"
+    set choice [dict get $outcome choice]
+    if {$choice eq ""} {
+        error "bonsize size6t: [dict get $outcome reason]"
+    }
+    set verdict [dict get $outcome verdict]
+    set path [bonsize::params::path bitcell6t]
+    bonsize::params::write $path $choice [list "bitcell6t sizes" \
+        "Generated by the 6T sizing of bonsize; rerun it rather than editing this file:" "  $command" \
+        [format "Least drawn area of the grid that meets read_snm_6t, write0_6t and write1_6t, %.3f um2 painted" \
+            [dict get $choice painted_um2]] \
+        [format "Least read margin %.1f mV at %s, slowest write %.3f ns at %s, on the schematic" \
+            [dict get $verdict read_mv] [join [dict get $verdict read_at]] \
+            [dict get $verdict write_ns] [join [dict get $verdict write_at]]]] bitcell6t
+    puts "size6t: wrote $path"
+}
+
+# Run pass 1 of the search for one job file
+proc bonsize::cli::Screen {arguments} {
+    variable usage
+    if {[llength $arguments] != 1} {
+        error $usage
+    }
+    bonsize::screen::work [lindex $arguments 0]
+}
+
+# Print the usage
+proc bonsize::cli::Help {arguments} {
+    variable usage
+    puts $usage
 }
 
 # Give an option's last value or a default
