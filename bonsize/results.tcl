@@ -17,11 +17,6 @@ namespace eval bonsize::results {
         disturb_samples_failing disturb_samples_mean disturb_samples_sd
         note
     }
-
-    # Order the figures of a pass-1 record in results
-    variable screenColumns {
-        vneg hold_v hold_at ratio_1.08 ratio_1.2 ratio_1.32 idda_pa hold4_v access_v access4_v
-    }
 }
 
 # Give one record as a CSV row

@@ -10,7 +10,7 @@ namespace eval bonsize::screen {
 proc bonsize::screen::devices {geometries} {
     set found {}
     foreach geometry $geometries {
-        foreach device [bonsize::leakage::devices $geometry {pre_layout=0}] {
+        foreach device [bonsize::leakage::devices $geometry $bonsize::search::drawn] {
             if {$device ni $found} {
                 lappend found $device
             }
