@@ -5,6 +5,10 @@ MAGIC    ?= magic
 MAGICRC  ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 SIZES    ?= design/sizes.tcl
 SIZES6T  ?= design/sizes6t.tcl
+
+# The project's Python, for the plots in doc/ and their tests
+BONSIZE_PYTHON ?= python3
+export BONSIZE_PYTHON
 CELLS    := bitcell4t bitcell6t
 BENCHES  := hold snm read_current write disturb hold6t snm6t write6t
 PACKAGE  := $(wildcard bonsize/*.tcl)
@@ -15,7 +19,7 @@ SIGMA4   := build/sigma4/hold.tcl build/sigma4/disturb.tcl
 LAYOUTS  := $(CELLS:%=build/mag/%.mag)
 DECKS    := $(BENCHES:%=build/benches/%.sp)
 
-.PHONY: all netlists layouts benches leakage sigma4 test signoff clean
+.PHONY: all netlists layouts benches leakage sigma4 test signoff python plots clean
 
 all: netlists layouts benches leakage sigma4
 
@@ -62,6 +66,15 @@ build/mag/bitcell6t.mag: $(SIZES6T)
 
 test:
 	$(TCLSH) tests/all.tcl
+
+# Name the project's Python
+python:
+	@echo $(BONSIZE_PYTHON)
+
+# Draw the study's plots from the committed results
+plots:
+	$(BONSIZE_PYTHON) doc/front.py
+	$(BONSIZE_PYTHON) doc/feasibility_map.py
 
 signoff: all
 	signoff run signoff/sram4t.toml

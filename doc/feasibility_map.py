@@ -1,4 +1,3 @@
-#!/usr/bin/env python3
 # Feasibility map of bitcell4t
 
 # Draws doc/feasibility_map.png from results/search_first.csv (pass 1 of

@@ -1,4 +1,3 @@
-#!/usr/bin/env python3
 # Area against standby current of the search
 
 # Draws doc/front.png from the pass-1 rows of results/search.csv ('bonsize search'),

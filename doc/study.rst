@@ -255,7 +255,7 @@ Feasibility map
 ``doc/feasibility_map.py`` draws the map from ``results/search.csv`` and ``results/read_map.csv``::
 
     tclsh benches/read_map.tcl
-    python3 doc/feasibility_map.py
+    make plots
 
 Each row of panels is one latch size, with the access width across. The left panel shows, for each access length, hold and ``hold_access`` at four sigma at the geometry's chosen ``vneg``. The right panel shows the window of ``vread`` of each geometry that the read margin at FS, 85 C, 1.08 V and the read current at SS, 0 C, 1.08 V leave, the two conditions where the chosen cell's ends lie. The read map ran 324 runs of the ``read_level`` bench. 153 of the 162 geometries have a window at those two conditions. The 9 without one all have the 0.4/4.0 um access device, whose read current reaches 1.0 uA only above 0.5475 V. The map stops at 0.55 V, and 145 geometries keep 80 mV of read margin at its top, so their high ends are the top of the map rather than the margin. A wider latch pMOS or a longer access gate raises the margin's end, and a wider or shorter access gate lowers the current's end. The chosen cell's window, 0.3856 V to 0.4115 V, is among the narrowest, because its 0.15 um latch is the weakest against its 1.5/2.0 um access device. Hold with the column in use still sets the whole map.
 
@@ -585,9 +585,9 @@ Pass 1
 
 .. image:: front.png
 
-The front of area against standby current per bit holds the geometries that no other beats in both. ``doc/front.py`` draws it from ``results/search.csv``::
+The front of area against standby current per bit holds the geometries that no other beats in both. ``doc/front.py`` draws it from ``results/search.csv``, and ``make plots`` runs it with the project's Python::
 
-    python3 doc/front.py
+    make plots
 
 .. list-table::
    :header-rows: 1

@@ -22,6 +22,15 @@ if {[info exists env(TMPDIR)] && [file isdirectory $env(TMPDIR)]} {
 file mkdir $scratch
 configure -tmpdir $scratch
 
+# Name the project's Python, which make exports, or ask make for it
+proc python {} {
+    global env
+    if {[info exists env(BONSIZE_PYTHON)] && $env(BONSIZE_PYTHON) ne ""} {
+        return $env(BONSIZE_PYTHON)
+    }
+    return [exec make -s --no-print-directory -C $::root python]
+}
+
 # Name a case file
 proc case {args} {
     return [file join $::cases {*}$args]

@@ -288,10 +288,13 @@ test tables-uncharacterised {a device that no stage characterised fails} -setup 
 
 # Plot of the front
 
-proc plot {name} {
+proc plot {name {interpreter ""}} {
+    if {$interpreter eq ""} {
+        set interpreter [python]
+    }
     set out [file join [tcltest::temporaryDirectory] front_$name.png]
     file delete $out
-    set failed [catch {exec python3 [file join $::root doc front.py] --search [case search front_$name.csv] --out $out 2>@1} text]
+    set failed [catch {exec $interpreter [file join $::root doc front.py] --search [case search front_$name.csv] --out $out 2>@1} text]
     set lines [lsearch -all -inline -not -exact [split [string trim $text] \n] "child process exited abnormally"]
     return [list $failed [lindex $lines end] [file exists $out]]
 }
@@ -313,6 +316,10 @@ test front-plot-unchosen {results without a chosen candidate fail} -body {
 test front-plot-missing {a missing results file fails} -body {
     lrange [plot none] 0 0
 } -result 1
+
+test front-plot-no-matplotlib {a Python without matplotlib fails and names the module} -body {
+    plot good [case search python_no_matplotlib]
+} -result {1 {ModuleNotFoundError: No module named 'matplotlib'} 0}
 
 test distinct-geometries {pass 3 takes the best candidate of each geometry} -body {
     set a [dict replace [record a {}] wl_fall 4.0]

@@ -33,12 +33,15 @@ You need the tools below on `PATH` and the IHP SG13G2 kit under `$PDK_ROOT/ihp-s
 | KLayout | 0.30.8 |
 | netgen | 1.5.321 |
 | tclsh with tcllib and tcltest | 8.6.16 |
+| Python 3 with matplotlib and numpy | 3.11 or later |
 | signoff | the project's sign-off |
 
 From the repository's root, two commands build and test everything.
 
     make
     make test
+
+The study's plots and their tests run with the project's Python, which the Makefile names once as `BONSIZE_PYTHON`. It is `python3`, the first on `PATH`, unless you set the variable in the environment or on make's command line, for example `make test BONSIZE_PYTHON=/usr/bin/python3`. `make python` prints the interpreter in use and `make plots` redraws `doc/front.png` and `doc/feasibility_map.png` with it.
 
 `make` draws every leaf cell in Magic batch mode with the kit's `.magicrc`, writing `build/mag/CELL.mag` and `build/gds/CELL.gds`, fills the sizes into the schematics (`build/netlist/CELL.spice`, `bitcell6t` from `design/sizes6t.tcl`), fills `vneg` into the benches (`build/benches/`), writes the leakage tables of the chosen access and latch devices at the 45 cell conditions (`build/leakage/`, about a minute on 8 cores) and writes the four-sigma points of the mismatch rows (`build/sigma4/`, about a minute). `make test` runs the tcltest suite in `tests/`, which ends with a line `N passed, N failed`.
 
@@ -50,7 +53,7 @@ From the repository's root, two commands build and test everything.
 
 The last line must be `SIGNOFF PASS`. While items stand in `signoff/pending`, the run ends with `SIGNOFF OPEN`, and every open item is printed with its reason. `signoff/sram4t.limits.toml` is an unchanged copy of the locked specification. The cells, benches, the project's own rows and the planted faults are in `signoff/sram4t.toml`.
 
-`.ci/run` is the CI script. It installs the small tools it calls, runs `make` with the leakage tables and the four-sigma points as stages of their own, prints the solver's standby estimate, knees and hold voltages from those tables, runs `make test` and the whole sign-off run, then prints `signoff/pending` and the time each stage took. The study (CI time) gives the times of a run on 8 cores and on 2.
+`.ci/run` is the CI script. It installs the small tools it calls, installs matplotlib and numpy into the project's Python where it lacks them (from Debian's packages for the system's interpreter, from the package registry for any other) and stops naming the interpreter and the module if one still fails to import, runs `make` with the leakage tables and the four-sigma points as stages of their own, prints the solver's standby estimate, knees and hold voltages from those tables, runs `make test` and the whole sign-off run, then prints `signoff/pending` and the time each stage took. The study (CI time) gives the times of a run on 8 cores and on 2.
 
 ## The cell
 
