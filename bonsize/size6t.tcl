@@ -1,7 +1,7 @@
 # 6T comparison cell sizing
 
 namespace eval bonsize::size6t {
-    namespace export grid candidates judge choose run
+    namespace export grid candidates judge choose run figures
 
     variable keys {pass_w pass_l pulldown_w pulldown_l pullup_w pullup_l}
 
@@ -99,15 +99,21 @@ proc bonsize::size6t::Smaller {one two} {
 }
 
 # Judge one candidate from its figures at each condition, a dict of condition to
-# {read_mv R w0_ns W w1_ns W} where a missing figure fails the candidate
-proc bonsize::size6t::judge {figures} {
+# {read_mv R w0_ns W w1_ns W} where a missing figure fails the candidate. Each
+# condition of a given list must be there, and one that is not is a miss.
+proc bonsize::size6t::judge {figures {conditions {}}} {
     variable limits
-    if {[dict size $figures] == 0} {
+    if {[dict size $figures] == 0 && [llength $conditions] == 0} {
         error "no conditions to judge"
     }
     set read {}
     set write {}
     set misses {}
+    foreach condition $conditions {
+        if {![dict exists $figures $condition]} {
+            lappend misses "no figures at [join $condition]"
+        }
+    }
     dict for {condition values} $figures {
         foreach key {read_mv w0_ns w1_ns} {
             if {![dict exists $values $key] || ![bonsize::params::IsNumber [dict get $values $key]]} {
@@ -212,29 +218,13 @@ proc bonsize::size6t::run {candidates work workers limit edges} {
         }
         set results [bonsize::ngspice::pool $jobs $workers]
 
-        # Judge each candidate
+        # Judge each candidate at every condition
         set verdicts {}
         set number 0
         foreach sizes $group {
             incr number
-            set figures {}
-            foreach condition $conditions {
-                set name [join $condition _]
-                set folder [file join $work c${spent}_$number snm6t_$name]
-                lassign [dict get $results $folder] status output
-                if {$status eq "ok" && ![catch {bonsize::margins::snm $folder} margins]} {
-                    dict set figures $condition read_mv [dict get $margins read_mv]
-                }
-                lassign [dict get $results [file join $work c${spent}_$number write6t_$name]] status output
-                if {$status eq "ok"} {
-                    foreach key {w0_ns w1_ns} {
-                        if {[dict exists $output $key]} {
-                            dict set figures $condition $key [dict get $output $key]
-                        }
-                    }
-                }
-            }
-            set verdict [judge $figures]
+            set figures [figures $results [file join $work c${spent}_$number] $conditions]
+            set verdict [judge $figures $conditions]
             lappend verdicts $verdict
             lappend rows [dict merge $sizes $verdict]
         }
@@ -245,6 +235,34 @@ proc bonsize::size6t::run {candidates work workers limit edges} {
         }
     }
     return [dict create rows $rows choice {} spent $spent reason "no candidate of the grid meets both rows"]
+}
+
+# Give one candidate's figures from its runs, with every condition present even
+# where neither bench gave a figure, so that the judge sees the gap
+proc bonsize::size6t::figures {results folder conditions} {
+    set figures {}
+    foreach condition $conditions {
+        set name [join $condition _]
+        dict set figures $condition {}
+
+        # Read the margin of a finished read run
+        set run [file join $folder snm6t_$name]
+        lassign [dict get $results $run] status output
+        if {$status eq "ok" && ![catch {bonsize::margins::snm $run} margins]} {
+            dict set figures $condition read_mv [dict get $margins read_mv]
+        }
+
+        # Take both write times of a finished write run
+        lassign [dict get $results [file join $folder write6t_$name]] status output
+        if {$status eq "ok"} {
+            foreach key {w0_ns w1_ns} {
+                if {[dict exists $output $key]} {
+                    dict set figures $condition $key [dict get $output $key]
+                }
+            }
+        }
+    }
+    return $figures
 }
 
 # Write the simulated candidates as CSV

@@ -217,6 +217,31 @@ test judge-empty {no conditions at all is an error, not a pass} -body {
     judge {}
 } -returnCodes error -result {no conditions to judge}
 
+test judge-absent {a condition of the list that has no figures at all misses and is named} -body {
+    set verdict [bonsize::size6t::judge [figures 120 0.4 90 0.5] {{fs 85 1.08} {sf 0 1.08} {ss 85 1.08}}]
+    list [dict get $verdict met] [dict get $verdict misses]
+} -result {0 {{no figures at ss 85 1.08}}}
+
+test figures-both-failed {a condition where both benches fail reaches the judge as a miss that names it} -setup {
+    rename bonsize::margins::snm saved_snm
+    proc bonsize::margins::snm {folder} {
+        return [dict create read_mv 120.0]
+    }
+} -body {
+    set folder [file join [temporaryDirectory] stubbed]
+    set results [dict create \
+        [file join $folder snm6t_fs_85_1.08] {ok {}} \
+        [file join $folder write6t_fs_85_1.08] {ok {w0_ns 0.4 w1_ns 0.5}} \
+        [file join $folder snm6t_ss_85_1.08] {error {ngspice exited with status 1}} \
+        [file join $folder write6t_ss_85_1.08] {error {ngspice exited with status 1}}]
+    set conditions {{fs 85 1.08} {ss 85 1.08}}
+    set verdict [bonsize::size6t::judge [bonsize::size6t::figures $results $folder $conditions] $conditions]
+    list [dict get $verdict met] [dict get $verdict misses]
+} -cleanup {
+    rename bonsize::margins::snm {}
+    rename saved_snm bonsize::margins::snm
+} -result {0 {{no read_mv at ss 85 1.08} {no w0_ns at ss 85 1.08} {no w1_ns at ss 85 1.08}}}
+
 test choose-order {the widest least margin of equal areas wins in both orders, a miss never} -body {
     set wide [dict create met 1 read_mv 150]
     set narrow [dict create met 1 read_mv 120]
