@@ -428,7 +428,8 @@ proc bonsize::simulate::confirm {candidates tables work workers samples} {
         foreach condition [bonsize::leakage::conditions] {
             lassign $condition corner temp vdd
             lappend jobs [dict create id $id bench hold kind nominal condition $condition sizes $sizes options [list -params $drawn]]
-            foreach bench {snm write disturb} {
+            lappend jobs [dict create id $id bench snm kind nominal condition $condition sizes $sizes options [list -params $drawn]]
+            foreach bench {write disturb} {
                 lappend jobs [dict create id $id bench $bench kind nominal condition $condition sizes $sizes options {}]
             }
             lappend jobs [dict create id $id bench read_current kind nominal condition $condition sizes $sizes \
