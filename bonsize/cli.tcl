@@ -218,8 +218,8 @@ proc bonsize::cli::Sigma4 {arguments} {
         disturb {
             set work [expr {[dict exists $options --work] ? [lindex [dict get $options --work] end]
                 : [file join $bonsize::home build sigma4 disturb]}]
-            set records [bonsize::sigma::disturb $sizes $work [Workers $options]]
-            set about "read disturb, simulated on the schematic"
+            set records [bonsize::sigma::disturb $sizes $work [Workers $options] row]
+            set about "read disturb at each condition of disturb_mismatch, simulated on the schematic"
         }
         default {
             error "bonsize sigma4: give hold or disturb\n$usage"

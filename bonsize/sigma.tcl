@@ -115,15 +115,20 @@ proc bonsize::sigma::Higher {a b} {
     return [expr {$a > $b ? -1 : ($a < $b ? 1 : 0)}]
 }
 
-# Find the four-sigma point of read disturb on the drawn schematic. The
-# tightest condition is the one where the checked cells' nodes come closest in
-# a nominal read, and the figure is that closest approach, since the kept
+# Find the four-sigma points of read disturb on the drawn schematic. The
+# figure is the closest approach of the checked cells' nodes, since the kept
 # margin 5 ns after the read hardly moves until the state is lost. Each cell
-# takes the point of its own stored-0 node, as in the sign-off bench.
-proc bonsize::sigma::disturb {sizes folder workers} {
+# takes the point of its own stored-0 node, as in the sign-off bench. With
+# 'tightest' the sphere is searched only where a nominal read comes closest,
+# as the search screens it, and with 'row' at each condition of the row
+# disturb_mismatch, each with its own point.
+proc bonsize::sigma::disturb {sizes folder workers {where tightest}} {
     variable roles
     variable simulations
     variable Batch
+    if {$where ni {tightest row}} {
+        error "sigma4: read disturb is searched at 'tightest' or 'row', not '$where'"
+    }
     set sigmas [bonsize::search::Sigmas $sizes]
     set text [Schematic $sizes]
     file mkdir $folder
@@ -141,18 +146,101 @@ proc bonsize::sigma::disturb {sizes folder workers} {
     set reads [lmap condition $conditions {
         list $condition [Closest [dict get $results [file join $folder nominal [join $condition _]]] $condition]
     }]
-    lassign [Closer $reads] condition nominal
-    puts [format "sigma4: disturb comes closest at %s, %.4f V apart" [join $condition] $nominal]
 
-    # Search the sphere in batches of reads
-    set Batch 0
-    set command [list bonsize::sigma::Reads $sizes $sigmas $text $condition $folder $workers]
-    set worst [bonsize::mismatch::worst $command $bonsize::search::radius -evaluations $simulations -batch 1]
-    set value [dict get $worst value]
-    set sigma4 [expr {$value eq "lost" ? "lost" : -$value}]
-    puts [format "sigma4: disturb at four sigma comes %s V close after %d reads" $sigma4 [dict get $worst evaluations]]
-    return [list [dict create row disturb condition $condition nominal $nominal sigma4 $sigma4 \
-        shifts [bonsize::mismatch::shifts $roles $sigmas [dict get $worst point]] tightest 1]]
+    # Take the conditions to search
+    if {$where eq "tightest"} {
+        set searched [list [Closer $reads]]
+        lassign [lindex $searched 0] condition nominal
+        puts [format "sigma4: disturb comes closest at %s, %.4f V apart" [join $condition] $nominal]
+    } else {
+        lassign [Nearest $reads] condition nominal
+        puts "sigma4: disturb comes closest at [join $condition], [expr {$nominal eq {lost} ? {lost} : [format {%.4f V apart} $nominal]}]"
+        lassign [Listed $reads [DisturbConditions]] searched outside
+        foreach read $outside {
+            puts "sigma4: disturb comes closest at [join [lindex $read 0]], which disturb_mismatch does not hold"
+        }
+    }
+    set tightest [lindex [Nearest $searched] 0]
+
+    # Search the sphere in batches of reads at each condition
+    set records {}
+    foreach read $searched {
+        lassign $read condition nominal
+        if {$nominal eq "lost"} {
+            # Keep a lost nominal read as a point of no shift, so that the row judges the loss
+            puts "sigma4: the nominal read at [join $condition] loses the state"
+            set sigma4 lost
+            set point {0 0 0 0}
+        } else {
+            set Batch 0
+            set command [list bonsize::sigma::Reads $sizes $sigmas $text $condition \
+                [file join $folder [join $condition _]] $workers]
+            set worst [bonsize::mismatch::worst $command $bonsize::search::radius -evaluations $simulations -batch 1]
+            set value [dict get $worst value]
+            set sigma4 [expr {$value eq "lost" ? "lost" : -$value}]
+            set point [dict get $worst point]
+            puts [format "sigma4: disturb at %s, %.4f V apart nominally, comes %s close at four sigma after %d reads" \
+                [join $condition] $nominal [expr {$sigma4 eq "lost" ? "lost" : [format "%.4f V" $sigma4]}] \
+                [dict get $worst evaluations]]
+        }
+        lappend records [dict create row disturb condition $condition nominal $nominal sigma4 $sigma4 \
+            shifts [bonsize::mismatch::shifts $roles $sigmas $point] tightest [Same $condition $tightest]]
+    }
+    return $records
+}
+
+# Give the conditions of the row disturb_mismatch: every corner at the lowest
+# supply, at the coldest and the hottest temperature. The read level is a
+# rail of its own, so the latch pMOS is weakest against the access device at
+# the lowest supply, and the read margin falls monotonically towards one end
+# of the temperature range.
+proc bonsize::sigma::DisturbConditions {} {
+    set conditions [bonsize::leakage::conditions]
+    set temps [lsort -real -unique [lmap condition $conditions {lindex $condition 1}]]
+    set lowest [lindex [lsort -real [lmap condition $conditions {lindex $condition 2}]] 0]
+    set ends [list [lindex $temps 0] [lindex $temps end]]
+    return [lmap condition $conditions {
+        lassign $condition corner temp vdd
+        expr {$vdd == $lowest && $temp in $ends ? $condition : [continue]}
+    }]
+}
+
+# Split nominal reads into those at the listed conditions, in the list's
+# order, and the closest read of all where it lies outside the list
+proc bonsize::sigma::Listed {reads conditions} {
+    set inside {}
+    foreach condition $conditions {
+        set found [lmap read $reads {expr {[Same [lindex $read 0] $condition] ? $read : [continue]}}]
+        if {[llength $found] != 1} {
+            error "sigma4: no single nominal read at [join $condition]"
+        }
+        lappend inside [lindex $found 0]
+    }
+    set outside {}
+    set closest [Nearest $reads]
+    if {[lsearch -exact $inside $closest] < 0} {
+        lappend outside $closest
+    }
+    return [list $inside $outside]
+}
+
+# Give the read whose nodes come closest, a lost read before any number
+proc bonsize::sigma::Nearest {reads} {
+    if {[llength $reads] == 0} {
+        error "sigma4: no read to choose from"
+    }
+    set closest [lindex $reads 0]
+    foreach read $reads {
+        set value [lindex $read 1]
+        set best [lindex $closest 1]
+        if {$best eq "lost"} {
+            break
+        }
+        if {$value eq "lost" || $value < $best} {
+            set closest $read
+        }
+    }
+    return $closest
 }
 
 # Give the condition and figure of the read whose nodes come closest. A
@@ -501,11 +589,18 @@ proc bonsize::sigma::File {row} {
     return [file join $folder [expr {$row eq "disturb" ? "disturb.tcl" : "hold.tcl"}]]
 }
 
-# Give a row's four-sigma record at a run's condition, which must be the
-# row's tightest
+# Give a row's four-sigma record at a run's condition. Read disturb has a
+# point at each condition of its row, and the hold rows run only at their
+# tightest condition.
 proc bonsize::sigma::Record {row condition} {
     set path [File $row]
     set records [read $path]
+    if {$row eq "disturb"} {
+        if {[catch {point $records $row $condition} record]} {
+            error "bench: $path holds no four-sigma point of disturb at [join $condition]; make sigma4 writes one at each condition of disturb_mismatch"
+        }
+        return $record
+    }
     set tightest [tightest $records $row]
     if {![Same $tightest $condition]} {
         error "bench: $path puts the tightest $row condition at [join $tightest], not at this run's [join $condition]; move the row there"

@@ -127,6 +127,85 @@ test sigma-record-elsewhere {a run away from the row's tightest condition fails 
     forget
 } -returnCodes error -match glob -result {*hold.tcl puts the tightest hold condition at sf 0 1.32, not at this run's sf 0 1.2; move the row there}
 
+# Take read disturb at each condition of its row
+
+# Give a folder holding a case file as the shift file of read disturb
+proc disturbFolder {name} {
+    set folder [file join [temporaryDirectory] shifts_$name]
+    file mkdir $folder
+    file copy -force [case sigma $name.tcl] [file join $folder disturb.tcl]
+    return $folder
+}
+
+test sigma-disturb-conditions {disturb_mismatch runs at every corner at 1.08 V, at 0 C and 85 C} -body {
+    bonsize::sigma::DisturbConditions
+} -result {{tt 0 1.08} {tt 85 1.08} {ss 0 1.08} {ss 85 1.08} {ff 0 1.08} {ff 85 1.08} {sf 0 1.08} {sf 85 1.08} {fs 0 1.08} {fs 85 1.08}}
+
+test sigma-disturb-record-ends {each end of the row takes its own point, whichever end is tightest} -body {
+    set found {}
+    foreach name {disturb_row_first disturb_row_last} {
+        set env(BONSIZE_SIGMA4) [disturbFolder $name]
+        foreach condition {{tt 0 1.08} {fs 85 1.08}} {
+            set record [bonsize::sigma::Record disturb $condition]
+            lappend found [list [dict get $record condition] [dict get $record nominal] [dict get $record tightest]]
+        }
+    }
+    set found
+} -cleanup {
+    forget
+} -result {{{tt 0 1.08} 0.700000 1} {{fs 85 1.08} 0.818000 0} {{tt 0 1.08} 0.800000 0} {{fs 85 1.08} 0.700000 1}}
+
+test sigma-disturb-record-absent {a condition outside the row fails and says how to make its point} -setup {
+    set env(BONSIZE_SIGMA4) [disturbFolder disturb_row_first]
+} -body {
+    bonsize::sigma::Record disturb {ss 85 1.32}
+} -cleanup {
+    forget
+} -returnCodes error -match glob -result {bench: *disturb.tcl holds no four-sigma point of disturb at ss 85 1.32; make sigma4 writes one at each condition of disturb_mismatch}
+
+test sigma-nearest-orders {the closest read wins in both orders, and a lost read before any number} -body {
+    list [bonsize::sigma::Nearest {{{ff 85 1.08} 0.81} {{sf 85 1.08} 0.83}}] \
+        [bonsize::sigma::Nearest {{{sf 85 1.08} 0.83} {{ff 85 1.08} 0.81}}] \
+        [bonsize::sigma::Nearest {{{ff 85 1.08} 0.81} {{sf 0 1.08} lost}}] \
+        [bonsize::sigma::Nearest {{{sf 0 1.08} lost} {{ff 85 1.08} 0.81}}]
+} -result {{{ff 85 1.08} 0.81} {{ff 85 1.08} 0.81} {{sf 0 1.08} lost} {{sf 0 1.08} lost}}
+
+test sigma-listed-lost {a lost read at a listed condition stays in the row to be judged} -body {
+    lassign [bonsize::sigma::Listed {{{tt 0 1.08} 0.9} {{ss 85 1.32} 0.95} {{fs 85 1.08} lost}} \
+        {{tt 0 1.08} {fs 85 1.08}}] inside outside
+    list $inside $outside
+} -result {{{{tt 0 1.08} 0.9} {{fs 85 1.08} lost}} {}}
+
+test sigma-listed-outside {a closest read outside the row is named, in both orders} -body {
+    set conditions {{tt 0 1.08} {fs 85 1.08}}
+    list [lindex [bonsize::sigma::Listed {{{tt 0 1.08} 0.9} {{ss 85 1.32} 0.7} {{fs 85 1.08} 0.8}} $conditions] 1] \
+        [lindex [bonsize::sigma::Listed {{{fs 85 1.08} 0.8} {{ss 85 1.32} 0.7} {{tt 0 1.08} 0.9}} $conditions] 1]
+} -result {{{{ss 85 1.32} 0.7}} {{{ss 85 1.32} 0.7}}}
+
+test sigma-listed-missing {a listed condition without a nominal read fails} -body {
+    bonsize::sigma::Listed {{{tt 0 1.08} 0.9}} {{tt 0 1.08} {fs 85 1.08}}
+} -returnCodes error -result {sigma4: no single nominal read at fs 85 1.08}
+
+test sigma-disturb-where {read disturb is searched only at the tightest read or at the row's conditions} -body {
+    bonsize::sigma::disturb $sizes [temporaryDirectory] 1 everywhere
+} -returnCodes error -result {sigma4: read disturb is searched at 'tightest' or 'row', not 'everywhere'}
+
+test sigma-bench-disturb-ends {disturb_mismatch judges a sample and its point at both ends of the row, whichever end is tightest} -body {
+    set found {}
+    foreach name {disturb_row_last disturb_row_first} condition {{tt 0 1.08} {fs 85 1.08}} {
+        environment disturb_$name $condition [schematic $sizes] 5
+        set env(BONSIZE_SIGMA4) [disturbFolder $name]
+        lassign [bonsize::sigma::bench disturb_mismatch] figures list
+        puts [format "sigma: disturb_mismatch at %s keeps %.3f V in the sample and %.3f V at the point" \
+            [join $condition] [dict get $figures sample_kept_v] [dict get $figures sigma4_kept_v]]
+        lappend found [lmap {name value} $list {expr {$value > 0.1 ? $name : "lost"}}]
+        forget
+    }
+    set found
+} -cleanup {
+    forget
+} -result {{kept_v kept_v} {kept_v kept_v}}
+
 # Shift the extracted netlist
 
 set unequal {access0 0.011 access1 0.022 latch0 -0.033 latch1 -0.044}
