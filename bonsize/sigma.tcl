@@ -192,8 +192,8 @@ proc bonsize::sigma::disturb {sizes folder workers {where tightest}} {
 # Give the conditions of the row disturb_mismatch: every corner at the lowest
 # supply, at the coldest and the hottest temperature. The read level is a
 # rail of its own, so the latch pMOS is weakest against the access device at
-# the lowest supply, and the read margin falls monotonically towards one end
-# of the temperature range.
+# the lowest supply, and the reads come closest at an end of the temperature
+# range.
 proc bonsize::sigma::DisturbConditions {} {
     set conditions [bonsize::leakage::conditions]
     set temps [lsort -real -unique [lmap condition $conditions {lindex $condition 1}]]

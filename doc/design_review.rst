@@ -173,7 +173,7 @@ The reviewer checked each finding on the leading probe cell, with a 0.22/0.40 um
      - No loss in 40 samples is consistent with a loss in up to 7% of reads (95%, one-sided). A cell that fails one read in a thousand passes 40 samples 96% of the time, while 23% of its macros hold a failing bit. The interim benches kept 0.4 ns edges, at which the plan's own probe lost 12 of 40 samples, so the search would have chosen sizes at an edge already ruled out.
      - high
      - ``disturb_mismatch`` is stated at the four-sigma point, from the written state and from settled standby, at the fastest read edge that ``wl_edge`` allows, with 40 samples as a second check. Until the driver exists, the interim benches use 2 ns read edges from an ideal source to ``vread`` plus its tolerance.
-     - The project row ``disturb_mismatch`` on the extracted cell at FS, 85 C and 1.08 V, where nominal reads at ``vread`` plus its tolerance come closest, with the word line raised at the parameter file's 2.0 ns read edge. Its four-sigma point comes from a search of the same read on the schematic, and every node ends 0.540 V on its own side there and in all 40 samples (study, Read disturb under mismatch). The planted fault ``fast_read_edge`` sets the edge back to 0.4 ns and is not caught, since the chosen cell keeps its data even then, with its nodes 0.525 V apart at the four-sigma point, and it stays open under ``sram4t:faults:fast_read_edge``. The ``_nqs`` twin stays open under ``bonsize:nqs``, and the edge of the real driver under ``cells:wldriver``.
+     - The project row ``disturb_mismatch`` on the extracted cell at every corner at 1.08 V and at 0 C and 85 C, with the word line raised at the parameter file's 2.0 ns read edge, so that a design change is judged wherever its tightest read lies. Each condition's four-sigma point comes from a search of the same read on the schematic, and every node ends 0.540 V on its own side at all ten points and in all 400 samples (study, Read disturb under mismatch). The planted fault ``fast_read_edge`` sets the edge back to 0.4 ns and is judged at all ten conditions but not caught, since the chosen cell keeps its data even then, with its nodes 0.697 V apart at the four-sigma point of SF, 0 C, and it stays open under ``sram4t:faults:fast_read_edge``. The ``_nqs`` twin stays open under ``bonsize:nqs``, and the edge of the real driver under ``cells:wldriver``.
    * - 20
      - With ``rfmode=1`` a write at SF, 85 C and 1.08 V took 0.52 ns instead of 0.18 ns, and a 0.70/5.0 um access device would take 0.9 ns to 1.5 ns, so it could miss the 1 ns write rows while CI passed on the default model. A run with ``rfmode=1`` costs 1.85 to 2.2 times as much.
      - high

@@ -698,6 +698,10 @@ Pass 2 simulated 24 geometries, 16 of the coarse stage in two rounds and 8 of th
 
 Read disturb now takes its own four-sigma point, found on the schematic as ``bonsize sigma4 disturb`` finds it, at the condition where nominal reads come closest. Hold and read disturb kept their limits in all 40 fixed-seed samples at their tightest conditions.
 
+Pass 3 now runs its read margin with the devices as drawn (``pre_layout=0``), as pass 2's read-level maps and the extracted cell do, where it ran the kit's default before. The setting moves only the kit's charge model, through the overlap length, the charge length offset and the fringe capacitance, so no static figure moves. The chosen cell's read margin came out the same to 0.01 mV at all 45 conditions with either setting, 136.69 mV at FS, 85 C, 1.08 V (one-off runs of the ``snm`` bench on the schematic, not kept). Writes and read disturb in passes 2 and 3 still run with the default.
+
+Pass 3 searches read disturb's four-sigma point only where the nominal reads come closest, as a screen. The row ``disturb_mismatch`` holds a point of its own at each of ten conditions (Read disturb under mismatch), and for the chosen cell its closest four-sigma read lies at SF, 0 C, 1.08 V and not at the nominal reads' FS, 85 C, 1.08 V, so the row, not pass 3, judges the tightest case.
+
 Edges of the grid
 ~~~~~~~~~~~~~~~~~
 
@@ -932,11 +936,11 @@ Three project rows hold the extracted cell under mismatch and with its column in
      - SF, 0 C, 1.32 V
    * - ``disturb_mismatch``
      - every node at least 0.1 V on its own side of ``vdd/2``
-     - 0.540 V
-     - 0.540 V in all 40
-     - FS, 85 C, 1.08 V
+     - 0.540 V at each condition's own point
+     - 0.540 V in all 400
+     - every corner at 1.08 V, at 0 C and 85 C
 
-All three are met. Each row runs at the tightest condition that ``make sigma4`` finds, and its bench refuses to run anywhere else, so a change of sizes that moves the tightest condition fails the row until the configuration follows it.
+All three are met. ``hold_mismatch`` and ``hold_access`` run at the tightest condition that ``make sigma4`` finds, and their benches refuse to run anywhere else, so a change of sizes that moves the tightest condition fails those rows until the configuration follows it. ``disturb_mismatch`` runs at ten fixed conditions, each with its own four-sigma point, and its row in this table gives the search by area's cell (Read disturb under mismatch).
 
 Four-sigma points
 ~~~~~~~~~~~~~~~~~
@@ -966,7 +970,7 @@ For ``hold`` and ``hold_access`` the solver works from the leakage tables of ``m
 
 A positive shift weakens a device. The failing direction at SF, 0 C and 1.32 V is a stronger off pMOS above the stored-0 node, mostly, with a weaker access device below it. The next highest conditions were SF, 0 C at 1.2 V (0.127 V) and 1.08 V (0.066 V).
 
-Read disturb has no solver, so ``bonsize sigma4 disturb`` searches its point on the drawn schematic, with the ``disturb`` bench at the tightest condition. The kept margin 5 ns after the read is flat until the state is lost, 0.540 V at every condition at 1.08 V, so the search takes the closest approach of the two storage nodes during and after the read instead, which falls smoothly as the cell nears a flip. Nominal reads came closest at FF, 85 C, 1.08 V, 0.817 V apart. Each cell takes the point of its own stored-0 node, as the bench's four-sigma copies do, and the mismatch search sends each group of independent reads to ngspice at once (``bonsize::mismatch::worst -batch 1``). In 60 reads it found the nodes 0.799 V apart at shifts of 2.5, -7.4, -0.2 and 17.8 mV, a stronger access device and a weaker pMOS on the stored-1 side. The extracted cell came 0.811 V close at that point. ``make sigma4`` took about 25 s for this search on 8 cores.
+Read disturb has no solver, so ``bonsize sigma4 disturb`` searches its points on the drawn schematic with the ``disturb`` bench. The kept margin 5 ns after the read is flat until the state is lost, 0.540 V at every condition at 1.08 V, so the search takes the closest approach of the two storage nodes during and after the read instead, which falls smoothly as the cell nears a flip. It reads nominally at all 45 conditions, then searches the sphere at each of the ten conditions of ``disturb_mismatch``, every corner at 1.08 V and at 0 C and 85 C, 60 reads each. Each cell takes the point of its own stored-0 node, as the bench's four-sigma copies do, and the mismatch search sends each group of independent reads to ngspice at once (``bonsize::mismatch::worst -batch 1``). A nominal read that loses the state is kept as a point of no shift, so that the row judges the loss, and the command prints a line when the closest nominal read of all 45 lies outside the ten. In the clean-clone CI run the four-sigma searches took the stage from about 17 s to 152 s on 8 cores (CI time).
 
 Column in use
 ~~~~~~~~~~~~~
@@ -1008,9 +1012,72 @@ Read disturb under mismatch
 
 The ``disturb`` bench drives the word line from an ideal source, from ``vneg`` up to ``vread`` plus its tolerance, 0.408 V, and back, with linear ramps that span ``read_edge`` and ``wl_fall`` from 10% to 90%. The source is stiff and feeds the access gates' channel charge at once, so it kicks the storage nodes at least as hard as a driver with the same edges. The rows ``read_disturb`` and ``disturb_mismatch`` both use the bench. Before the read rail the same source rose to the clamp's level, and before that a schematic stand-in of the pull-up and clamp raised the word line itself. The stand-in could not follow ``read_edge``, since its edges were set by the pull-up's current into the row. With the first read path it rose in 2.05 ns at FF, 85 C and 1.08 V with its gate ramp of 1.0 ns, and still in 1.79 ns with a ramp of 0.2 ns, so neither the plan's edge nor a fault in it reached the cell.
 
-``disturb_mismatch`` reads at FS, 85 C, 1.08 V, where ``make sigma4`` finds the nominal reads closest at the new level, 0.725 V apart on the schematic and 0.681 V at the four-sigma point. With the clamp it read at FF, 85 C, 1.08 V. It reads at the parameter file's 2.0 ns read edge, from the written state and from settled standby, once at the four-sigma point and once in each of the 40 fixed-seed samples. In the clean-clone CI run every node of the extracted cell ended 0.540 V on its own side of ``vdd/2``. The nodes came 0.705 V close at the four-sigma point and 0.715 V to 0.749 V close in the samples, and the stored-0 nodes were kicked to 0.173 V at most.
+``disturb_mismatch`` reads at ten conditions, every corner at 1.08 V and at 0 C and 85 C, each with its own four-sigma point, at the parameter file's 2.0 ns read edge, from the written state and from settled standby, once at the point and once in each of 40 fixed-seed samples. The read level is a rail of its own, so the latch pMOS is weakest against the access device at the lowest supply. For the search by area's cell the nominal reads came closest at 1.08 V at every corner, and at 0 C or 85 C, never at 27 C. Four-sigma searches of the same cell at SF, 0 C, 1.2 V and 1.32 V, SS, 0 C, 1.32 V and FF, 85 C, 1.2 V left the nodes 0.802 V, 0.837 V, 1.038 V and 0.952 V apart, none closer than the ten conditions' least (one-off runs of ``bonsize::sigma::disturb`` with those conditions, not kept). Until this change the row read only at FS, 85 C, 1.08 V and its bench refused a point found anywhere else. A random draw of faults on the parameter file, which doubled the access length to 3.0 um, moved the tightest read to SF, 0 C, 1.08 V, and the planted fast read edge moved it to FF, 85 C, 1.08 V, so both ended in that refusal and neither was judged.
 
-The planted fault ``fast_read_edge`` sets ``read_edge`` back to 0.4 ns, the edge at which the plan's probe cell lost 12 of 40 samples. The chosen cell keeps its data at the new level too. In the fault's copy of the same CI run, ``make sigma4`` found the nominal reads closest at FF, 85 C, 1.08 V, 0.548 V apart, and 0.525 V apart at the four-sigma point on the schematic. With the clamp the four-sigma point had come 0.598 V close. The higher read level lets the fast edge kick harder, but not near a loss. The row's bench stays at FS, 85 C, 1.08 V and refuses a four-sigma point found at another condition, so the fault entry ends in an error in all 40 runs and not in a miss. The fault stays in and open as ``sram4t:faults:fast_read_edge``.
+For the search by area's cell the nominal reads come closest at FS, 85 C, 1.08 V, but the four-sigma point comes closest at SF, 0 C, 1.08 V, where a stronger off pMOS above the stored-0 node and a weaker access device below it (shifts of 8.2, -0.3, -20.7 and -3.3 mV) leave the nodes 0.762 V apart on the schematic against 0.883 V nominally. The figures below are of the extracted cell from a sign-off run of the commit that made the change (the clean reference run of ``signoff run`` with the planted faults), with the schematic's four-sigma figures from ``make sigma4`` in the clean-clone CI run of the same commit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Nominal, schematic
+     - Four sigma, schematic
+     - Four sigma, extracted
+     - 40 samples, extracted
+   * - TT, 0 C
+     - 0.909 V
+     - 0.891 V
+     - 0.896 V
+     - 0.902 V to 0.914 V
+   * - TT, 85 C
+     - 0.861 V
+     - 0.841 V
+     - 0.847 V
+     - 0.852 V to 0.867 V
+   * - SS, 0 C
+     - 0.922 V
+     - 0.905 V
+     - 0.914 V
+     - 0.923 V to 0.931 V
+   * - SS, 85 C
+     - 0.889 V
+     - 0.873 V
+     - 0.881 V
+     - 0.885 V to 0.896 V
+   * - FF, 0 C
+     - 0.875 V
+     - 0.852 V
+     - 0.856 V
+     - 0.862 V to 0.879 V
+   * - FF, 85 C
+     - 0.825 V
+     - 0.801 V
+     - 0.806 V
+     - 0.810 V to 0.831 V
+   * - SF, 0 C
+     - 0.883 V
+     - 0.762 V
+     - 0.775 V
+     - 0.831 V to 0.915 V
+   * - SF, 85 C
+     - 0.892 V
+     - 0.877 V
+     - 0.882 V
+     - 0.886 V to 0.897 V
+   * - FS, 0 C
+     - 0.878 V
+     - 0.853 V
+     - 0.859 V
+     - 0.865 V to 0.883 V
+   * - FS, 85 C
+     - 0.816 V
+     - 0.786 V
+     - 0.794 V
+     - 0.799 V to 0.824 V
+
+The figures are the closest approach of the checked cells' storage nodes, all at 1.08 V. Every node ended 0.540 V on its own side of ``vdd/2`` at all ten points and in all 400 samples, and the stored-0 nodes were kicked to 0.294 V at most, at SF, 0 C. The row adds 360 command runs of two reads each to the sign-off stage and nine four-sigma searches to ``make sigma4`` (CI time).
+
+The planted fault ``fast_read_edge`` sets ``read_edge`` back to 0.4 ns, the edge at which the plan's probe cell lost 12 of 40 samples. The row now judges the fault's copy at all ten conditions, and the search by area's cell keeps its data there too. Every node ended 0.540 V on its own side in every sample and at every point. The nodes came closest at SF, 0 C, 1.08 V, 0.697 V apart at the four-sigma point on the extracted cell (0.650 V on the schematic), and the stored-0 nodes were kicked to 0.422 V at most. The fault is not caught and stays open as ``sram4t:faults:fast_read_edge``, now as a miss with these figures rather than an error.
 
 Read current
 ~~~~~~~~~~~~
@@ -1135,7 +1202,7 @@ Each end of the window comes from one condition. The read margin at FS, 85 C, 1.
 
 The read current reaches 1.0 uA at 0.3656 V, so with 10 mV of tolerance and 10 mV of settling ``vread`` may go down to 0.3856 V. The read margin falls to 80 mV at 0.4215 V, so with 10 mV of tolerance ``vread`` may go up to 0.4115 V. The window is 25.9 mV wide and its middle 0.398 V, the same as on the schematic in the search, since extraction adds only capacitance and the operating points do not see it. The figures at 0.38 V, 0.40 V and 0.42 V repeat the plan's probe (plan, Read timing).
 
-At 0.408 V the ``disturb`` bench kept every node at least 0.540 V from ``vdd/2`` at all 45 conditions under both transistor models. The nodes came closest at FS, 85 C, 1.08 V, 0.744 V apart with the default model and 0.767 V with ``rfmode=1``, and the largest device voltage of a read was 1.479 V and 1.470 V. With the clamp the nodes came within 0.811 V at the four-sigma point at FF, 85 C, 1.08 V (Read disturb under mismatch). The higher level at hot corners reads harder, and read disturb is now closest at FS, 85 C, 1.08 V, where ``disturb_mismatch`` runs.
+At 0.408 V the ``disturb`` bench kept every node at least 0.540 V from ``vdd/2`` at all 45 conditions under both transistor models. The nodes came closest at FS, 85 C, 1.08 V, 0.744 V apart with the default model and 0.767 V with ``rfmode=1``, and the largest device voltage of a read was 1.479 V and 1.470 V. With the clamp the nodes came within 0.811 V at the four-sigma point at FF, 85 C, 1.08 V (Read disturb under mismatch). The higher level at hot corners reads harder, and nominal read disturb is now closest at FS, 85 C, 1.08 V, one of the ten conditions of ``disturb_mismatch``.
 
 Leakage tables
 --------------

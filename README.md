@@ -209,7 +209,7 @@ Besides the specification's rows, the project holds the cell to rows of its own.
 | `read_views_sign` | `snm.views_agree`, 1 when the butterfly margin and the N-curve voltage margin agree in sign | at least 1 |
 | `hold_mismatch` | `hold_mismatch.stored0_v` at the four-sigma point and in 40 fixed-seed samples, at SF, 0 C, 1.32 V | at most 0.6 V |
 | `hold_access` | `hold_access.stored0_v`, nominally and at the four-sigma point, at SF, 0 C, 1.32 V | at most 0.6 V |
-| `disturb_mismatch` | `disturb_mismatch.kept_v` at the four-sigma point and in 40 fixed-seed samples, at FS, 85 C, 1.08 V | at least 0.1 V |
+| `disturb_mismatch` | `disturb_mismatch.kept_v` at each condition's own four-sigma point and in 40 fixed-seed samples, at every corner at 1.08 V and at 0 C and 85 C | at least 0.1 V |
 
 The read edge of 2 ns and the slow fall are requirements on the word-line driver. A faster rise kicks the stored-0 node through the long access gate, and a fast fall pulls a written-0 node below ground far enough to overstress the opposite pMOS (study, Word-line edge and Search).
 
@@ -220,13 +220,13 @@ The read edge of 2 ns and the slow fall are requirements on the word-line driver
     bin/bonsize sigma4 hold
     bin/bonsize sigma4 disturb --workers 8
 
-`sigma4 hold` solves every condition from the leakage tables and searches the four-sigma sphere at the five conditions with the highest nominal stored-0 voltage, with and without the column in use. `sigma4 disturb` reads at every condition on the schematic with the devices as drawn, and searches the sphere at the condition where the storage nodes come closest, sending each group of independent reads to ngspice at once. Each line of a file is one row at one condition.
+`sigma4 hold` solves every condition from the leakage tables and searches the four-sigma sphere at the five conditions with the highest nominal stored-0 voltage, with and without the column in use. `sigma4 disturb` reads at every condition on the schematic with the devices as drawn, and searches the sphere at each of the ten conditions of `disturb_mismatch`, every corner at 1.08 V and at 0 C and 85 C, sending each group of independent reads to ngspice at once. The read level is a rail of its own, so the latch pMOS is weakest against the access device at the lowest supply, and the reads come closest at an end of the temperature range (study, Read disturb under mismatch). `sigma4 disturb` prints a line if the closest nominal read of all 45 conditions lies outside them. Each line of a file is one row at one condition.
 
     point hold sf 0 1.32 nominal 0.081261 sigma4 0.207133 access0 0.004729 access1 -0.000000 latch0 -0.030259 latch1 -0.004394 tightest 1
 
-The shifts are in volts, a positive one raising the threshold magnitude, and side 0 holds the stored-0 node. Exactly one condition of each row is the tightest, and the row's bench runs only there. `BONSIZE_SIGMA4` names another folder of shift files for tests.
+The shifts are in volts, a positive one raising the threshold magnitude, and side 0 holds the stored-0 node. Exactly one condition of each row is the tightest. The benches of `hold_mismatch` and `hold_access` run only there, and the bench of `disturb_mismatch` takes the point of whichever of its ten conditions signoff runs it at. A nominal read that loses the state keeps its condition in the file as a point of no shift, so that the row judges the loss. `BONSIZE_SIGMA4` names another folder of shift files for tests.
 
-The planted fault `fast_read_edge` sets `read_edge` back to 0.4 ns and must fail `disturb_mismatch`. The chosen cell keeps its data at that edge, and the fault's copy moves the closest read to another condition, where the row's bench refuses to run, so the fault stands open in `signoff/pending` (study, Read disturb under mismatch).
+The planted fault `fast_read_edge` sets `read_edge` back to 0.4 ns and must fail `disturb_mismatch`. The row judges the fault's copy at all ten conditions, and the chosen cell keeps its data at that edge in every sample and at every four-sigma point, so the fault stands open in `signoff/pending` as a miss (study, Read disturb under mismatch). Each fault's copy rebuilds only what its row reads, `make netlists layouts benches`, and for `fast_read_edge` also `build/sigma4/disturb.tcl`.
 
 The macro benches `standby`, `access` and `pattern` come with the macro. The pattern bench will give each of the 16 words its own value, with every column differing from the others, write all 16 words before reading any, then repeat with the complements.
 
