@@ -160,7 +160,6 @@ proc bonsize::sigma::disturb {sizes folder workers {where tightest}} {
             puts "sigma4: disturb comes closest at [join [lindex $read 0]], which disturb_mismatch does not hold"
         }
     }
-    set tightest [lindex [Nearest $searched] 0]
 
     # Search the sphere in batches of reads at each condition
     set records {}
@@ -184,9 +183,17 @@ proc bonsize::sigma::disturb {sizes folder workers {where tightest}} {
                 [dict get $worst evaluations]]
         }
         lappend records [dict create row disturb condition $condition nominal $nominal sigma4 $sigma4 \
-            shifts [bonsize::mismatch::shifts $roles $sigmas $point] tightest [Same $condition $tightest]]
+            shifts [bonsize::mismatch::shifts $roles $sigmas $point] tightest 0]
     }
-    return $records
+    return [Mark $records]
+}
+
+# Mark as tightest the record whose four-sigma read comes closest
+proc bonsize::sigma::Mark {records} {
+    set tightest [lindex [Nearest [lmap record $records {
+        list [dict get $record condition] [dict get $record sigma4]
+    }]] 0]
+    return [lmap record $records {dict replace $record tightest [Same [dict get $record condition] $tightest]}]
 }
 
 # Give the conditions of the row disturb_mismatch: every corner at the lowest

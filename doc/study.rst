@@ -970,7 +970,7 @@ For ``hold`` and ``hold_access`` the solver works from the leakage tables of ``m
 
 A positive shift weakens a device. The failing direction at SF, 0 C and 1.32 V is a stronger off pMOS above the stored-0 node, mostly, with a weaker access device below it. The next highest conditions were SF, 0 C at 1.2 V (0.127 V) and 1.08 V (0.066 V).
 
-Read disturb has no solver, so ``bonsize sigma4 disturb`` searches its points on the drawn schematic with the ``disturb`` bench. The kept margin 5 ns after the read is flat until the state is lost, 0.540 V at every condition at 1.08 V, so the search takes the closest approach of the two storage nodes during and after the read instead, which falls smoothly as the cell nears a flip. It reads nominally at all 45 conditions, then searches the sphere at each of the ten conditions of ``disturb_mismatch``, every corner at 1.08 V and at 0 C and 85 C, 60 reads each. Each cell takes the point of its own stored-0 node, as the bench's four-sigma copies do, and the mismatch search sends each group of independent reads to ngspice at once (``bonsize::mismatch::worst -batch 1``). A nominal read that loses the state is kept as a point of no shift, so that the row judges the loss, and the command prints a line when the closest nominal read of all 45 lies outside the ten. In the clean-clone CI run the four-sigma searches took the stage from about 17 s to 152 s on 8 cores (CI time).
+Read disturb has no solver, so ``bonsize sigma4 disturb`` searches its points on the drawn schematic with the ``disturb`` bench. The kept margin 5 ns after the read is flat until the state is lost, 0.540 V at every condition at 1.08 V, so the search takes the closest approach of the two storage nodes during and after the read instead, which falls smoothly as the cell nears a flip. It reads nominally at all 45 conditions, then searches the sphere at each of the ten conditions of ``disturb_mismatch``, every corner at 1.08 V and at 0 C and 85 C, 60 reads each. Each cell takes the point of its own stored-0 node, as the bench's four-sigma copies do, and the mismatch search sends each group of independent reads to ngspice at once (``bonsize::mismatch::worst -batch 1``). A nominal read that loses the state is kept as a point of no shift, so that the row judges the loss, and the command prints a line when the closest nominal read of all 45 lies outside the ten. It marks as tightest the condition whose four-sigma read comes closest, SF, 0 C, 1.08 V for the search by area's cell. In the clean-clone CI run the four-sigma searches took the stage from about 17 s to 152 s on 8 cores (CI time).
 
 Column in use
 ~~~~~~~~~~~~~

@@ -170,6 +170,13 @@ test sigma-nearest-orders {the closest read wins in both orders, and a lost read
         [bonsize::sigma::Nearest {{{sf 0 1.08} lost} {{ff 85 1.08} 0.81}}]
 } -result {{{ff 85 1.08} 0.81} {{ff 85 1.08} 0.81} {{sf 0 1.08} lost} {{sf 0 1.08} lost}}
 
+test sigma-mark-orders {the record closest at four sigma is the tightest in both orders, not the closest nominally} -body {
+    set a [dict create condition {fs 85 1.08} nominal 0.816 sigma4 0.786 tightest 0]
+    set b [dict create condition {sf 0 1.08} nominal 0.883 sigma4 0.762 tightest 0]
+    list [lmap record [bonsize::sigma::Mark [list $a $b]] {dict get $record tightest}] \
+        [lmap record [bonsize::sigma::Mark [list $b $a]] {dict get $record tightest}]
+} -result {{0 1} {1 0}}
+
 test sigma-listed-lost {a lost read at a listed condition stays in the row to be judged} -body {
     lassign [bonsize::sigma::Listed {{{tt 0 1.08} 0.9} {{ss 85 1.32} 0.95} {{fs 85 1.08} lost}} \
         {{tt 0 1.08} {fs 85 1.08}}] inside outside

@@ -220,7 +220,7 @@ The read edge of 2 ns and the slow fall are requirements on the word-line driver
     bin/bonsize sigma4 hold
     bin/bonsize sigma4 disturb --workers 8
 
-`sigma4 hold` solves every condition from the leakage tables and searches the four-sigma sphere at the five conditions with the highest nominal stored-0 voltage, with and without the column in use. `sigma4 disturb` reads at every condition on the schematic with the devices as drawn, and searches the sphere at each of the ten conditions of `disturb_mismatch`, every corner at 1.08 V and at 0 C and 85 C, sending each group of independent reads to ngspice at once. The read level is a rail of its own, so the latch pMOS is weakest against the access device at the lowest supply, and the reads come closest at an end of the temperature range (study, Read disturb under mismatch). `sigma4 disturb` prints a line if the closest nominal read of all 45 conditions lies outside them. Each line of a file is one row at one condition.
+`sigma4 hold` solves every condition from the leakage tables and searches the four-sigma sphere at the five conditions with the highest nominal stored-0 voltage, with and without the column in use. `sigma4 disturb` reads at every condition on the schematic with the devices as drawn, and searches the sphere at each of the ten conditions of `disturb_mismatch`, every corner at 1.08 V and at 0 C and 85 C, sending each group of independent reads to ngspice at once. The read level is a rail of its own, so the latch pMOS is weakest against the access device at the lowest supply, and the reads come closest at an end of the temperature range (study, Read disturb under mismatch). `sigma4 disturb` prints a line if the closest nominal read of all 45 conditions lies outside them, and marks as tightest the condition whose four-sigma read comes closest. Each line of a file is one row at one condition.
 
     point hold sf 0 1.32 nominal 0.081261 sigma4 0.207133 access0 0.004729 access1 -0.000000 latch0 -0.030259 latch1 -0.004394 tightest 1
 
