@@ -1014,7 +1014,7 @@ The ``disturb`` bench drives the word line from an ideal source, from ``vneg`` u
 
 ``disturb_mismatch`` reads at ten conditions, every corner at 1.08 V and at 0 C and 85 C, each with its own four-sigma point, at the parameter file's 2.0 ns read edge, from the written state and from settled standby, once at the point and once in each of 40 fixed-seed samples. The read level is a rail of its own, so the latch pMOS is weakest against the access device at the lowest supply. For the search by area's cell the nominal reads came closest at 1.08 V at every corner, and at 0 C or 85 C, never at 27 C. Four-sigma searches of the same cell at SF, 0 C, 1.2 V and 1.32 V, SS, 0 C, 1.32 V and FF, 85 C, 1.2 V left the nodes 0.802 V, 0.837 V, 1.038 V and 0.952 V apart, none closer than the ten conditions' least (one-off runs of ``bonsize::sigma::disturb`` with those conditions, not kept). Until this change the row read only at FS, 85 C, 1.08 V and its bench refused a point found anywhere else. A random draw of faults on the parameter file, which doubled the access length to 3.0 um, moved the tightest read to SF, 0 C, 1.08 V, and the planted fast read edge moved it to FF, 85 C, 1.08 V, so both ended in that refusal and neither was judged.
 
-For the search by area's cell the nominal reads come closest at FS, 85 C, 1.08 V, but the four-sigma point comes closest at SF, 0 C, 1.08 V, where a stronger off pMOS above the stored-0 node and a weaker access device below it (shifts of 8.2, -0.3, -20.7 and -3.3 mV) leave the nodes 0.762 V apart on the schematic against 0.883 V nominally. The figures below are of the extracted cell from a sign-off run of the commit that made the change (the clean reference run of ``signoff run`` with the planted faults), with the schematic's four-sigma figures from ``make sigma4`` in the clean-clone CI run of the same commit.
+For the search by area's cell the nominal reads come closest at FS, 85 C, 1.08 V, but the four-sigma point comes closest at SF, 0 C, 1.08 V, where a stronger off pMOS above the stored-0 node and a weaker access device below it (shifts of 8.2, -0.3, -20.7 and -3.3 mV) leave the nodes 0.762 V apart on the schematic against 0.883 V nominally. The figures below come from the clean-clone CI run of commit 87ec6ba (CI time), the extracted cell's from its sign-off stage and the schematic's from its ``make sigma4`` stage.
 
 .. list-table::
    :header-rows: 1
@@ -1077,7 +1077,7 @@ For the search by area's cell the nominal reads come closest at FS, 85 C, 1.08 V
 
 The figures are the closest approach of the checked cells' storage nodes, all at 1.08 V. Every node ended 0.540 V on its own side of ``vdd/2`` at all ten points and in all 400 samples, and the stored-0 nodes were kicked to 0.294 V at most, at SF, 0 C. The row adds 360 command runs of two reads each to the sign-off stage and nine four-sigma searches to ``make sigma4`` (CI time).
 
-The planted fault ``fast_read_edge`` sets ``read_edge`` back to 0.4 ns, the edge at which the plan's probe cell lost 12 of 40 samples. The row now judges the fault's copy at all ten conditions, and the search by area's cell keeps its data there too. Every node ended 0.540 V on its own side in every sample and at every point. The nodes came closest at SF, 0 C, 1.08 V, 0.697 V apart at the four-sigma point on the extracted cell (0.650 V on the schematic), and the stored-0 nodes were kicked to 0.422 V at most. The fault is not caught and stays open as ``sram4t:faults:fast_read_edge``, now as a miss with these figures rather than an error.
+The planted fault ``fast_read_edge`` sets ``read_edge`` back to 0.4 ns, the edge at which the plan's probe cell lost 12 of 40 samples. The row now judges the fault's copy at all ten conditions, and the search by area's cell keeps its data there too (the fault's copy in the same CI run). Every node ended 0.540 V on its own side in every sample and at every point. The nodes came closest at SF, 0 C, 1.08 V, 0.697 V apart at the four-sigma point on the extracted cell (0.650 V on the schematic), and the stored-0 nodes were kicked to 0.422 V at most. The fault is not caught and stays open as ``sram4t:faults:fast_read_edge``, now as a miss with these figures rather than an error.
 
 Read current
 ~~~~~~~~~~~~
@@ -1520,9 +1520,11 @@ One run of ``.ci/run`` on a clean clone of the commit that added ``bitcell6t``, 
      - 6 min 19 s
      - 14 min 17 s
 
-With the 6T cell the sign-off stage spent 59 s on 8 cores and 214 s on 2 on the rows, and 126 s and 232 s on the two planted faults, each of which rebuilds a copy with its leakage tables and four-sigma points. The 6T rows add 135 short runs at the 45 conditions and 40 mismatch samples of its read margin, and ``tests/bitcell6t.test`` adds four Magic drawings and one candidate of the 6T sizing at the 45 conditions, 16 s on the idle 8-core machine. The ``fast_read_edge`` copy ends early, because its ``disturb_mismatch`` runs stop at the bench's check of the condition (Read disturb under mismatch). With the clamp, the sign-off stage spent 241 s on the rows and 356 s on the faults on two processors.
+With the 6T cell the sign-off stage spent 59 s on 8 cores and 214 s on 2 on the rows, and 126 s and 232 s on the two planted faults, each of which then rebuilt a copy with its leakage tables and four-sigma points. The 6T rows add 135 short runs at the 45 conditions and 40 mismatch samples of its read margin, and ``tests/bitcell6t.test`` adds four Magic drawings and one candidate of the 6T sizing at the 45 conditions, 16 s on the idle 8-core machine. The ``fast_read_edge`` copy ended early then, because its ``disturb_mismatch`` runs stopped at the bench's check of the condition, which the row's ten conditions have since replaced (Read disturb under mismatch). With the clamp, the sign-off stage spent 241 s on the rows and 356 s on the faults on two processors.
 
 A run of ``.ci/run`` on a clean clone of the commit that adopted the search by area's cell, on the 8-core machine with an empty ``HOME``, took 6 min 26 s: 0 s to build, 60 s for the leakage tables, 53 s for the four-sigma points, 5 s for the solver estimates, 84 s for the tests and 183 s for sign-off, of which 128 s went on the planted faults. It ended ``SIGNOFF OPEN`` with exit 0. That commit was not run on two processors.
+
+A run of ``.ci/run`` on a clean clone of commit 87ec6ba, which judges ``disturb_mismatch`` at its ten conditions, on the 8-core machine with an empty ``HOME`` and a ``python3`` first on ``PATH`` from a virtual environment made without matplotlib, took 12 min 49 s and ended ``SIGNOFF OPEN`` with exit 0. It installed matplotlib and numpy into that environment from the package registry in 9 s, then took 1 s to build, 66 s for the leakage tables, 167 s for the four-sigma points, 7 s for the solver estimates, 112 s for the tests and 407 s for sign-off, of which 141 s went on the rows and 265 s on the planted faults. Against the run of the adopted cell, the four-sigma points took 114 s more for the nine added searches of 60 reads, and the rows 73 s more and the faults 137 s more for the 360 added command runs of ``disturb_mismatch`` in the clean reference and the ``fast_read_edge`` copy. Each fault's copy now rebuilds only what its row reads, so neither characterises its devices again, and only ``fast_read_edge`` repeats the read-disturb searches of ``make sigma4``. This commit was not run on two processors.
 
 The mismatch rows added these runs to each CI run.
 
@@ -1532,15 +1534,15 @@ The mismatch rows added these runs to each CI run.
    * - Where
      - ngspice runs
    * - ``make sigma4``, read disturb
-     - 45 nominal reads and 60 reads of the four-sigma search
+     - 45 nominal reads and 60 reads of the four-sigma search at each of ten conditions
    * - ``hold_mismatch``
      - 80 operating points and sweeps, a sample and the four-sigma point in each of 40 runs
    * - ``hold_access``
      - 1 transient of 3 ms, about 15 s
    * - ``disturb_mismatch``
-     - 80 reads, a sample and the four-sigma point in each of 40 runs
+     - 800 reads, a sample and the four-sigma point in each of 40 runs at each of ten conditions
    * - The ``fast_read_edge`` fault
-     - a copy's 90 characterisation runs, 105 reads of ``make sigma4`` and the 80 reads of ``disturb_mismatch``
+     - a copy's 645 reads of ``make sigma4`` for read disturb and the 800 reads of ``disturb_mismatch``, besides the 800 of the clean reference
    * - Tests
      - 13, in ``sigma.test`` and ``benches.test``
 
