@@ -1524,7 +1524,7 @@ With the 6T cell the sign-off stage spent 59 s on 8 cores and 214 s on 2 on the 
 
 A run of ``.ci/run`` on a clean clone of the commit that adopted the search by area's cell, on the 8-core machine with an empty ``HOME``, took 6 min 26 s: 0 s to build, 60 s for the leakage tables, 53 s for the four-sigma points, 5 s for the solver estimates, 84 s for the tests and 183 s for sign-off, of which 128 s went on the planted faults. It ended ``SIGNOFF OPEN`` with exit 0. That commit was not run on two processors.
 
-A run of ``.ci/run`` on a clean clone of commit 87ec6ba, which judges ``disturb_mismatch`` at its ten conditions, on the 8-core machine with an empty ``HOME`` and a ``python3`` first on ``PATH`` from a virtual environment made without matplotlib, took 12 min 49 s and ended ``SIGNOFF OPEN`` with exit 0. It installed matplotlib and numpy into that environment from the package registry in 9 s, then took 1 s to build, 66 s for the leakage tables, 167 s for the four-sigma points, 7 s for the solver estimates, 112 s for the tests and 407 s for sign-off, of which 141 s went on the rows and 265 s on the planted faults. Against the run of the adopted cell, the four-sigma points took 114 s more for the nine added searches of 60 reads, and the rows 73 s more and the faults 137 s more for the 360 added command runs of ``disturb_mismatch`` in the clean reference and the ``fast_read_edge`` copy. Each fault's copy now rebuilds only what its row reads, so neither characterises its devices again, and only ``fast_read_edge`` repeats the read-disturb searches of ``make sigma4``. This commit was not run on two processors.
+A run of ``.ci/run`` on a clean clone of commit 87ec6ba, which judges ``disturb_mismatch`` at its ten conditions, on the 8-core machine with an empty ``HOME`` and a ``python3`` first on ``PATH`` from a virtual environment made without matplotlib, took 12 min 49 s and ended ``SIGNOFF OPEN`` with exit 0. It installed matplotlib and numpy into that environment from the package registry in 9 s, then took 1 s to build, 66 s for the leakage tables, 167 s for the four-sigma points, 7 s for the solver estimates, 112 s for the tests and 407 s for sign-off, of which 141 s went on the rows and 265 s on the planted faults. Against the run of the adopted cell, the four-sigma points took 114 s more for the nine added searches of 60 reads, and the rows 73 s more and the faults 137 s more for the 360 added command runs of ``disturb_mismatch`` in the clean reference and the ``fast_read_edge`` copy. Each fault's copy now rebuilds only what its row reads, so neither characterises its devices again, and only ``fast_read_edge`` repeats the read-disturb searches of ``make sigma4``. Two runs of commit 1476017, which differs from 87ec6ba only in marking the tightest condition and in documents, ended ``SIGNOFF OPEN`` with exit 0 and all 647 tests passing. On the 8-core machine with the system's interpreter first on ``PATH`` it took 13 min 16 s, with 177 s for the four-sigma points and 423 s for sign-off. Pinned to two processors with ``taskset -c 0,1``, with a virtual environment made without matplotlib first on ``PATH``, it took 28 min 35 s: 13 s to install matplotlib and numpy, 75 s for the leakage tables, 292 s for the four-sigma points, 115 s for the tests and 1,213 s for sign-off, of which 490 s went on the rows and 722 s on the planted faults. The two-processor run took 2.5 times as long as the 6T cell's, and ``disturb_mismatch`` with its searches and its copy in the ``fast_read_edge`` fault is most of the difference.
 
 The mismatch rows added these runs to each CI run.
 
