@@ -9,6 +9,7 @@ SIZES6T  ?= design/sizes6t.tcl
 # The project's Python, for the plots in doc/ and their tests
 BONSIZE_PYTHON ?= python3
 export BONSIZE_PYTHON
+
 CELLS    := bitcell4t bitcell6t
 BENCHES  := hold snm read_current write disturb hold6t snm6t write6t
 PACKAGE  := $(wildcard bonsize/*.tcl)

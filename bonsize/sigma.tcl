@@ -253,20 +253,13 @@ proc bonsize::sigma::Nearest {reads} {
 # Give the condition and figure of the read whose nodes come closest. A
 # nominal read that loses the state fails, since the cell misses read_disturb.
 proc bonsize::sigma::Closer {reads} {
-    set closest ""
     foreach read $reads {
         lassign $read condition value
         if {$value eq "lost"} {
             error "sigma4: the nominal read at [join $condition] loses the state"
         }
-        if {$closest eq "" || $value < [lindex $closest 1]} {
-            set closest $read
-        }
     }
-    if {$closest eq ""} {
-        error "sigma4: no read to choose from"
-    }
-    return $closest
+    return [Nearest $reads]
 }
 
 # Give the schematic of bitcell4t with the devices as drawn, since the
