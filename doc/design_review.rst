@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows the findings of the plan's design review (Design review of the architecture, findings 1 to 10), the cases of the second review of the plan, and the findings of the plan's three later reviews, Review of the word-line level change (findings 11 to 15), Review of the read clamp and the separate edges (findings 16 to 20) and Review of the read rail and the ranking by area (findings 21 to 24). For each it gives the failing case, its severity, the fix or the reason there is none, and the test or run that covers it. A covering part that is not built yet is named, and ``signoff/pending`` holds it under the key given. The later reviews did not grade their findings, so the severity of findings 11 to 24 is the project's own reading of each failing case.
+This table follows the findings of the plan's design review (Design review of the architecture, findings 1 to 10), the cases of the second review of the plan, and the findings of the plan's three later reviews, Review of the word-line level change (findings 11 to 15), Review of the read clamp and the separate edges (findings 16 to 20) and Review of the read rail and the ranking by area (findings 21 to 24), and one later finding on the cell's operating conditions (finding 25). For each it gives the failing case, its severity, the fix or the reason there is none, and the test or run that covers it. A covering part that is not built yet is named, and ``signoff/pending`` holds it under the key given. The later reviews did not grade their findings, so the severity of findings 11 to 25 is the project's own reading of each failing case.
 
 The search run that wrote ``design/sizes.tcl`` (study, Search) and the clean-clone CI run of the chosen cell cover parts of findings 2, 6, 9, 10, 11, 12, 13, 15, 17 and 20 and of the second review's case 5. Findings 14, 16 and 19 are covered by the project rows ``hold_mismatch``, ``hold_access`` and ``disturb_mismatch`` on the extracted cell. Each row says what covers it and what stays open.
 
@@ -214,3 +214,21 @@ The reviewer ran the first search's cell, with a 1.5/2.0 um access device, a 0.1
      - high
      - The tolerance is 10 mV, the read-current floor is 1.0 uA, and the search finds a window of ``vread`` for each geometry and takes its middle.
      - The search's window of ``vread`` in ``results/search.csv`` (study, Search), and on the extracted cell ``benches/read_window.tcl`` at all 45 conditions (study, Read level). The rows ``read_snm``, ``read_disturb`` and ``disturb_mismatch`` run at ``vread`` plus its tolerance and ``read_current`` at ``vread`` less 20 mV.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - The ``vread`` window holds only with both bitlines at 20 mV, and no bound limited a bitline's time at ``vdd``.
+     - medium
+     - The README states both in its tables of the cell (The cell).
+     - Documents only.

@@ -640,7 +640,7 @@ The smallest cells of pass 1 have short access gates and the weakest latch, and 
 Passes 2 and 3
 ~~~~~~~~~~~~~~
 
-Pass 2 simulated 24 geometries, 16 of the coarse stage in two rounds and 8 of the fine stage, each with the 6 falls, 144 candidates. 17 geometries have no window of ``vread`` and 7 meet every row with at least one fall. The first search's cell is among them, with falls of 3 ns or more. Pass 3 confirmed the best candidate of each of the three best geometries, the chosen one, access 1.5/1.0 um in two fingers with a 0.22/0.40 um latch (18.06 um2) and the same device in one finger (18.21 um2), and all three met every row at all 45 conditions under both models. The table gives the chosen cell's figures from pass 3, on its schematic.
+Pass 2 simulated 24 geometries, 16 of the coarse stage in two rounds and 8 of the fine stage, each with the 6 falls, 144 candidates. 17 geometries have no window of ``vread`` and 7 meet every row with at least one fall. The first search's cell is among them, with falls of 3 ns or more. Pass 3 confirmed the best candidate of each of the three best geometries, the chosen one, access 1.5/1.0 um in two fingers with a 0.22/0.40 um latch (18.06 um2) and the same device in one finger (18.21 um2), and all three met every row at all 45 conditions under both models. The table gives the chosen cell's figures from pass 3, on its schematic. Its read rows hold both bitlines at 20 mV, the most favourable level that the sense amplifier allows.
 
 .. list-table::
    :header-rows: 1
@@ -755,7 +755,7 @@ The first search's cell is the one that ``results/search_first.csv`` chose. Both
      - 1.237 uA
      - 1.689 uA
      - 
-   * - ``vread`` and its window
+   * - ``vread`` and its window with both bitlines at 20 mV
      - 0.398 V, 0.3856 V to 0.4115 V
      - 0.425 V, 0.3932 V to 0.4568 V
      -
@@ -1117,7 +1117,7 @@ The clamp held the read level between 0.22 V and 0.51 V, near or below the thres
 Read level
 ----------
 
-The word line reads at the rail ``vread``, 0.398 V, which the search chose in the middle of the chosen cell's window (Search, Pass 2). The read rows run at ``vread`` plus its tolerance of 10 mV, 0.408 V, and ``read_current`` at ``vread`` less 20 mV, 0.378 V. The figures below come from one run of ``benches/read_window.tcl`` on the extracted ``bitcell4t`` that the sign-off built from the chosen sizes, which wrote ``results/read_window.csv``::
+The word line reads at the rail ``vread``, 0.398 V, which the search chose in the middle of the chosen cell's window (Search, Pass 2). The read rows run at ``vread`` plus its tolerance of 10 mV, 0.408 V, and ``read_current`` at ``vread`` less 20 mV, 0.378 V. The figures below come from one run of ``benches/read_window.tcl``, with both bitlines at 20 mV, on the extracted ``bitcell4t`` that the sign-off built from the chosen sizes, which wrote ``results/read_window.csv``::
 
     tclsh benches/read_window.tcl build/signoff/sram4t/netlists/bitcell4t.spice build/read_window
 

@@ -61,7 +61,7 @@ The last line must be `SIGNOFF PASS`. While items stand in `signoff/pending`, th
 
 | Port | Function |
 |---|---|
-| `bl`, `blb` | Bitline pair, grounded in standby and held at 20 mV or less by the sense amplifier during a read |
+| `bl`, `blb` | Bitline pair, grounded in standby and held at 20 mV or less by the sense amplifier during a read. While other words of the column are written, a bitline may sit at `vdd` for at most 15% of the time, in phases of at most 300 ns, as `hold_access` runs them. A bitline held at `vdd` without a break loses the data of the cells that store 0 on its side |
 | `wl` | Word line, at `vneg` in standby, at `vread` during a read and at `vdd` during a write |
 | `vdda` | Array supply, the sources and n-well of the pMOS loads |
 | `vss` | Ground and substrate |
@@ -73,7 +73,7 @@ The cell ties its own n-well and substrate on its top and bottom edges, so rows 
 | `vneg` | -34 mV, with hold, standby and both four-sigma rows met from -24 mV to -44 mV |
 | Access nMOS W/L | 1.2 um / 1.5 um, one finger |
 | Latch pMOS W/L | 0.22 um / 0.40 um |
-| `vread` | 0.425 V, with the read rows and `read_current` met from 0.3932 V to 0.4568 V |
+| `vread` | 0.425 V. The read rows and `read_current` are met from 0.3932 V to 0.4568 V with both bitlines at 20 mV. With a bitline below 20 mV the read margin fails near the top of that range |
 | `vread` tolerance | 10 mV |
 | Read edge | 2.0 ns |
 | Write rise | 1.0 ns |
@@ -180,7 +180,7 @@ By default the devices are the access and latch devices of `design/sizes.tcl`, n
 
 ## Benches
 
-The cell benches are ngspice decks in `benches/`, filled from `design/sizes.tcl` by `make`. Until the word-line driver, the write driver and the sense amplifier are drawn, the benches drive the word line and the bitlines from ideal sources, and each says so in its title line. The read benches hold the bitlines at 20 mV. The `snm` and `disturb` benches read with the word line at `vread` plus its tolerance, where a read is weakest and disturbs most, and the `read_current` bench at `vread` less its tolerance and less the 10 mV that the word line may still lack when the sense amplifier fires. The `disturb` bench raises the word line from `vneg` over the parameter file's `read_edge` and lowers it over `wl_fall`, each from 10% to 90%. The read benches hold no device of their own, so every device in them is a cell's.
+The cell benches are ngspice decks in `benches/`, filled from `design/sizes.tcl` by `make`. Until the word-line driver, the write driver and the sense amplifier are drawn, the benches drive the word line and the bitlines from ideal sources, and each says so in its title line. The read benches hold the bitlines at 20 mV. This is the most favourable level of the range that the sense amplifier allows, and a bitline below 20 mV gives a lower read margin. The `snm` and `disturb` benches read with the word line at `vread` plus its tolerance, where a read is weakest and disturbs most, and the `read_current` bench at `vread` less its tolerance and less the 10 mV that the word line may still lack when the sense amplifier fires. The `disturb` bench raises the word line from `vneg` over the parameter file's `read_edge` and lowers it over `wl_fall`, each from 10% to 90%. The read benches hold no device of their own, so every device in them is a cell's.
 
 | Bench | Figures | Method |
 |---|---|---|
